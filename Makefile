@@ -1,0 +1,33 @@
+# LEMCAS build and tests
+
+IVERILOG ?= iverilog
+PYTHON ?= python3
+
+RTL_BUILD := build/rtl
+
+.PHONY: all setup test modulator clean-rtl
+
+all: $(RTL_BUILD)/lemcas_cancel.vvp $(RTL_BUILD)/lemcas_cancel_tb.vvp
+
+# Build the cancellation logic alone, the top that d_cosim loads
+$(RTL_BUILD)/lemcas_cancel.vvp: rtl/lemcas_cancel.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s lemcas_cancel -o $@ $^
+
+$(RTL_BUILD)/lemcas_cancel_tb.vvp: rtl/lemcas_cancel.sv tests/lemcas_cancel_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s lemcas_cancel_tb -o $@ $^
+
+# Install the Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+test: all
+	$(PYTHON) -m pytest -v
+
+# Run the whole modulator on transistors at the typical corner
+modulator: all
+	signoff sim signoff/lemcas.toml modulator --corner tt
+
+clean-rtl:
+	rm -rf $(RTL_BUILD)

@@ -1,0 +1,94 @@
+* LEMCAS modulator at -6 dBFS, 187.5 kHz, 32 + 256 cycles
+
+.include $ROOT/circuits/lemcas_tg.spice
+.include $ROOT/circuits/lemcas_ota.spice
+.include $ROOT/circuits/lemcas_cmfb.spice
+.include $ROOT/circuits/lemcas_bias.spice
+.include $ROOT/circuits/lemcas_latch.spice
+.include $ROOT/circuits/lemcas_clockgen.spice
+.include $ROOT/circuits/lemcas_int1.spice
+.include $ROOT/circuits/lemcas_int2.spice
+.include $ROOT/circuits/lemcas_int3.spice
+.include $ROOT/circuits/lemcas_flash.spice
+.include $ROOT/circuits/lemcas_modulator.spice
+
+.param period=62.5n
+.param cycles=292
+.param amp=0.1
+.param fin=187.5k
+* fixed stimulus phase, the one that lemcas.ideal.source_phase_degrees gives
+.param phase=147.890625
+
+* supply through its source resistance
+vvdd vsup 0 {vdd}
+rsup vsup vdd 0.5
+
+* references and input centred on vdd/2, 50 ohm a line
+vrefp vrefps 0 {vdd/2+0.2}
+rrefp vrefps refp 50
+vrefn vrefns 0 {vdd/2-0.2}
+rrefn vrefns refn 50
+vinp inps 0 sin({vdd/2} {amp} {fin} 0 0 {phase})
+rinp inps inp 50
+vinn inns 0 sin({vdd/2} {-amp} {fin} 0 0 {phase})
+rinn inns inn 50
+
+* clock, high in the second half of each period
+vclk clks 0 pulse(0 {vdd} {period/2} 0.2n 0.2n {period/2-0.2n} {period})
+rclk clks clk 50
+
+* calibration off
+vcal cal_en 0 0
+vdither dither 0 0
+
+xdut vdd 0 inp inn refp refn vcm clk cal_en dither y1 t6 t5 t4 t3 t2 t1 t0 lemcas_modulator
+
+* logic input loads
+cly1 y1 0 5f
+clt0 t0 0 5f
+clt1 t1 0 5f
+clt2 t2 0 5f
+clt3 t3 0 5f
+clt4 t4 0 5f
+clt5 t5 0 5f
+clt6 t6 0 5f
+
+* cancellation logic through d_cosim, nominal code 0, reset released after the first cycle
+vreset rst_n 0 pwl(0 0 62.5n 0 62.7n {vdd})
+.model cancel_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model cancel_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+.model cancel_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lemcas_cancel.vvp"] delay=10p
+* ivlng maps each vector port MSB first, so t and y are listed reversed
+acancel_in [clk rst_n y1 t0 t1 t2 t3 t4 t5 t6 0] [clk_d rst_n_d y1_d t0_d t1_d t2_d t3_d t4_d t5_d t6_d zero_d] cancel_in
+acancel [clk_d rst_n_d y1_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d zero_d zero_d zero_d zero_d zero_d zero_d]
++ [count2 count1 count0 ybit17 ybit16 ybit15 ybit14 ybit13 ybit12 ybit11 ybit10 ybit9 ybit8 ybit7 ybit6 ybit5 ybit4 ybit3 ybit2 ybit1 ybit0] cancel_logic
+acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 ybit11 ybit12 ybit13 ybit14 ybit15 ybit16 ybit17]
++ [yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17] cancel_out
+
+* integrators start at zero
+.ic v(xdut.v1p)={vdd/2} v(xdut.v1n)={vdd/2} v(xdut.v2p)={vdd/2} v(xdut.v2n)={vdd/2}
++ v(xdut.v3p)={vdd/2} v(xdut.v3n)={vdd/2}
++ v(xdut.xint1.sump)=0.3 v(xdut.xint1.sumn)=0.3 v(xdut.xint2.sump)=0.3 v(xdut.xint2.sumn)=0.3
++ v(xdut.xint3.sump)=0.3 v(xdut.xint3.sumn)=0.3
+
+.tran 0.1n {cycles*period}
+
+.control
+save y1 t0 t1 t2 t3 t4 t5 t6 yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17 xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n vsup vrefps vrefns vvdd#branch vrefp#branch vrefn#branch
+run
+rusage totaltime
+let v1p = v(xdut.v1p)
+let v1n = v(xdut.v1n)
+let v2p = v(xdut.v2p)
+let v2n = v(xdut.v2n)
+let v3p = v(xdut.v3p)
+let v3n = v(xdut.v3n)
+let ivdd = -i(vvdd)
+let irefp = -i(vrefp)
+let irefn = -i(vrefn)
+let vrefp = v(vrefps)
+let vrefn = v(vrefns)
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.txt y1 t0 t1 t2 t3 t4 t5 t6 yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17 v1p v1n v2p v2n v3p v3n ivdd irefp irefn vsup vrefp vrefn
+.endc

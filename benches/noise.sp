@@ -1,0 +1,78 @@
+* LEMCAS output noise of int1 and int2 in their integrating phase
+
+.include $ROOT/circuits/lemcas_tg.spice
+.include $ROOT/circuits/lemcas_ota.spice
+.include $ROOT/circuits/lemcas_cmfb.spice
+.include $ROOT/circuits/lemcas_bias.spice
+.include $ROOT/circuits/lemcas_latch.spice
+.include $ROOT/circuits/lemcas_flash.spice
+.include $ROOT/circuits/lemcas_int1.spice
+.include $ROOT/circuits/lemcas_int2.spice
+.include $ROOT/circuits/lemcas_int3.spice
+
+* Amplifier in its loop. The summing nodes and cmc only get a DC level through noiseless
+* 1 Tohm resistors, since the switched circuit sets them by charge.
+.subckt closed vdd vss sump sumn outp outn ib vcmi vcm p1 p1b p2 p2b
+xota vdd vss sump sumn outp outn ib cmc vbcm lemcas_ota
+xcmfb vdd vss outp outn vcm vbcm cmc p1 p1b p2 p2b lemcas_cmfb
+rsump sump vcmi 1T noisy=0
+rsumn sumn vcmi 1T noisy=0
+rcmc cmc vbcm 1T noisy=0
+.ends closed
+
+* integrating phase
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp1d p1d 0 0
+vp1db p1db 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+vp2d p2d 0 {vdd}
+vp2db p2db 0 0
+vy1 y1 0 {vdd}
+vy1b y1b 0 0
+vthermo3 t3 0 {vdd}
+vthermo2 t2 0 {vdd}
+vthermo1 t1 0 {vdd}
+vthermo0 t0 0 {vdd}
+vthermo4 t4 0 0
+vthermo5 t5 0 0
+vthermo6 t6 0 0
+vstrobe strobe 0 0
+vcal cal_en 0 0
+
+* supply, references and input through their source resistance
+vvdd vsup 0 {vdd}
+rsup vsup vdd 0.5
+vrefp refps 0 dc {vdd/2+0.2} ac 1
+rrefp refps refp 50
+vrefn refns 0 {vdd/2-0.2}
+rrefn refns refn 50
+vinp inps 0 {vdd/2}
+rinp inps inp 50
+vinn inns 0 {vdd/2}
+rinn inns inn 50
+
+xbias vdd 0 ib1 ib2 ib3 vcmi vcm lemcas_bias
+xnet1 vdd 0 inp inn v1p v1n refp refn vcmi vcm y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db cal_en
++ sump1 sumn1 lemcas_int1_net
+xloop1 vdd 0 sump1 sumn1 v1p v1n ib1 vcmi vcm p1 p1b p2 p2b closed
+xnet2 vdd 0 v1p v1n v2p v2n refp refn vcmi vcm y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db
++ sump2 sumn2 lemcas_int2_net
+xloop2 vdd 0 sump2 sumn2 v2p v2n ib2 vcmi vcm p1 p1b p2 p2b closed
+xnet3 vdd 0 v2p v2n v3p v3n refp refn vcmi vcm y1 y1b t6 t5 t4 t3 t2 t1 t0
++ p1 p1b p1d p1db p2 p2b p2d p2db sump3 sumn3 lemcas_int3_net
+xloop3 vdd 0 sump3 sumn3 v3p v3n ib3 vcmi vcm p1 p1b p2 p2b closed
+xquant vdd 0 v2p v2n tap7 tap7 strobe q1 q1b lemcas_latch
+xflash vdd 0 v3p v3n refp refn strobe f6 f5 f4 f3 f2 f1 f0 tap6 tap7 tap8 lemcas_flash
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* spectra at the differential outputs
+noise v(v1p,v1n) vrefp dec 20 1 10G
+wrdata noise_int1.txt onoise_spectrum
+noise v(v2p,v2n) vrefp dec 20 1 10G
+wrdata noise_int2.txt onoise_spectrum
+.endc

@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+"""LEMCAS noise estimate from the noise deck's spectra."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lemcas.noise import NoiseError, input_noise, read_spectrum  # noqa: E402
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if not folder or temperature is None:
+        sys.exit("noise_post: SIGNOFF_DIR and SIGNOFF_TEMP must be set")
+    try:
+        first = read_spectrum(Path(folder, "noise_int1.txt"))
+        second = read_spectrum(Path(folder, "noise_int2.txt"))
+        terms = input_noise(first, second, float(temperature))
+    except (NoiseError, ValueError) as error:
+        sys.exit(f"noise_post: {error}")
+
+    for name, value in terms.items():
+        if not value >= 0:
+            sys.exit(f"noise_post: the {name} term is {value}")
+        label = "inband_uvrms" if name == "total" else f"{name}_uvrms"
+        print(f"{label} = {value ** 0.5 * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand and with small difference-equation runs. A second reading of the plan added cases
+S1 to S3. Each row gives the failing case, its severity, the fix that the design carries, and the
+run or test that covers it. Status is the state of the schematic design described in the
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - A 16-segment ladder put the flash thresholds at 50 mV steps while each int3 DAC unit moves
+       v3 by 57.1 mV, so the last loop had a gain of 8/7 and about an eighth of E1 leaked past the
+       cancellation at every corner.
+     - moderate
+     - 14-segment rppd ladder, comparator k on taps 7+k and 7-k, thresholds at multiples of
+       57.1 mV.
+     - flash_trip bench at tt, ss_cold and ff_hot (own check, printed by CI).
+   * - R2
+     - v3 sat at vdd/2 while the ladder sat at a fixed 0.6 V, so the four-input latch gain moved
+       with supply (5 to 9 dB lost), and the int2 and int3 DAC branches moved the OTA input common
+       mode.
+     - serious
+     - One common mode, vcm = vdd/2, for integrator outputs, input, reference and ladder. The
+       benches centre input and reference on vdd/2, and vcm is an output pin.
+     - flash_trip at the three corners, sndr_corners.
+   * - R3
+     - About 650 PSP devices put the 288-cycle modulator run at 13 to 40 minutes a corner, and a
+       fault on the modulator row would rerun every corner.
+     - serious
+     - A 16-cycle run at tt is timed first and must stay under 2 s a cycle. Only y1, t, v1 to v3
+       and the supply and reference currents are saved. Planted faults sit on short benches.
+     - The timing run in doc/timing.md and the cpu_s figure of every modulator run.
+   * - R4
+     - A 256-cycle SNDR reading varies from 61 to 80 dB with stimulus phase, and a symmetric
+       window leaks the tone, so a 3 dB agreement goal would pass or fail by chance.
+     - serious
+     - The estimator is tested product code with a periodic window, a fixed stimulus phase,
+       integrators at zero at the start, and a known-answer test against a long record.
+     - tests/test_sndr.py. The model-side median over 32 start states is not built yet.
+   * - R5
+     - The noise budget counted int1 only. int2 noise reaches the input through (1 - z^-1)/g1,
+       and with Cs2 = 0.4 pF the total reached 64 to 66 uVrms.
+     - moderate
+     - Cs2 = Cf2 = 0.8 pF. The noise bench reports int1 and int2 referred to the input.
+     - noise bench at 85 C (row input_noise).
+   * - R6
+     - A constant-gm bias raises overdrive by 1.5 to 1.9 times from -40 C to 85 C, so a stack
+       sized at ss_cold collapses at ss, 1.08 V and 85 C.
+     - serious
+     - The output stack is sized at ss, 1.08 V, 85 C with at most 0.1 V of saturation voltage a
+       device, and the cascode gates come from replica bias.
+     - ota_dc at every corner and both temperature ends (row ota_gain).
+   * - R7
+     - With the input shorted and 40 dB first-stage gain, the leaky 1-bit stage locks into its
+       period-2 idle pattern and the calibration search drifts to low codes.
+     - serious
+     - While cal_en is high, an LFSR bit dithers the stage-1 threshold between taps 8/6 and 6/8.
+     - The threshold switch is built in lemcas_modulator. The calibration logic and model_cal
+       are not built yet and are listed in signoff/pending.
+   * - R8
+     - Stability was shown for int1 in p2 only, while p1 has a feedback factor of 0.95 into
+       1.5 pF and int2 and int3 were not checked.
+     - moderate
+     - ota_loop opens each loop in both phases of all three integrators, with their networks
+       and loads, and prints the lowest margins.
+     - ota_loop (rows ota_stability and cmfb_stability).
+   * - R9
+     - lemcas_cmfb had no voltage to charge its bias capacitors to, so the output common mode
+       followed a gate voltage by 0.1 to 0.2 V. lemcas_tg had no body pins.
+     - moderate
+     - lemcas_ota exports vbcm from a replica, lemcas_cmfb switches between vcm and vbcm, and
+       lemcas_tg has vdd and vss.
+     - Output common mode of the integrators in the modulator run (own check).
+   * - R10
+     - The settling budget paired a 2 ns slew with gm of 1 mS, where the real slew is 2.7 to
+       5 ns, so 1 mS needs about 27 ns.
+     - moderate
+     - gm at least 2 mS with a tail of about 0.27 mA.
+     - int1_step at every corner and both temperature ends (row int1_settling).
+   * - S1
+     - The only configuration is of kind models, so a drawn int1 with a slow wiring or an LVS
+       error would never be judged on its extracted netlist.
+     - serious
+     - A configuration of kind analog for the drawn lemcas_int1, holding int1_settling and
+       input_noise on its extracted netlist.
+     - Not built yet. The layout and its configuration are listed in signoff/pending.
+   * - S2
+     - With p1 made from clk high, the latches change their outputs close to the clk edge on
+       which the logic registers them, so a clock-tree delay can capture a stale y1.
+     - serious
+     - p1 starts on the falling edge of clk, the strobe follows the end of p2, and the logic
+       registers y1 and t on the rising edge, half a period later.
+     - lemcas_clockgen and the modulator run with the cancellation RTL in co-simulation. Input
+       delays for the OpenROAD flow wait for the flow, listed in signoff/pending.
+   * - S3
+     - Dividing all OTA noise by the oversampling ratio counts only a sixteenth of the flicker
+       noise, which already lies in band.
+     - moderate
+     - The noise estimate fits S(f) = W + K/f to the .noise spectrum, divides only the white
+       part by the oversampling ratio, and counts flicker from 1 kHz to 500 kHz whole.
+     - tests/test_noise.py and the noise bench. Passing both parts to the model waits for the
+       model, listed in signoff/pending.

@@ -1,0 +1,1 @@
+"""LEMCAS measurement and model helpers."""
