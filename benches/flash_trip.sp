@@ -1,7 +1,6 @@
 * flash quantizer trip points
 
 .include $ROOT/circuits/lemcas_latch.spice
-.include $ROOT/circuits/lemcas_clockgen.spice
 .include $ROOT/circuits/lemcas_flash.spice
 
 .param vcm={vdd/2} lsb=57.142857m period=62.5n

@@ -54,12 +54,16 @@ clt5 t5 0 5f
 clt6 t6 0 5f
 
 * cancellation logic through d_cosim, nominal code 0, reset released after the first cycle
+* The logic clock rises 10 ns after clk, still half a period clear of the strobe. ngspice's Icarus
+* shim reports a time reversal when a rejected step backs over a digital event, and the clk edge
+* itself is where the analog solver rejects most steps.
+vclklogic clklogic 0 pulse(0 {vdd} {period/2+10n} 0.2n 0.2n {period/2-0.2n} {period})
 vreset rst_n 0 pwl(0 0 62.5n 0 62.7n {vdd})
 .model cancel_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model cancel_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 .model cancel_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lemcas_cancel.vvp"] delay=10p
 * ivlng maps each vector port MSB first, so t and y are listed reversed
-acancel_in [clk rst_n y1 t0 t1 t2 t3 t4 t5 t6 0] [clk_d rst_n_d y1_d t0_d t1_d t2_d t3_d t4_d t5_d t6_d zero_d] cancel_in
+acancel_in [clklogic rst_n y1 t0 t1 t2 t3 t4 t5 t6 0] [clk_d rst_n_d y1_d t0_d t1_d t2_d t3_d t4_d t5_d t6_d zero_d] cancel_in
 acancel [clk_d rst_n_d y1_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d zero_d zero_d zero_d zero_d zero_d zero_d]
 + [count2 count1 count0 ybit17 ybit16 ybit15 ybit14 ybit13 ybit12 ybit11 ybit10 ybit9 ybit8 ybit7 ybit6 ybit5 ybit4 ybit3 ybit2 ybit1 ybit0] cancel_logic
 acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 ybit11 ybit12 ybit13 ybit14 ybit15 ybit16 ybit17]
@@ -71,7 +75,9 @@ acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 
 + v(xdut.xint1.sump)=0.3 v(xdut.xint1.sumn)=0.3 v(xdut.xint2.sump)=0.3 v(xdut.xint2.sumn)=0.3
 + v(xdut.xint3.sump)=0.3 v(xdut.xint3.sumn)=0.3
 
-.tran 0.1n {cycles*period}
+* KLU and a relaxed reltol run this deck about twice as fast
+.options reltol=3e-4 klu
+.tran 0.5n {cycles*period}
 
 .control
 save y1 t0 t1 t2 t3 t4 t5 t6 yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17 xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n vsup vrefps vrefns vvdd#branch vrefp#branch vrefn#branch

@@ -10,14 +10,18 @@
 .include $ROOT/circuits/lemcas_int2.spice
 .include $ROOT/circuits/lemcas_int3.spice
 
-* Amplifier in its loop. The summing nodes and cmc only get a DC level through noiseless
-* 1 Tohm resistors, since the switched circuit sets them by charge.
+* Amplifier in its loop. The switched circuit sets the summing nodes and cmc by charge, so
+* bench-only DC servos reach them through 1e12 H chokes to give an operating point. Chokes and
+* behavioural sources are noiseless and open at every frequency of the spectrum.
 .subckt closed vdd vss sump sumn outp outn ib vcmi vcm p1 p1b p2 p2b
 xota vdd vss sump sumn outp outn ib cmc vbcm lemcas_ota
 xcmfb vdd vss outp outn vcm vbcm cmc p1 p1b p2 p2b lemcas_cmfb
-rsump sump vcmi 1T noisy=0
-rsumn sumn vcmi 1T noisy=0
-rcmc cmc vbcm 1T noisy=0
+bservop servop vss v = v(vcmi) - (v(outp) - v(outn)) / 2
+bservon servon vss v = v(vcmi) + (v(outp) - v(outn)) / 2
+bservoc servoc vss v = v(vbcm) + (v(outp) + v(outn)) / 2 - v(vcm)
+lchokep servop sump 1e12
+lchoken servon sumn 1e12
+lchokec servoc cmc 1e12
 .ends closed
 
 * integrating phase
@@ -72,7 +76,9 @@ set wr_vecnames
 
 * spectra at the differential outputs
 noise v(v1p,v1n) vrefp dec 20 1 10G
+setplot noise1
 wrdata noise_int1.txt onoise_spectrum
 noise v(v2p,v2n) vrefp dec 20 1 10G
+setplot noise3
 wrdata noise_int2.txt onoise_spectrum
 .endc

@@ -10,29 +10,36 @@
 .include $ROOT/circuits/lemcas_int2.spice
 .include $ROOT/circuits/lemcas_int3.spice
 
-* One amplifier loop opened at its inputs and at cmc. Both sides of each opening get their
-* DC level through 1 Tohm, and the amplifier side takes the test signal through 1 F. The
-* network side misses the amplifier's gate capacitance, which reads a slightly higher loop
-* gain and so a slightly lower margin.
-.subckt opened vdd vss sump sumn outp outn ib vcmi vcm p1 p1b p2 p2b
+* One amplifier loop opened at its inputs and at cmc. Bench-only DC servos reach the amplifier
+* side through 1 GH chokes and hold its outputs at balance and at vcm, so the operating point
+* exists. The test signal reaches the amplifier side through 1 F. The network side gets its DC
+* level through 1 Gohm and misses the amplifier's gate capacitance, which reads a slightly higher
+* loop gain and so a slightly lower margin.
+* Drive either the differential or the common-mode injection, never both in one copy. The int1
+* DAC branch sits at refp on one side and refn on the other, so its switches differ in
+* resistance and turn a common-mode test signal into a differential one.
+.subckt opened vdd vss sump sumn outp outn ib vcmi vcm p1 p1b p2 p2b dm=1 cm=0
 xota vdd vss gatep gaten outp outn ib cmcota vbcm lemcas_ota
 xcmfb vdd vss outp outn vcm vbcm cmcnet p1 p1b p2 p2b lemcas_cmfb
-rsump sump vcmi 1T noisy=0
-rsumn sumn vcmi 1T noisy=0
-rgatep gatep vcmi 1T noisy=0
-rgaten gaten vcmi 1T noisy=0
-rcmcnet cmcnet vbcm 1T noisy=0
-rcmcota cmcota vbcm 1T noisy=0
+bservop servop vss v = v(vcmi) - (v(outp) - v(outn)) / 2
+bservon servon vss v = v(vcmi) + (v(outp) - v(outn)) / 2
+bservoc servoc vss v = v(vbcm) + (v(outp) + v(outn)) / 2 - v(vcm)
+lchokep servop gatep 1e9
+lchoken servon gaten 1e9
+lchokec servoc cmcota 1e9
+rsump sump vcmi 1G noisy=0
+rsumn sumn vcmi 1G noisy=0
+rcmcnet cmcnet vbcm 1G noisy=0
 cinjp gatep injp 1
 cinjn gaten injn 1
 cinjc cmcota injc 1
-vinjp injp 0 dc 0 ac 0.5
-vinjn injn 0 dc 0 ac 0.5 180
-vinjc injc 0 dc 0 ac 1
+vinjp injp vss dc 0 ac {0.5*dm}
+vinjn injn vss dc 0 ac {0.5*dm} 180
+vinjc injc vss dc 0 ac {cm}
 .ends opened
 
 * The three integrators with their loads, phases held at one setting
-.subckt chain vdd vss refp refn phase=1
+.subckt chain vdd vss refp refn phase=1 dm=1 cm=0
 vp1 p1 vss {vdd*phase}
 vp1b p1b vss {vdd*(1-phase)}
 vp1d p1d vss {vdd*phase}
@@ -58,13 +65,13 @@ vcal cal_en vss 0
 xbias vdd vss ib1 ib2 ib3 vcmi vcm lemcas_bias
 xnet1 vdd vss inp inn v1p v1n refp refn vcmi vcm y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db cal_en
 + sump1 sumn1 lemcas_int1_net
-xloop1 vdd vss sump1 sumn1 v1p v1n ib1 vcmi vcm p1 p1b p2 p2b opened
+xloop1 vdd vss sump1 sumn1 v1p v1n ib1 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
 xnet2 vdd vss v1p v1n v2p v2n refp refn vcmi vcm y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db
 + sump2 sumn2 lemcas_int2_net
-xloop2 vdd vss sump2 sumn2 v2p v2n ib2 vcmi vcm p1 p1b p2 p2b opened
+xloop2 vdd vss sump2 sumn2 v2p v2n ib2 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
 xnet3 vdd vss v2p v2n v3p v3n refp refn vcmi vcm y1 y1b t6 t5 t4 t3 t2 t1 t0
 + p1 p1b p1d p1db p2 p2b p2d p2db sump3 sumn3 lemcas_int3_net
-xloop3 vdd vss sump3 sumn3 v3p v3n ib3 vcmi vcm p1 p1b p2 p2b opened
+xloop3 vdd vss sump3 sumn3 v3p v3n ib3 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
 xquant vdd vss v2p v2n tap7 tap7 strobe q1 q1b lemcas_latch
 xflash vdd vss v3p v3n refp refn strobe f6 f5 f4 f3 f2 f1 f0 tap6 tap7 tap8 lemcas_flash
 .ends chain
@@ -72,40 +79,115 @@ xflash vdd vss v3p v3n refp refn strobe f6 f5 f4 f3 f2 f1 f0 tap6 tap7 tap8 lemc
 vvdd vdd 0 {vdd}
 vrefp refp 0 {vdd/2+0.2}
 vrefn refn 0 {vdd/2-0.2}
-xsample vdd 0 refp refn chain phase=1
-xintegrate vdd 0 refp refn chain phase=0
+xsample vdd 0 refp refn chain phase=1 dm=1 cm=0
+xintegrate vdd 0 refp refn chain phase=0 dm=1 cm=0
+xsamplecm vdd 0 refp refn chain phase=1 dm=0 cm=1
+xintegratecm vdd 0 refp refn chain phase=0 dm=0 cm=1
 
 .ac dec 40 1k 10G
 
 .control
 run
 
-* margin of each opened loop
-foreach stage 1 2 3
-  foreach phase sample integrate
-    let loop = -(v(x$phase.sump$stage) - v(x$phase.sumn$stage)) / (v(x$phase.xloop$stage.gatep) - v(x$phase.xloop$stage.gaten))
-    let gain_db = db(loop)
-    let angle = cph(loop) * 180 / pi
-    meas ac unity when gain_db=0 cross=1
-    meas ac angle_unity find angle at=$&unity
-    let margin_$phase$stage = 180 + angle_unity
-    let cmloop = -v(x$phase.xloop$stage.cmcnet) / v(x$phase.xloop$stage.cmcota)
-    let cm_db = db(cmloop)
-    let cm_angle = cph(cmloop) * 180 / pi
-    meas ac cm_unity when cm_db=0 cross=1
-    meas ac cm_angle_unity find cm_angle at=$&cm_unity
-    let cm_margin_$phase$stage = 180 + cm_angle_unity
-    echo stage $stage $phase: unity $&unity Hz margin $&margin_$phase$stage deg, common mode unity $&cm_unity Hz margin $&cm_margin_$phase$stage deg
-  end
-end
+* sample phase, integrator 1
+let loop = -(v(xsample.sump1) - v(xsample.sumn1)) / (v(xsample.xloop1.gatep) - v(xsample.xloop1.gaten))
+let loop_db = db(loop)
+let loop_angle = cph(loop) * 180 / pi
+meas ac unity_sample1 when loop_db=0 cross=1
+meas ac angle_sample1 find loop_angle at=unity_sample1
+let margin_sample1 = 180 + angle_sample1
+let cmloop = -v(xsamplecm.xloop1.cmcnet) / v(xsamplecm.xloop1.cmcota)
+let cm_db = db(cmloop)
+let cm_angle = cph(cmloop) * 180 / pi
+meas ac cm_unity_sample1 when cm_db=0 cross=1
+meas ac cm_angle_sample1 find cm_angle at=cm_unity_sample1
+let cm_margin_sample1 = 180 + cm_angle_sample1
+
+* sample phase, integrator 2
+let loop = -(v(xsample.sump2) - v(xsample.sumn2)) / (v(xsample.xloop2.gatep) - v(xsample.xloop2.gaten))
+let loop_db = db(loop)
+let loop_angle = cph(loop) * 180 / pi
+meas ac unity_sample2 when loop_db=0 cross=1
+meas ac angle_sample2 find loop_angle at=unity_sample2
+let margin_sample2 = 180 + angle_sample2
+let cmloop = -v(xsamplecm.xloop2.cmcnet) / v(xsamplecm.xloop2.cmcota)
+let cm_db = db(cmloop)
+let cm_angle = cph(cmloop) * 180 / pi
+meas ac cm_unity_sample2 when cm_db=0 cross=1
+meas ac cm_angle_sample2 find cm_angle at=cm_unity_sample2
+let cm_margin_sample2 = 180 + cm_angle_sample2
+
+* sample phase, integrator 3
+let loop = -(v(xsample.sump3) - v(xsample.sumn3)) / (v(xsample.xloop3.gatep) - v(xsample.xloop3.gaten))
+let loop_db = db(loop)
+let loop_angle = cph(loop) * 180 / pi
+meas ac unity_sample3 when loop_db=0 cross=1
+meas ac angle_sample3 find loop_angle at=unity_sample3
+let margin_sample3 = 180 + angle_sample3
+let cmloop = -v(xsamplecm.xloop3.cmcnet) / v(xsamplecm.xloop3.cmcota)
+let cm_db = db(cmloop)
+let cm_angle = cph(cmloop) * 180 / pi
+meas ac cm_unity_sample3 when cm_db=0 cross=1
+meas ac cm_angle_sample3 find cm_angle at=cm_unity_sample3
+let cm_margin_sample3 = 180 + cm_angle_sample3
+
+* integrate phase, integrator 1
+let loop = -(v(xintegrate.sump1) - v(xintegrate.sumn1)) / (v(xintegrate.xloop1.gatep) - v(xintegrate.xloop1.gaten))
+let loop_db = db(loop)
+let loop_angle = cph(loop) * 180 / pi
+meas ac unity_integrate1 when loop_db=0 cross=1
+meas ac angle_integrate1 find loop_angle at=unity_integrate1
+let margin_integrate1 = 180 + angle_integrate1
+let cmloop = -v(xintegratecm.xloop1.cmcnet) / v(xintegratecm.xloop1.cmcota)
+let cm_db = db(cmloop)
+let cm_angle = cph(cmloop) * 180 / pi
+meas ac cm_unity_integrate1 when cm_db=0 cross=1
+meas ac cm_angle_integrate1 find cm_angle at=cm_unity_integrate1
+let cm_margin_integrate1 = 180 + cm_angle_integrate1
+
+* integrate phase, integrator 2
+let loop = -(v(xintegrate.sump2) - v(xintegrate.sumn2)) / (v(xintegrate.xloop2.gatep) - v(xintegrate.xloop2.gaten))
+let loop_db = db(loop)
+let loop_angle = cph(loop) * 180 / pi
+meas ac unity_integrate2 when loop_db=0 cross=1
+meas ac angle_integrate2 find loop_angle at=unity_integrate2
+let margin_integrate2 = 180 + angle_integrate2
+let cmloop = -v(xintegratecm.xloop2.cmcnet) / v(xintegratecm.xloop2.cmcota)
+let cm_db = db(cmloop)
+let cm_angle = cph(cmloop) * 180 / pi
+meas ac cm_unity_integrate2 when cm_db=0 cross=1
+meas ac cm_angle_integrate2 find cm_angle at=cm_unity_integrate2
+let cm_margin_integrate2 = 180 + cm_angle_integrate2
+
+* integrate phase, integrator 3
+let loop = -(v(xintegrate.sump3) - v(xintegrate.sumn3)) / (v(xintegrate.xloop3.gatep) - v(xintegrate.xloop3.gaten))
+let loop_db = db(loop)
+let loop_angle = cph(loop) * 180 / pi
+meas ac unity_integrate3 when loop_db=0 cross=1
+meas ac angle_integrate3 find loop_angle at=unity_integrate3
+let margin_integrate3 = 180 + angle_integrate3
+let cmloop = -v(xintegratecm.xloop3.cmcnet) / v(xintegratecm.xloop3.cmcota)
+let cm_db = db(cmloop)
+let cm_angle = cph(cmloop) * 180 / pi
+meas ac cm_unity_integrate3 when cm_db=0 cross=1
+meas ac cm_angle_integrate3 find cm_angle at=cm_unity_integrate3
+let cm_margin_integrate3 = 180 + cm_angle_integrate3
 
 * lowest of the six
 let phase_margin_deg = margin_sample1
 let cm_phase_margin_deg = cm_margin_sample1
-foreach name sample2 sample3 integrate1 integrate2 integrate3
-  let phase_margin_deg = (phase_margin_deg + margin_$name - abs(phase_margin_deg - margin_$name)) / 2
-  let cm_phase_margin_deg = (cm_phase_margin_deg + cm_margin_$name - abs(cm_phase_margin_deg - cm_margin_$name)) / 2
-end
+let phase_margin_deg = (phase_margin_deg + margin_sample2 - abs(phase_margin_deg - margin_sample2)) / 2
+let cm_phase_margin_deg = (cm_phase_margin_deg + cm_margin_sample2 - abs(cm_phase_margin_deg - cm_margin_sample2)) / 2
+let phase_margin_deg = (phase_margin_deg + margin_sample3 - abs(phase_margin_deg - margin_sample3)) / 2
+let cm_phase_margin_deg = (cm_phase_margin_deg + cm_margin_sample3 - abs(cm_phase_margin_deg - cm_margin_sample3)) / 2
+let phase_margin_deg = (phase_margin_deg + margin_integrate1 - abs(phase_margin_deg - margin_integrate1)) / 2
+let cm_phase_margin_deg = (cm_phase_margin_deg + cm_margin_integrate1 - abs(cm_phase_margin_deg - cm_margin_integrate1)) / 2
+let phase_margin_deg = (phase_margin_deg + margin_integrate2 - abs(phase_margin_deg - margin_integrate2)) / 2
+let cm_phase_margin_deg = (cm_phase_margin_deg + cm_margin_integrate2 - abs(cm_phase_margin_deg - cm_margin_integrate2)) / 2
+let phase_margin_deg = (phase_margin_deg + margin_integrate3 - abs(phase_margin_deg - margin_integrate3)) / 2
+let cm_phase_margin_deg = (cm_phase_margin_deg + cm_margin_integrate3 - abs(cm_phase_margin_deg - cm_margin_integrate3)) / 2
+print margin_sample1 margin_sample2 margin_sample3 margin_integrate1 margin_integrate2 margin_integrate3
+print cm_margin_sample1 cm_margin_sample2 cm_margin_sample3 cm_margin_integrate1 cm_margin_integrate2 cm_margin_integrate3
 print phase_margin_deg
 print cm_phase_margin_deg
 .endc

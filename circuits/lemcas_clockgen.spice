@@ -58,7 +58,7 @@ xreq2nb request2 p1d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 xreq2pa request2_stack clk_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xreq2pb request2 p1d request2_stack vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* gap delay, long channels set about 1 ns of non-overlap at typical
+* phase 2 gap delay
 xgap2an gap2 request2 vss vss sg13_lv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgap2ap gap2 request2 vdd vdd sg13_lv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xgap2bn phase2 gap2 vss vss sg13_lv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -66,7 +66,7 @@ xgap2bp phase2 gap2 vdd vdd sg13_lv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p
 xphase2barn phase2_bar phase2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xphase2barp phase2_bar phase2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* late copy that falls about 0.5 ns after phase 2
+* phase 2 late copy
 xdly2an delay2_mid phase2 vss vss sg13_lv_nmos w=0.3u l=0.55u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdly2ap delay2_mid phase2 vdd vdd sg13_lv_pmos w=0.6u l=0.55u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xdly2bn delay2 delay2_mid vss vss sg13_lv_nmos w=0.3u l=0.55u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -78,7 +78,7 @@ xlate2pb late2_bar delay2 late2_stack vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68
 xlate2invn late2 late2_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlate2invp late2 late2_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* line drivers, 4u/8u gives edges under 0.5 ns into 0.5 pF
+* phase 2 line drivers
 xprep2n p2_pre phase2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprep2p p2_pre phase2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdrvp2n p2 p2_pre vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -38,7 +38,8 @@ datasheet.
      - serious
      - A 16-cycle run at tt is timed first and must stay under 2 s a cycle. Only y1, t, v1 to v3
        and the supply and reference currents are saved. Planted faults sit on short benches.
-     - The timing run in doc/timing.md and the cpu_s figure of every modulator run.
+     - The timing runs in doc/failures/lemcas_modulator.md and the cpu_s figure of every modulator
+       run. Missed: 27 s a cycle in the 16-cycle run, 9.2 s with the deck's solver settings.
    * - R4
      - A 256-cycle SNDR reading varies from 61 to 80 dB with stimulus phase, and a symmetric
        window leaks the tone, so a 3 dB agreement goal would pass or fail by chance.

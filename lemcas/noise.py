@@ -11,10 +11,15 @@ FLICKER_FROM = 1e3
 
 # capacitors and weights of the coefficient table
 CS1 = 1.6e-12
+CF1 = 6.4e-12
 CS2 = 0.8e-12
 CDAC2 = 0.4e-12
+CF2 = 0.8e-12
 G1 = 0.25
-G2 = 1.0
+
+# summing-node parasitics, mostly the OTA input pair's gate, an estimate until extraction
+CP1 = 0.25e-12
+CP2 = 0.25e-12
 
 
 class NoiseError(ValueError):
@@ -49,11 +54,11 @@ def _numbers(words):
     return True
 
 
-def split_flicker(frequency, density, upper=100e3):
-    """White floor and flicker coefficient K of S(f) = W + K / f, fitted below upper."""
-    low = frequency <= upper
+def split_flicker(frequency, density, lower=FLICKER_FROM, upper=100e3):
+    """White floor and flicker coefficient K of S(f) = W + K / f, fitted from lower to upper."""
+    low = (frequency >= lower) & (frequency <= upper)
     if np.count_nonzero(low) < 3:
-        raise NoiseError(f"the spectrum needs three points below {upper:g} Hz to separate flicker noise")
+        raise NoiseError(f"the spectrum needs three points from {lower:g} Hz to {upper:g} Hz to separate flicker noise")
     power = density[low] ** 2
     design = np.column_stack([np.ones(np.count_nonzero(low)), 1 / frequency[low]])
     (white, flicker), *_ = np.linalg.lstsq(design, power, rcond=None)
@@ -68,13 +73,29 @@ def shaping_gain(oversampling, weight):
 
 
 def integrator_terms(frequency, density, oversampling, flicker_from=FLICKER_FROM, bandwidth=BANDWIDTH):
-    """White output variance over the whole spectrum and in-band flicker variance at the output."""
-    _, flicker = split_flicker(frequency, density)
-    white_density = np.clip(density ** 2 - flicker / frequency, 0, None)
-    white = np.trapezoid(white_density, frequency)
+    """White output variance and in-band flicker variance at the output.
+
+    Both start at flicker_from. Below it the bench's spectrum rises faster than 1/f, and
+    that part lies outside the signal band.
+    """
     if bandwidth <= flicker_from:
         raise NoiseError("the flicker band must start below the signal band")
+    _, flicker = split_flicker(frequency, density, flicker_from)
+    kept = frequency >= flicker_from
+    white_density = np.clip(density[kept] ** 2 - flicker / frequency[kept], 0, None)
+    white = np.trapezoid(white_density, frequency[kept])
     return white, flicker * math.log(bandwidth / flicker_from)
+
+
+def charge_referral(sampling, feedback, parasitic, others=0.0):
+    """Input-referred noise per volt of output noise, for an integrator in its integrating phase.
+
+    The OTA noise at the summing node is the output noise times the feedback factor. The
+    charge that it leaves on every capacitor at the node, divided by the sampling
+    capacitor, is the input-referred error of that cycle.
+    """
+    total = sampling + others + parasitic
+    return feedback / (feedback + total) * total / sampling
 
 
 def input_noise(first, second, temperature_c, sample_rate=SAMPLE_RATE, bandwidth=BANDWIDTH):
@@ -90,13 +111,15 @@ def input_noise(first, second, temperature_c, sample_rate=SAMPLE_RATE, bandwidth
 
     white1, flicker1 = integrator_terms(*first, oversampling)
     white2, flicker2 = integrator_terms(*second, oversampling)
+    refer1 = charge_referral(CS1, CF1, CP1) ** 2
+    refer2 = charge_referral(CS2, CF2, CP2, CDAC2) ** 2
     terms = {
         "int1_ktc": 4 * kt / (CS1 * oversampling),
-        "int1_white": white1 / oversampling / G1 ** 2,
-        "int1_flicker": flicker1 / G1 ** 2,
+        "int1_white": white1 * refer1 / oversampling,
+        "int1_flicker": flicker1 * refer1,
         "int2_ktc": 4 * kt * (CS2 + CDAC2) / CS2 ** 2 * shaped,
-        # int2 flicker is shaped too, and is bounded here by its whole in-band value
-        "int2_ota": (white2 * shaped + flicker2 * shaped * oversampling) / G2 ** 2,
+        # int2 flicker is shaped too, and is bounded here by the band average of the shaping
+        "int2_ota": (white2 * shaped + flicker2 * shaped * oversampling) * refer2,
     }
     terms["total"] = sum(terms.values())
     return terms

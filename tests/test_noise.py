@@ -26,7 +26,7 @@ def write(path, frequency, density):
 def test_white_noise_counts_its_in_band_share():
     print("white floor of 1e-16 V^2/Hz up to 1 GHz")
     terms = noise.input_noise(spectrum(white=1e-16), spectrum(), 27)
-    expected = 1e-16 * (1e9 - 1) / 16 / noise.G1 ** 2
+    expected = 1e-16 * (1e9 - 1e3) / 16 * noise.charge_referral(noise.CS1, noise.CF1, noise.CP1) ** 2
     assert terms["int1_white"] == pytest.approx(expected, rel=1e-3)
     assert terms["int1_flicker"] == pytest.approx(0, abs=expected * 1e-6)
 
@@ -34,7 +34,8 @@ def test_white_noise_counts_its_in_band_share():
 def test_flicker_noise_is_not_divided_by_the_oversampling_ratio():
     print("flicker coefficient 1e-12 V^2, counted from 1 kHz to 500 kHz")
     terms = noise.input_noise(spectrum(flicker=1e-12), spectrum(), 27)
-    assert terms["int1_flicker"] == pytest.approx(1e-12 * math.log(500) / noise.G1 ** 2, rel=1e-3)
+    refer = noise.charge_referral(noise.CS1, noise.CF1, noise.CP1) ** 2
+    assert terms["int1_flicker"] == pytest.approx(1e-12 * math.log(500) * refer, rel=1e-3)
 
 
 def test_doubled_density_reads_four_times_the_power():
@@ -51,6 +52,23 @@ def test_ktc_terms_match_hand_figures():
     assert math.sqrt(terms["int2_ktc"]) * 1e6 == pytest.approx(21.8, rel=0.02)
     cold = noise.input_noise(spectrum(1e-30), spectrum(1e-30), -40)
     assert cold["int1_ktc"] < terms["int1_ktc"]
+
+
+def test_charge_referral_of_int1():
+    print("with no parasitic, int1 output noise refers to the input through Cf / (Cf + Cs)")
+    assert noise.charge_referral(1.6e-12, 6.4e-12, 0) == pytest.approx(0.8)
+    assert noise.charge_referral(1.6e-12, 6.4e-12, 0.25e-12) > 0.8
+    print("int2 adds its DAC capacitor to the charge at the node")
+    assert noise.charge_referral(0.8e-12, 0.8e-12, 0, 0.4e-12) == pytest.approx(0.4 / 1.0 * 1.5)
+
+
+def test_spectrum_below_the_band_is_left_out():
+    print("a steep rise below 1 kHz does not reach the flicker or white terms")
+    steep = FREQUENCY, np.sqrt(1e-16 + 1e-12 / FREQUENCY + 1e-9 / FREQUENCY ** 3)
+    plain = noise.input_noise(spectrum(1e-16, 1e-12), spectrum(), 27)
+    rising = noise.input_noise(steep, spectrum(), 27)
+    assert rising["int1_flicker"] == pytest.approx(plain["int1_flicker"], rel=0.02)
+    assert rising["int1_white"] == pytest.approx(plain["int1_white"], rel=0.02)
 
 
 def test_shaping_gain_of_int2_path():
