@@ -80,7 +80,7 @@ acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 
 .tran 0.5n {cycles*period}
 
 .control
-save y1 t0 t1 t2 t3 t4 t5 t6 yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17 xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n vsup vrefps vrefns vvdd#branch vrefp#branch vrefn#branch
+save vcm y1 t0 t1 t2 t3 t4 t5 t6 yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17 xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n vsup vrefps vrefns vvdd#branch vrefp#branch vrefn#branch
 run
 rusage totaltime
 let v1p = v(xdut.v1p)
@@ -94,6 +94,18 @@ let irefp = -i(vrefp)
 let irefn = -i(vrefn)
 let vrefp = v(vrefps)
 let vrefn = v(vrefns)
+
+* output common mode of each integrator against vcm over the measured cycles
+let cm1 = (v1p + v1n) / 2 - v(vcm)
+let cm2 = (v2p + v2n) / 2 - v(vcm)
+let cm3 = (v3p + v3n) / 2 - v(vcm)
+meas tran cm1_avg avg cm1 from=2u to=18u
+meas tran cm2_avg avg cm2 from=2u to=18u
+meas tran cm3_avg avg cm3 from=2u to=18u
+let int1_cm_error_mv = cm1_avg * 1000
+let int2_cm_error_mv = cm2_avg * 1000
+let int3_cm_error_mv = cm3_avg * 1000
+print int1_cm_error_mv int2_cm_error_mv int3_cm_error_mv
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt y1 t0 t1 t2 t3 t4 t5 t6 yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17 v1p v1n v2p v2n v3p v3n ivdd irefp irefn vsup vrefp vrefn
