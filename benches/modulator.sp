@@ -13,7 +13,7 @@
 .include $ROOT/circuits/lemcas_modulator.spice
 
 .param period=62.5n
-.param cycles=292
+.param cycles=293
 .param amp=0.1
 .param fin=187.5k
 * fixed stimulus phase, the one that lemcas.ideal.source_phase_degrees gives
@@ -82,7 +82,7 @@ acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 
 .control
 save vcm y1 t0 t1 t2 t3 t4 t5 t6 yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17 xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n vsup vrefps vrefns vvdd#branch vrefp#branch vrefn#branch
 run
-rusage totaltime
+rusage all
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 let v2p = v(xdut.v2p)

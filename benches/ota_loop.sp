@@ -13,12 +13,12 @@
 * One amplifier loop opened at its inputs and at cmc. Bench-only DC servos reach the amplifier
 * side through 1 GH chokes and hold its outputs at balance and at vcm, so the operating point
 * exists. The test signal reaches the amplifier side through 1 F. The network side gets its DC
-* level through 1 Gohm and misses the amplifier's gate capacitance, which reads a slightly higher
-* loop gain and so a slightly lower margin.
+* level through 10 Mohm, which is low enough that gate leakage of the idle copy below cannot
+* move it and stall the operating point, and far above the network impedance near unity gain.
 * Drive either the differential or the common-mode injection, never both in one copy. The int1
 * DAC branch sits at refp on one side and refn on the other, so its switches differ in
 * resistance and turn a common-mode test signal into a differential one.
-.subckt opened vdd vss sump sumn outp outn ib vcmi vcm p1 p1b p2 p2b dm=1 cm=0
+.subckt opened vdd vss sump sumn outp outn ib ibload vcmi vcm p1 p1b p2 p2b dm=1 cm=0
 xota vdd vss gatep gaten outp outn ib cmcota vbcm lemcas_ota
 xcmfb vdd vss outp outn vcm vbcm cmcnet p1 p1b p2 p2b lemcas_cmfb
 bservop servop vss v = v(vcmi) - (v(outp) - v(outn)) / 2
@@ -27,9 +27,16 @@ bservoc servoc vss v = v(vbcm) + (v(outp) + v(outn)) / 2 - v(vcm)
 lchokep servop gatep 1e9
 lchoken servon gaten 1e9
 lchokec servoc cmcota 1e9
-rsump sump vcmi 1G noisy=0
-rsumn sumn vcmi 1G noisy=0
-rcmcnet cmcnet vbcm 1G noisy=0
+rsump sump vcmi 10Meg noisy=0
+rsumn sumn vcmi 10Meg noisy=0
+rcmcnet cmcnet vbcm 10Meg noisy=0
+* Load the network side with an idle copy of the amplifier, outputs held at vdd/2, so that
+* the sum nodes and cmc keep the gate capacitance that the opening takes away. Without it the
+* common-mode feedback factor reads about five times too high. The copy has its own bias
+* block, because a controlled source on ib stalls the operating point.
+xload vdd vss sump sumn loadp loadn ibload cmcnet vbcmload lemcas_ota
+vloadp loadp vss {vdd/2}
+vloadn loadn vss {vdd/2}
 cinjp gatep injp 1
 cinjn gaten injn 1
 cinjc cmcota injc 1
@@ -63,15 +70,16 @@ vinn inn vss {vdd/2}
 vcal cal_en vss 0
 
 xbias vdd vss ib1 ib2 ib3 vcmi vcm lemcas_bias
+xbiasload vdd vss ibload1 ibload2 ibload3 vcmiload vcmload lemcas_bias
 xnet1 vdd vss inp inn v1p v1n refp refn vcmi vcm y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db cal_en
 + sump1 sumn1 lemcas_int1_net
-xloop1 vdd vss sump1 sumn1 v1p v1n ib1 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
+xloop1 vdd vss sump1 sumn1 v1p v1n ib1 ibload1 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
 xnet2 vdd vss v1p v1n v2p v2n refp refn vcmi vcm y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db
 + sump2 sumn2 lemcas_int2_net
-xloop2 vdd vss sump2 sumn2 v2p v2n ib2 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
+xloop2 vdd vss sump2 sumn2 v2p v2n ib2 ibload2 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
 xnet3 vdd vss v2p v2n v3p v3n refp refn vcmi vcm y1 y1b t6 t5 t4 t3 t2 t1 t0
 + p1 p1b p1d p1db p2 p2b p2d p2db sump3 sumn3 lemcas_int3_net
-xloop3 vdd vss sump3 sumn3 v3p v3n ib3 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
+xloop3 vdd vss sump3 sumn3 v3p v3n ib3 ibload3 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
 xquant vdd vss v2p v2n tap7 tap7 strobe q1 q1b lemcas_latch
 xflash vdd vss v3p v3n refp refn strobe f6 f5 f4 f3 f2 f1 f0 tap6 tap7 tap8 lemcas_flash
 .ends chain

@@ -10,22 +10,62 @@
 xcalinvp calb cal_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcalinvn calb cal_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* Each wide gate is four 4u/8u gates in parallel. The kit's PMOS model loses current on
+* single fingers wider than about 12 um (at ss, -40 C a 32 um finger conducts less than an
+* 8 um one), so a single 16u/32u gate read 700 ohm at refp where 270 ohm was meant.
+
 * input path, two 16u/32u gates in series stay under 0.8 ns with 1.6 pF at tt
-xinselp inp selp calb cal_en vdd vss lemcas_tg wn=16u wp=32u
-xinseln inn seln calb cal_en vdd vss lemcas_tg wn=16u wp=32u
-xcalselp vcm selp cal_en calb vdd vss lemcas_tg wn=16u wp=32u
-xcalseln vcm seln cal_en calb vdd vss lemcas_tg wn=16u wp=32u
-xsampp selp botp p1d p1db vdd vss lemcas_tg wn=16u wp=32u
-xsampn seln botn p1d p1db vdd vss lemcas_tg wn=16u wp=32u
+xinselpa inp selp calb cal_en vdd vss lemcas_tg wn=4u wp=8u
+xinselpb inp selp calb cal_en vdd vss lemcas_tg wn=4u wp=8u
+xinselpc inp selp calb cal_en vdd vss lemcas_tg wn=4u wp=8u
+xinselpd inp selp calb cal_en vdd vss lemcas_tg wn=4u wp=8u
+xinselna inn seln calb cal_en vdd vss lemcas_tg wn=4u wp=8u
+xinselnb inn seln calb cal_en vdd vss lemcas_tg wn=4u wp=8u
+xinselnc inn seln calb cal_en vdd vss lemcas_tg wn=4u wp=8u
+xinselnd inn seln calb cal_en vdd vss lemcas_tg wn=4u wp=8u
+xcalselpa vcm selp cal_en calb vdd vss lemcas_tg wn=4u wp=8u
+xcalselpb vcm selp cal_en calb vdd vss lemcas_tg wn=4u wp=8u
+xcalselpc vcm selp cal_en calb vdd vss lemcas_tg wn=4u wp=8u
+xcalselpd vcm selp cal_en calb vdd vss lemcas_tg wn=4u wp=8u
+xcalselna vcm seln cal_en calb vdd vss lemcas_tg wn=4u wp=8u
+xcalselnb vcm seln cal_en calb vdd vss lemcas_tg wn=4u wp=8u
+xcalselnc vcm seln cal_en calb vdd vss lemcas_tg wn=4u wp=8u
+xcalselnd vcm seln cal_en calb vdd vss lemcas_tg wn=4u wp=8u
+xsamppa selp botp p1d p1db vdd vss lemcas_tg wn=4u wp=8u
+xsamppb selp botp p1d p1db vdd vss lemcas_tg wn=4u wp=8u
+xsamppc selp botp p1d p1db vdd vss lemcas_tg wn=4u wp=8u
+xsamppd selp botp p1d p1db vdd vss lemcas_tg wn=4u wp=8u
+xsampna seln botn p1d p1db vdd vss lemcas_tg wn=4u wp=8u
+xsampnb seln botn p1d p1db vdd vss lemcas_tg wn=4u wp=8u
+xsampnc seln botn p1d p1db vdd vss lemcas_tg wn=4u wp=8u
+xsampnd seln botn p1d p1db vdd vss lemcas_tg wn=4u wp=8u
 
 * reference path
 * y1 steers each side to its reference, the p2d switch connects it
-xrefap refp dacp y1 y1b vdd vss lemcas_tg wn=16u wp=32u
-xrefbp refn dacp y1b y1 vdd vss lemcas_tg wn=16u wp=32u
-xrefan refn dacn y1 y1b vdd vss lemcas_tg wn=16u wp=32u
-xrefbn refp dacn y1b y1 vdd vss lemcas_tg wn=16u wp=32u
-xdacp dacp botp p2d p2db vdd vss lemcas_tg wn=16u wp=32u
-xdacn dacn botn p2d p2db vdd vss lemcas_tg wn=16u wp=32u
+xrefapa refp dacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u
+xrefapb refp dacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u
+xrefapc refp dacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u
+xrefapd refp dacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u
+xrefbpa refn dacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u
+xrefbpb refn dacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u
+xrefbpc refn dacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u
+xrefbpd refn dacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u
+xrefana refn dacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u
+xrefanb refn dacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u
+xrefanc refn dacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u
+xrefand refn dacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u
+xrefbna refp dacn y1b y1 vdd vss lemcas_tg wn=4u wp=8u
+xrefbnb refp dacn y1b y1 vdd vss lemcas_tg wn=4u wp=8u
+xrefbnc refp dacn y1b y1 vdd vss lemcas_tg wn=4u wp=8u
+xrefbnd refp dacn y1b y1 vdd vss lemcas_tg wn=4u wp=8u
+xdacpa dacp botp p2d p2db vdd vss lemcas_tg wn=4u wp=8u
+xdacpb dacp botp p2d p2db vdd vss lemcas_tg wn=4u wp=8u
+xdacpc dacp botp p2d p2db vdd vss lemcas_tg wn=4u wp=8u
+xdacpd dacp botp p2d p2db vdd vss lemcas_tg wn=4u wp=8u
+xdacna dacn botn p2d p2db vdd vss lemcas_tg wn=4u wp=8u
+xdacnb dacn botn p2d p2db vdd vss lemcas_tg wn=4u wp=8u
+xdacnc dacn botn p2d p2db vdd vss lemcas_tg wn=4u wp=8u
+xdacnd dacn botn p2d p2db vdd vss lemcas_tg wn=4u wp=8u
 
 * top-plate switches at 0.3 V, where the NMOS does the work
 xtopp topp vcmi p1 p1b vdd vss lemcas_tg wn=8u wp=1u

@@ -28,10 +28,17 @@ xmn2 foldp cmc vss vss sg13_lv_nmos w=120u l=0.5u ng=10 as=26.4p ad=22.8p ps=148
 * regulated nmos cascodes
 xmnc1 outn gn foldn vss sg13_lv_nmos w=48u l=0.25u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; short for a high fold pole
 xmnc2 outp gp foldp vss sg13_lv_nmos w=48u l=0.25u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-xmnb1 gn foldn vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; long and weak, so the fold node sits low
-xmnb2 gp foldp vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-xmpb1 gn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA booster load
-xmpb2 gp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnb1 shiftn foldn vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; long and weak, so the fold node sits low
+xmnb2 shiftp foldp vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xmpb1 gn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 11 uA booster load, sets how fast gn recovers
+xmpb2 gp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* booster level shift
+* A slewing input pair lifts one fold node and its booster then drives the cascode gate to
+* ground, which left the cascode off for 10 ns after a full-scale int1 step. The diode keeps
+* gn and gp above about 0.35 V, near the cascode threshold, without moving their working point.
+xmnd1 gn gn shiftn vss sg13_lv_nmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; denser than the cascode, so the booster drain sits just below the fold node
+xmnd2 gp gp shiftp vss sg13_lv_nmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * slow the boosters below the fold pole
 xcgn gn vss cap_cmim w=8.2u l=8.2u ; 0.1 pF, removes booster peaking at ff_hot
@@ -61,4 +68,6 @@ cw3 outp vss 5f
 cw4 outn vss 5f
 cw5 cmc vss 3f
 cw6 tail vss 5f
+cw7 gn vss 2f
+cw8 gp vss 2f
 .ends lemcas_ota
