@@ -32,8 +32,8 @@ datasheet.
      - serious
      - One common mode, vcm = vdd/2, for integrator outputs, input, reference and ladder. The
        benches centre input and reference on vdd/2, and vcm is an output pin.
-     - flash_trip at the three corners, sndr_corners. sndr_corners is missed at ss_cold for another
-       cause, the first integrator's settling.
+     - flash_trip at the three corners, sndr_corners. sndr_corners is missed at ss_cold (39.1 dB), for a
+       cause not found yet.
    * - R3
      - About 650 PSP devices put the 288-cycle modulator run at 13 to 40 minutes a corner, and a
        fault on the modulator row would rerun every corner.
@@ -41,7 +41,8 @@ datasheet.
      - A 16-cycle run at tt is timed first and must stay under 2 s a cycle. Only y1, t, v1 to v3
        and the supply and reference currents are saved. Planted faults sit on short benches.
      - The timing runs in doc/failures/lemcas_modulator.md and the cpu_s figure of every modulator
-       run. Missed: 27 s a cycle in the 16-cycle run, 9.2 s with the deck's solver settings.
+       run. Missed: 27 s a cycle in the 16-cycle run, 11.7 s in the full CI run with the deck's
+       solver settings.
    * - R4
      - A 256-cycle SNDR reading varies from 61 to 80 dB with stimulus phase, and a symmetric
        window leaks the tone, so a 3 dB agreement goal would pass or fail by chance.
@@ -54,15 +55,15 @@ datasheet.
        and with Cs2 = 0.4 pF the total reached 64 to 66 uVrms.
      - moderate
      - Cs2 = Cf2 = 0.8 pF. The noise bench reports int1 and int2 referred to the input.
-     - noise bench at 85 C (row input_noise). Missed: 87.6 to 126.4 uVrms, listed.
+     - noise bench at 85 C (row input_noise). Missed: 85.9 to 123.9 uVrms, listed.
    * - R6
      - A constant-gm bias raises overdrive by 1.5 to 1.9 times from -40 C to 85 C, so a stack
        sized at ss_cold collapses at ss, 1.08 V and 85 C.
      - serious
      - The output stack is sized at ss, 1.08 V, 85 C with at most 0.1 V of saturation voltage a
        device, and the cascode gates come from replica bias.
-     - ota_dc at every corner and both temperature ends (row ota_gain). Met, lowest 57.9 dB. The
-       crossing ff, 1.08 V, 85 C, bcs reads 53.1 dB and is listed.
+     - ota_dc at every corner and both temperature ends (row ota_gain). Missed at 85 C since the
+       booster change for settling (51.4 dB at ff_hot), listed.
    * - R7
      - With the input shorted and 40 dB first-stage gain, the leaky 1-bit stage locks into its
        period-2 idle pattern and the calibration search drifts to low codes.
@@ -76,23 +77,23 @@ datasheet.
      - moderate
      - ota_loop opens each loop in both phases of all three integrators, with their networks
        and loads, and prints the lowest margins.
-     - ota_loop (rows ota_stability and cmfb_stability). cmfb_stability met (66.9 deg lowest).
-       ota_stability missed by a hair at ss_cold, -40 C (59.9999 deg, int1 sampling phase), listed.
+     - ota_loop (rows ota_stability and cmfb_stability). cmfb_stability met (51.9 deg lowest).
+       ota_stability missed at -40 C in int1's sampling phase (45.6 deg at ff_hot), listed.
    * - R9
      - lemcas_cmfb had no voltage to charge its bias capacitors to, so the output common mode
        followed a gate voltage by 0.1 to 0.2 V. lemcas_tg had no body pins.
      - moderate
      - lemcas_ota exports vbcm from a replica, lemcas_cmfb switches between vcm and vbcm, and
        lemcas_tg has vdd and vss.
-     - Output common mode of the integrators in the modulator run (own check). Within 6 mV at tt
-       and 4 mV at ff_hot, missed at ss_cold (int1 18.4 mV low), listed.
+     - Output common mode of the integrators in the modulator run (own check). Met: within 6 mV of vcm
+       at every corner.
    * - R10
      - The settling budget paired a 2 ns slew with gm of 1 mS, where the real slew is 2.7 to
        5 ns, so 1 mS needs about 27 ns.
      - moderate
      - gm at least 2 mS with a tail of about 0.27 mA.
-     - int1_step at every corner and both temperature ends (row int1_settling). Missed: 27.6 to
-       115.3 ns, listed.
+     - int1_step at every corner and both temperature ends (row int1_settling). Missed at ss_cold, -40 C
+       (24.8 ns), listed.
    * - S1
      - The only configuration is of kind models, so a drawn int1 with a slow wiring or an LVS
        error would never be judged on its extracted netlist.

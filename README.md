@@ -14,29 +14,29 @@ LEMCAS is a fully differential switched-capacitor delta-sigma modulator for the 
 
 ## Results
 
-Every figure is from a schematic simulation with junction areas and estimated wire loads, made by the bench named in the row through `signoff sim` at the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Rows marked at -40 C and 85 C were run at both temperatures at each corner. The modulator figures come from 292-cycle runs of benches/modulator.sp, whose records were read with the analysis of benches/modulator_post.py. The bench now runs 293 cycles, because the post script needs one more cycle to look for the logic's latency.
+Every figure is from a schematic simulation with junction areas and estimated wire loads, made by the CI's `signoff run signoff/lemcas.toml` in a clean clone, at the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Rows marked at -40 C and 85 C were run at both temperatures at each corner, and each figure is the worst of the two.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| sndr_typical | at least 55 dB | 64.2 dB | | | modulator | met |
-| sndr_corners | at least 55 dB | 64.2 dB | 21.8 dB | 72.9 dB | modulator | missed at ss_cold |
-| power | at most 3 mW | 1.68 mW | | | modulator | met |
-| int1_swing | at most 0.4 V | 0.795 V | 0.843 V | 0.371 V | modulator | missed |
-| ota_gain, -40 C and 85 C | at least 55 dB | 60.0 dB | 57.9 dB | 60.3 dB | ota_dc | met |
-| ota_stability, -40 C and 85 C | at least 60 deg | 82.0 deg | 59.9999 deg | 71.0 deg | ota_loop | missed at ss_cold |
-| cmfb_stability, -40 C and 85 C | at least 45 deg | 66.9 deg | 70.4 deg | 66.9 deg | ota_loop | met |
-| int1_settling, -40 C and 85 C | at most 24 ns | 42.7 ns | 115.3 ns | 27.6 ns | int1_step | missed |
-| input_noise, 85 C | at most 60 uVrms | 92.7 uVrms | 87.6 uVrms | 126.4 uVrms | noise | missed |
+| sndr_typical | at least 55 dB | 70.4 dB | | | modulator | met |
+| sndr_corners | at least 55 dB | 70.4 dB | 39.1 dB | 68.5 dB | modulator | missed at ss_cold |
+| power | at most 3 mW | 1.70 mW | | | modulator | met |
+| int1_swing | at most 0.4 V | 0.319 V | 0.324 V | 0.305 V | modulator | met |
+| ota_gain, -40 C and 85 C | at least 55 dB | 54.6 dB | 54.5 dB | 51.4 dB | ota_dc | missed at 85 C |
+| ota_stability, -40 C and 85 C | at least 60 deg | 62.0 deg | 52.8 deg | 45.6 deg | ota_loop | missed at -40 C |
+| cmfb_stability, -40 C and 85 C | at least 45 deg | 55.4 deg | 62.1 deg | 51.9 deg | ota_loop | met |
+| int1_settling, -40 C and 85 C | at most 24 ns | 16.9 ns | 24.8 ns | 13.7 ns | int1_step | missed at ss_cold |
+| input_noise, 85 C | at most 60 uVrms | 91.1 uVrms | 85.9 uVrms | 123.9 uVrms | noise | missed |
 | bias_startup, -40 C and 85 C | at most 5 us | 0 us | 0 us | 0 us | bias_startup | met |
 | flash_offset (stretch), 30 samples | sigma at most 8 mV | 6.0 mV | | | flash_offset | met |
 
-Each figure is the worst over the temperatures that the row names. The whole modulator converts at the typical corner with every analog block on transistors and the cancellation logic co-simulated in Icarus through d_cosim. At ss_cold it does not: the first integrator takes steps far off their expected size, and its settling after a full-scale step reads 115 ns at ss_cold, -40 C (int1_settling). The behavioural model, the calibration logic, the OpenROAD flow and the layout are not built yet. Every open row stands in signoff/pending with its figure and reason.
+The whole modulator converts at the typical corner with every analog block on transistors and the cancellation logic co-simulated in Icarus through d_cosim; the post script checks the co-simulated output bit for bit against a reference of the formula. The same runs put the integrators' output common mode within 6 mV of vcm at every corner, and took about 3440 s of CPU each. At ss_cold the modulator reads 39.1 dB, and the cause is not found yet. The behavioural model, the calibration logic, the OpenROAD flow and the layout are not built yet. Every open row stands in signoff/pending with its figure and reason.
 
 ## Running it
 
 You need the tools of the chip machine image: ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, Icarus Verilog, Python 3 and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends with `SIGNOFF OPEN`.
 
-Set up and run the whole modulator on transistors at the typical corner. It prints the in-band SNDR (sndr_db), the first integrator's peak swing, the power and the run's CPU time, and takes about 45 minutes:
+Set up and run the whole modulator on transistors at the typical corner. It prints the in-band SNDR (sndr_db), the first integrator's peak swing, the power and the run's CPU time, and takes about an hour:
 
     make setup modulator
 
@@ -44,7 +44,7 @@ Run the tests of the logic, the model equations and the measurement scripts:
 
     make test
 
-`bash .ci/run` installs what it needs, builds the logic, runs the tests, then runs `signoff run signoff/lemcas.toml` over every corner and prints signoff/pending. It takes about an hour on eight cores, most of it the three modulator runs.
+`bash .ci/run` installs what it needs, builds the logic, runs the tests, then runs `signoff run signoff/lemcas.toml` over every corner and prints signoff/pending. It takes about 65 minutes on eight cores, most of it the three modulator runs.
 
 ## Layout of the repository
 

@@ -58,29 +58,30 @@ y needs 18 bits because the worst case of the formula is 93184 LSB.
 
 ## Results
 
-Every figure is from a schematic simulation with junction areas and estimated wire loads, made by the bench named in the row through `signoff sim` at the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Rows marked at -40 C and 85 C were run at both temperatures at each corner. The modulator figures come from 292-cycle runs of benches/modulator.sp, whose records were read with the analysis of benches/modulator_post.py. The bench now runs 293 cycles, because the post script needs one more cycle to look for the logic's latency.
+Every figure is from a schematic simulation with junction areas and estimated wire loads, made by the CI's `signoff run signoff/lemcas.toml` in a clean clone, at the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Rows marked at -40 C and 85 C were run at both temperatures at each corner, and each figure is the worst of the two.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| sndr_typical | at least 55 dB | 64.2 dB | | | modulator | met |
-| sndr_corners | at least 55 dB | 64.2 dB | 21.8 dB | 72.9 dB | modulator | missed at ss_cold |
-| power | at most 3 mW | 1.68 mW | | | modulator | met |
-| int1_swing | at most 0.4 V | 0.795 V | 0.843 V | 0.371 V | modulator | missed |
-| ota_gain, -40 C and 85 C | at least 55 dB | 60.0 dB | 57.9 dB | 60.3 dB | ota_dc | met |
-| ota_stability, -40 C and 85 C | at least 60 deg | 82.0 deg | 59.9999 deg | 71.0 deg | ota_loop | missed at ss_cold |
-| cmfb_stability, -40 C and 85 C | at least 45 deg | 66.9 deg | 70.4 deg | 66.9 deg | ota_loop | met |
-| int1_settling, -40 C and 85 C | at most 24 ns | 42.7 ns | 115.3 ns | 27.6 ns | int1_step | missed |
-| input_noise, 85 C | at most 60 uVrms | 92.7 uVrms | 87.6 uVrms | 126.4 uVrms | noise | missed |
+| sndr_typical | at least 55 dB | 70.4 dB | | | modulator | met |
+| sndr_corners | at least 55 dB | 70.4 dB | 39.1 dB | 68.5 dB | modulator | missed at ss_cold |
+| power | at most 3 mW | 1.70 mW | | | modulator | met |
+| int1_swing | at most 0.4 V | 0.319 V | 0.324 V | 0.305 V | modulator | met |
+| ota_gain, -40 C and 85 C | at least 55 dB | 54.6 dB | 54.5 dB | 51.4 dB | ota_dc | missed at 85 C |
+| ota_stability, -40 C and 85 C | at least 60 deg | 62.0 deg | 52.8 deg | 45.6 deg | ota_loop | missed at -40 C |
+| cmfb_stability, -40 C and 85 C | at least 45 deg | 55.4 deg | 62.1 deg | 51.9 deg | ota_loop | met |
+| int1_settling, -40 C and 85 C | at most 24 ns | 16.9 ns | 24.8 ns | 13.7 ns | int1_step | missed at ss_cold |
+| input_noise, 85 C | at most 60 uVrms | 91.1 uVrms | 85.9 uVrms | 123.9 uVrms | noise | missed |
 | bias_startup, -40 C and 85 C | at most 5 us | 0 us | 0 us | 0 us | bias_startup | met |
 | flash_offset (stretch), 30 samples | sigma at most 8 mV | 6.0 mV | | | flash_offset | met |
 
-Each figure is the worst over the temperatures that the row names. The whole modulator converts at the typical corner with every analog block on transistors and the cancellation logic co-simulated in Icarus through d_cosim. At ss_cold it does not: the first integrator takes steps far off their expected size, and its settling after a full-scale step reads 115 ns at ss_cold, -40 C (int1_settling). The behavioural model, the calibration logic, the OpenROAD flow and the layout are not built yet. Every open row stands in signoff/pending with its figure and reason.
+The whole modulator converts at the typical corner with every analog block on transistors and the cancellation logic co-simulated in Icarus through d_cosim; the post script checks the co-simulated output bit for bit against a reference of the formula. The same runs put the integrators' output common mode within 6 mV of vcm at every corner, and took about 3440 s of CPU each. At ss_cold the modulator reads 39.1 dB, and the cause is not found yet. The behavioural model, the calibration logic, the OpenROAD flow and the layout are not built yet. Every open row stands in signoff/pending with its figure and reason.
 
 ## Known shortfalls
 
-- The first integrator settles too slowly after a full-scale step at every corner, with a large overshoot inside p2. The same overshoot sets the int1_swing figure at tt, where the sampled swing is 0.25 V. At ss_cold the modulator reads 21.8 dB.
-- The in-band noise estimate is 87.6 to 126.4 uVrms against 60 uVrms. int1's white OTA and switch noise gives about 63 uVrms and int2's OTA noise 37 to 91 uVrms, so both amplifiers need less noise bandwidth or lower noise.
-- The whole-modulator run takes about 9 s of CPU a cycle, against the plan's 2 s, so each corner takes about 45 minutes.
-- The gain row holds at every CI corner, but the crossing ff, 1.08 V, 85 C with bcs passives reads 53.1 dB.
+- The OTA's gain falls to 51.4 dB at ff_hot, 85 C, after its cascode boosters were changed for faster settling. int1 settles in 24.8 ns at ss_cold, -40 C, just over the 24 ns limit.
+- int1's loop in its sampling phase, where the feedback factor is near 1 and the load is light, has 45.6 degrees at ff_hot, -40 C.
+- The modulator reads 39.1 dB at ss_cold, and the cause is not found yet.
+- The in-band noise estimate is 85.9 to 123.9 uVrms against 60 uVrms. int1's white OTA and switch noise gives about 61 uVrms and int2's OTA noise 37 to 90 uVrms.
+- The whole-modulator run takes about 11.7 s of CPU a cycle, against the plan's 2 s.
 
 Every shortfall stands in signoff/pending with its figure.

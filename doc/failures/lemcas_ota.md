@@ -19,3 +19,7 @@ The first replica copied the regulated cascode with its own booster and fed its 
 ## Booster peaking at ff_hot
 
 At ff_hot, with a feedback factor of 0.95 into 1.5 pF, the booster loop peaked near 450 MHz and the estimated loop phase margin was about zero. A 0.1 pF MIM capacitor on each booster output keeps it below the fold pole, and the same estimate now gives 64 degrees at ff_hot and 70 degrees at tt.
+
+## Booster lock-up after a full-scale step
+
+A full-scale int1 step kicks the summing nodes 0.36 V apart at the start of p2, the input pair switches fully and one fold node rises. Its booster then pulled the cascode gate to ground, and the 5 uA booster load recharged it so slowly that the cascode stayed off for about 10 ns, and the 0.2 V step overshot to +0.83 V (int1_step, schematic, tt, -40 C). A diode between each booster and its cascode gate now keeps the gate near 0.35 V, and the booster load is doubled. int1 now settles in 16.9 ns at tt and 24.8 ns at ss_cold, -40 C, but the gain at 85 C fell to 51.4 dB at ff_hot and the int1 sampling-phase margin to 45.6 degrees at ff_hot, -40 C (CI run, schematic), so the booster needs another pass.

@@ -1,0 +1,9 @@
+# ota_loop bench design failures
+
+## Operating point lost with the loops opened
+
+The first version gave both sides of each opening their DC level through 1 Tohm and the amplifier's gates no DC feedback, so the amplifiers ran open loop. ngspice fell back to its transient operating point, the 1 F injection capacitors held the gates near 0 V, and every loop gain read about -300 dB. Bench-only DC servos now reach the amplifier side through 1 GH chokes and hold the outputs at balance and at vcm.
+
+## False instability from mixed test signals
+
+The next version drove the differential and the common-mode test signals in the same copy, and read -34.8 degrees for int1 in p2 (schematic, tt, -40 C). In p2 the int1 DAC branch sits at refp on one side and refn on the other, so its switches differ in resistance and turn the common-mode test signal into a differential one. Each copy now drives only one of the two signals. The network side of the opening also lacked the amplifier's gate capacitance, which made the common-mode feedback factor read about five times too high. An idle copy of lemcas_ota with its own bias block now loads the sum nodes and cmc, and the network-side DC paths are 10 Mohm so that its gate leakage cannot stall the operating point. The same int1 loop then read 82.0 degrees (ota_loop, schematic, tt, on the OTA before its booster change).
