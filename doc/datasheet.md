@@ -46,7 +46,7 @@ y needs 18 bits because the worst case of the formula is 93184 LSB.
 
 ## Blocks
 
-| cell | content | current at tt |
+| cell | content | current at tt, block benches (OTA before its booster change) |
 |---|---|---|
 | lemcas_bias | constant-gm core with an rppd resistor and a start-up branch; vcmi and vcm from rppd dividers with MIM decoupling | 59 uA |
 | lemcas_ota | PMOS-input folded cascode with regulated NMOS cascodes, cmc on the folding sinks, vbcm from a replica | 0.57 mA (int1), about 0.35 mA (int2, int3) |
