@@ -11,7 +11,7 @@ xcalinvp calb cal_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 xcalinvn calb cal_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Each wide gate is four 4u/8u gates in parallel. The kit's PMOS model loses current on
-* single fingers wider than about 12 um (at ss, -40 C a 32 um finger conducts less than an
+* single fingers wider than about 12 um (at ss, -40 C a 24 um finger conducts less than an
 * 8 um one), so a single 16u/32u gate read 700 ohm at refp where 270 ohm was meant.
 
 * input path, two 16u/32u gates in series stay under 0.8 ns with 1.6 pF at tt
@@ -116,6 +116,12 @@ xcfn13 sump outn cap_cmim w=16.28u l=16.28u
 xcfn14 sump outn cap_cmim w=16.28u l=16.28u
 xcfn15 sump outn cap_cmim w=16.28u l=16.28u
 xcfn16 sump outn cap_cmim w=16.28u l=16.28u
+
+* output load
+* 0.8 pF a side lowers the sampling-phase loop bandwidth, where the feedback factor is near 1
+* and the load is light, to hold 60 degrees at ss_cold and ff_hot.
+xcloadp outp vss cap_cmim w=23.04u l=23.04u
+xcloadn outn vss cap_cmim w=23.04u l=23.04u
 
 * wire estimates
 cwbotp botp vss 30f

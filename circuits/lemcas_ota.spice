@@ -35,10 +35,10 @@ xmpb2 gp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u p
 
 * booster level shift
 * A slewing input pair lifts one fold node and its booster then drives the cascode gate to
-* ground, which left the cascode off for 10 ns after a full-scale int1 step. The diode keeps
+* ground, which left the cascode off for over 10 ns after a full-scale int1 step. The diode keeps
 * gn and gp above about 0.35 V, near the cascode threshold, without moving their working point.
-xmnd1 gn gn shiftn vss sg13_lv_nmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; denser than the cascode, so the booster drain sits just below the fold node
-xmnd2 gp gp shiftp vss sg13_lv_nmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmnd1 gn gn shiftn vss sg13_lv_nmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; near the cascode density, so the booster drain sits near the fold node
+xmnd2 gp gp shiftp vss sg13_lv_nmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * slow the boosters below the fold pole
 xcgn gn vss cap_cmim w=8.2u l=8.2u ; 0.1 pF, removes booster peaking at ff_hot
