@@ -57,14 +57,14 @@ vcal cal_en 0 0
 xbias vdd 0 ib1 ib2 ib3 vcmi vcm lemcas_bias
 xclock vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db strobe lemcas_clockgen
 xint1 vdd 0 inp inn v1p v1n refp refn vcmi vcm ib1 y1 y1b
-+ p1 p1b p1d p1db p2 p2b p2d p2db cal_en lemcas_int1
++ p1 p1b p1d p1db p2 p2b p2d p2db cal_en sum1p sum1n sum1p sum1n cmc1 cmc1 lemcas_int1
 xint2 vdd 0 v1p v1n v2p v2n refp refn vcmi vcm ib2 y1 y1b
-+ p1 p1b p1d p1db p2 p2b p2d p2db lemcas_int2
++ p1 p1b p1d p1db p2 p2b p2d p2db sum2p sum2n sum2p sum2n cmc2 cmc2 lemcas_int2
 * strobe load of eight latches
 cstrobe strobe 0 40f
 
 .ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(v2p)={vdd/2} v(v2n)={vdd/2}
-+ v(xint1.sump)=0.3 v(xint1.sumn)=0.3 v(xint2.sump)=0.3 v(xint2.sumn)=0.3
++ v(sum1p)=0.3 v(sum1n)=0.3 v(sum2p)=0.3 v(sum2n)=0.3
 
 .tran 0.05n {tp2+hold}
 

@@ -72,8 +72,8 @@ acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 
 * integrators start at zero
 .ic v(xdut.v1p)={vdd/2} v(xdut.v1n)={vdd/2} v(xdut.v2p)={vdd/2} v(xdut.v2n)={vdd/2}
 + v(xdut.v3p)={vdd/2} v(xdut.v3n)={vdd/2}
-+ v(xdut.xint1.sump)=0.3 v(xdut.xint1.sumn)=0.3 v(xdut.xint2.sump)=0.3 v(xdut.xint2.sumn)=0.3
-+ v(xdut.xint3.sump)=0.3 v(xdut.xint3.sumn)=0.3
++ v(xdut.sum1p)=0.3 v(xdut.sum1n)=0.3 v(xdut.sum2p)=0.3 v(xdut.sum2n)=0.3
++ v(xdut.sum3p)=0.3 v(xdut.sum3n)=0.3
 
 * KLU and a relaxed reltol run this deck about twice as fast
 .options reltol=3e-4 klu

@@ -12,15 +12,14 @@
 
 * Amplifier in its loop. The switched circuit sets the summing nodes and cmc by charge, so
 * bench-only DC servos reach them through 1e12 H chokes to give an operating point. Chokes and
-* behavioural sources are noiseless and open at every frequency of the spectrum.
-.subckt closed vdd vss sump sumn outp outn ib vcmi vcm p1 p1b p2 p2b
-xota vdd vss sump sumn outp outn ib cmc vbcm lemcas_ota
-xcmfb vdd vss outp outn vcm vbcm cmc p1 p1b p2 p2b lemcas_cmfb
+* behavioural sources are noiseless and open at every frequency of the spectrum. The servo takes
+* the integrator's replica voltage by its inner name, vbcm.
+.subckt closed vss sum1 sum2 cmc outp outn vbcm vcmi vcm
 bservop servop vss v = v(vcmi) - (v(outp) - v(outn)) / 2
 bservon servon vss v = v(vcmi) + (v(outp) - v(outn)) / 2
 bservoc servoc vss v = v(vbcm) + (v(outp) + v(outn)) / 2 - v(vcm)
-lchokep servop sump 1e12
-lchoken servon sumn 1e12
+lchokep servop sum1 1e12
+lchoken servon sum2 1e12
 lchokec servoc cmc 1e12
 .ends closed
 
@@ -58,15 +57,15 @@ vinn inns 0 {vdd/2}
 rinn inns inn 50
 
 xbias vdd 0 ib1 ib2 ib3 vcmi vcm lemcas_bias
-xnet1 vdd 0 inp inn v1p v1n refp refn vcmi vcm y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db cal_en
-+ sump1 sumn1 lemcas_int1_net
-xloop1 vdd 0 sump1 sumn1 v1p v1n ib1 vcmi vcm p1 p1b p2 p2b closed
-xnet2 vdd 0 v1p v1n v2p v2n refp refn vcmi vcm y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db
-+ sump2 sumn2 lemcas_int2_net
-xloop2 vdd 0 sump2 sumn2 v2p v2n ib2 vcmi vcm p1 p1b p2 p2b closed
-xnet3 vdd 0 v2p v2n v3p v3n refp refn vcmi vcm y1 y1b t6 t5 t4 t3 t2 t1 t0
-+ p1 p1b p1d p1db p2 p2b p2d p2db sump3 sumn3 lemcas_int3_net
-xloop3 vdd 0 sump3 sumn3 v3p v3n ib3 vcmi vcm p1 p1b p2 p2b closed
+xint1 vdd 0 inp inn v1p v1n refp refn vcmi vcm ib1 y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db cal_en
++ sump1 sumn1 sump1 sumn1 cmc1 cmc1 lemcas_int1
+xloop1 0 sump1 sumn1 cmc1 v1p v1n xint1.vbcm vcmi vcm closed
+xint2 vdd 0 v1p v1n v2p v2n refp refn vcmi vcm ib2 y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db
++ sump2 sumn2 sump2 sumn2 cmc2 cmc2 lemcas_int2
+xloop2 0 sump2 sumn2 cmc2 v2p v2n xint2.vbcm vcmi vcm closed
+xint3 vdd 0 v2p v2n v3p v3n refp refn vcmi vcm ib3 y1 y1b t6 t5 t4 t3 t2 t1 t0
++ p1 p1b p1d p1db p2 p2b p2d p2db sump3 sumn3 sump3 sumn3 cmc3 cmc3 lemcas_int3
+xloop3 0 sump3 sumn3 cmc3 v3p v3n xint3.vbcm vcmi vcm closed
 xquant vdd 0 v2p v2n tap7 tap7 strobe q1 q1b lemcas_latch
 xflash vdd 0 v3p v3n refp refn strobe f6 f5 f4 f3 f2 f1 f0 tap6 tap7 tap8 lemcas_flash
 

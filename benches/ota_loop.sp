@@ -10,31 +10,31 @@
 .include $ROOT/circuits/lemcas_int2.spice
 .include $ROOT/circuits/lemcas_int3.spice
 
-* One amplifier loop opened at its inputs and at cmc. Bench-only DC servos reach the amplifier
-* side through 1 GH chokes and hold its outputs at balance and at vcm, so the operating point
-* exists. The test signal reaches the amplifier side through 1 F. The network side gets its DC
-* level through 10 Mohm, which is low enough that gate leakage of the idle copy below cannot
-* move it and stall the operating point, and far above the network impedance near unity gain.
-* Drive either the differential or the common-mode injection, never both in one copy. The int1
-* DAC branch sits at refp on one side and refn on the other, so its switches differ in
-* resistance and turn a common-mode test signal into a differential one.
-.subckt opened vdd vss sump sumn outp outn ib ibload vcmi vcm p1 p1b p2 p2b dm=1 cm=0
-xota vdd vss gatep gaten outp outn ib cmcota vbcm lemcas_ota
-xcmfb vdd vss outp outn vcm vbcm cmcnet p1 p1b p2 p2b lemcas_cmfb
+* One amplifier loop opened between the integrator's summing nodes and its amplifier's gates,
+* and between the two sides of cmc. Bench-only DC servos reach the amplifier side through 1 GH
+* chokes and hold its outputs at balance and at vcm, so the operating point exists. The test
+* signal reaches the amplifier side through 1 F. The network side gets its DC level through
+* 10 Mohm, which is low enough that gate leakage of the idle copy below cannot move it and stall
+* the operating point, and far above the network impedance near unity gain. Drive either the
+* differential or the common-mode injection, never both in one copy. The int1 DAC branch sits at
+* refp on one side and refn on the other, so its switches differ in resistance and turn a
+* common-mode test signal into a differential one.
+.subckt opened vdd vss sump sumn gatep gaten cmcfb cmcota outp outn ibload vcmi vcm dm=1 cm=0
 bservop servop vss v = v(vcmi) - (v(outp) - v(outn)) / 2
 bservon servon vss v = v(vcmi) + (v(outp) - v(outn)) / 2
-bservoc servoc vss v = v(vbcm) + (v(outp) + v(outn)) / 2 - v(vcm)
+bservoc servoc vss v = v(vbcmload) + (v(outp) + v(outn)) / 2 - v(vcm)
 lchokep servop gatep 1e9
 lchoken servon gaten 1e9
 lchokec servoc cmcota 1e9
 rsump sump vcmi 10Meg noisy=0
 rsumn sumn vcmi 10Meg noisy=0
-rcmcnet cmcnet vbcm 10Meg noisy=0
+rcmcnet cmcfb vbcmload 10Meg noisy=0
 * Load the network side with an idle copy of the amplifier, outputs held at vdd/2, so that
 * the sum nodes and cmc keep the gate capacitance that the opening takes away. Without it the
 * common-mode feedback factor reads about five times too high. The copy has its own bias
-* block, because a controlled source on ib stalls the operating point.
-xload vdd vss sump sumn loadp loadn ibload cmcnet vbcmload lemcas_ota
+* block, because a controlled source on ib stalls the operating point. Its replica voltage
+* vbcmload stands in for the integrator's own vbcm in the servo, which absorbs the difference.
+xload vdd vss sump sumn loadp loadn ibload cmcfb vbcmload lemcas_ota
 vloadp loadp vss {vdd/2}
 vloadn loadn vss {vdd/2}
 cinjp gatep injp 1
@@ -71,15 +71,15 @@ vcal cal_en vss 0
 
 xbias vdd vss ib1 ib2 ib3 vcmi vcm lemcas_bias
 xbiasload vdd vss ibload1 ibload2 ibload3 vcmiload vcmload lemcas_bias
-xnet1 vdd vss inp inn v1p v1n refp refn vcmi vcm y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db cal_en
-+ sump1 sumn1 lemcas_int1_net
-xloop1 vdd vss sump1 sumn1 v1p v1n ib1 ibload1 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
-xnet2 vdd vss v1p v1n v2p v2n refp refn vcmi vcm y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db
-+ sump2 sumn2 lemcas_int2_net
-xloop2 vdd vss sump2 sumn2 v2p v2n ib2 ibload2 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
-xnet3 vdd vss v2p v2n v3p v3n refp refn vcmi vcm y1 y1b t6 t5 t4 t3 t2 t1 t0
-+ p1 p1b p1d p1db p2 p2b p2d p2db sump3 sumn3 lemcas_int3_net
-xloop3 vdd vss sump3 sumn3 v3p v3n ib3 ibload3 vcmi vcm p1 p1b p2 p2b opened dm={dm} cm={cm}
+xint1 vdd vss inp inn v1p v1n refp refn vcmi vcm ib1 y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db cal_en
++ sump1 sumn1 gatep1 gaten1 cmcfb1 cmcota1 lemcas_int1
+xloop1 vdd vss sump1 sumn1 gatep1 gaten1 cmcfb1 cmcota1 v1p v1n ibload1 vcmi vcm opened dm={dm} cm={cm}
+xint2 vdd vss v1p v1n v2p v2n refp refn vcmi vcm ib2 y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db
++ sump2 sumn2 gatep2 gaten2 cmcfb2 cmcota2 lemcas_int2
+xloop2 vdd vss sump2 sumn2 gatep2 gaten2 cmcfb2 cmcota2 v2p v2n ibload2 vcmi vcm opened dm={dm} cm={cm}
+xint3 vdd vss v2p v2n v3p v3n refp refn vcmi vcm ib3 y1 y1b t6 t5 t4 t3 t2 t1 t0
++ p1 p1b p1d p1db p2 p2b p2d p2db sump3 sumn3 gatep3 gaten3 cmcfb3 cmcota3 lemcas_int3
+xloop3 vdd vss sump3 sumn3 gatep3 gaten3 cmcfb3 cmcota3 v3p v3n ibload3 vcmi vcm opened dm={dm} cm={cm}
 xquant vdd vss v2p v2n tap7 tap7 strobe q1 q1b lemcas_latch
 xflash vdd vss v3p v3n refp refn strobe f6 f5 f4 f3 f2 f1 f0 tap6 tap7 tap8 lemcas_flash
 .ends chain
@@ -98,13 +98,13 @@ xintegratecm vdd 0 refp refn chain phase=0 dm=0 cm=1
 run
 
 * sample phase, integrator 1
-let loop = -(v(xsample.sump1) - v(xsample.sumn1)) / (v(xsample.xloop1.gatep) - v(xsample.xloop1.gaten))
+let loop = -(v(xsample.sump1) - v(xsample.sumn1)) / (v(xsample.gatep1) - v(xsample.gaten1))
 let loop_db = db(loop)
 let loop_angle = cph(loop) * 180 / pi
 meas ac unity_sample1 when loop_db=0 cross=1
 meas ac angle_sample1 find loop_angle at=unity_sample1
 let margin_sample1 = 180 + angle_sample1
-let cmloop = -v(xsamplecm.xloop1.cmcnet) / v(xsamplecm.xloop1.cmcota)
+let cmloop = -v(xsamplecm.cmcfb1) / v(xsamplecm.cmcota1)
 let cm_db = db(cmloop)
 let cm_angle = cph(cmloop) * 180 / pi
 meas ac cm_unity_sample1 when cm_db=0 cross=1
@@ -112,13 +112,13 @@ meas ac cm_angle_sample1 find cm_angle at=cm_unity_sample1
 let cm_margin_sample1 = 180 + cm_angle_sample1
 
 * sample phase, integrator 2
-let loop = -(v(xsample.sump2) - v(xsample.sumn2)) / (v(xsample.xloop2.gatep) - v(xsample.xloop2.gaten))
+let loop = -(v(xsample.sump2) - v(xsample.sumn2)) / (v(xsample.gatep2) - v(xsample.gaten2))
 let loop_db = db(loop)
 let loop_angle = cph(loop) * 180 / pi
 meas ac unity_sample2 when loop_db=0 cross=1
 meas ac angle_sample2 find loop_angle at=unity_sample2
 let margin_sample2 = 180 + angle_sample2
-let cmloop = -v(xsamplecm.xloop2.cmcnet) / v(xsamplecm.xloop2.cmcota)
+let cmloop = -v(xsamplecm.cmcfb2) / v(xsamplecm.cmcota2)
 let cm_db = db(cmloop)
 let cm_angle = cph(cmloop) * 180 / pi
 meas ac cm_unity_sample2 when cm_db=0 cross=1
@@ -126,13 +126,13 @@ meas ac cm_angle_sample2 find cm_angle at=cm_unity_sample2
 let cm_margin_sample2 = 180 + cm_angle_sample2
 
 * sample phase, integrator 3
-let loop = -(v(xsample.sump3) - v(xsample.sumn3)) / (v(xsample.xloop3.gatep) - v(xsample.xloop3.gaten))
+let loop = -(v(xsample.sump3) - v(xsample.sumn3)) / (v(xsample.gatep3) - v(xsample.gaten3))
 let loop_db = db(loop)
 let loop_angle = cph(loop) * 180 / pi
 meas ac unity_sample3 when loop_db=0 cross=1
 meas ac angle_sample3 find loop_angle at=unity_sample3
 let margin_sample3 = 180 + angle_sample3
-let cmloop = -v(xsamplecm.xloop3.cmcnet) / v(xsamplecm.xloop3.cmcota)
+let cmloop = -v(xsamplecm.cmcfb3) / v(xsamplecm.cmcota3)
 let cm_db = db(cmloop)
 let cm_angle = cph(cmloop) * 180 / pi
 meas ac cm_unity_sample3 when cm_db=0 cross=1
@@ -140,13 +140,13 @@ meas ac cm_angle_sample3 find cm_angle at=cm_unity_sample3
 let cm_margin_sample3 = 180 + cm_angle_sample3
 
 * integrate phase, integrator 1
-let loop = -(v(xintegrate.sump1) - v(xintegrate.sumn1)) / (v(xintegrate.xloop1.gatep) - v(xintegrate.xloop1.gaten))
+let loop = -(v(xintegrate.sump1) - v(xintegrate.sumn1)) / (v(xintegrate.gatep1) - v(xintegrate.gaten1))
 let loop_db = db(loop)
 let loop_angle = cph(loop) * 180 / pi
 meas ac unity_integrate1 when loop_db=0 cross=1
 meas ac angle_integrate1 find loop_angle at=unity_integrate1
 let margin_integrate1 = 180 + angle_integrate1
-let cmloop = -v(xintegratecm.xloop1.cmcnet) / v(xintegratecm.xloop1.cmcota)
+let cmloop = -v(xintegratecm.cmcfb1) / v(xintegratecm.cmcota1)
 let cm_db = db(cmloop)
 let cm_angle = cph(cmloop) * 180 / pi
 meas ac cm_unity_integrate1 when cm_db=0 cross=1
@@ -154,13 +154,13 @@ meas ac cm_angle_integrate1 find cm_angle at=cm_unity_integrate1
 let cm_margin_integrate1 = 180 + cm_angle_integrate1
 
 * integrate phase, integrator 2
-let loop = -(v(xintegrate.sump2) - v(xintegrate.sumn2)) / (v(xintegrate.xloop2.gatep) - v(xintegrate.xloop2.gaten))
+let loop = -(v(xintegrate.sump2) - v(xintegrate.sumn2)) / (v(xintegrate.gatep2) - v(xintegrate.gaten2))
 let loop_db = db(loop)
 let loop_angle = cph(loop) * 180 / pi
 meas ac unity_integrate2 when loop_db=0 cross=1
 meas ac angle_integrate2 find loop_angle at=unity_integrate2
 let margin_integrate2 = 180 + angle_integrate2
-let cmloop = -v(xintegratecm.xloop2.cmcnet) / v(xintegratecm.xloop2.cmcota)
+let cmloop = -v(xintegratecm.cmcfb2) / v(xintegratecm.cmcota2)
 let cm_db = db(cmloop)
 let cm_angle = cph(cmloop) * 180 / pi
 meas ac cm_unity_integrate2 when cm_db=0 cross=1
@@ -168,13 +168,13 @@ meas ac cm_angle_integrate2 find cm_angle at=cm_unity_integrate2
 let cm_margin_integrate2 = 180 + cm_angle_integrate2
 
 * integrate phase, integrator 3
-let loop = -(v(xintegrate.sump3) - v(xintegrate.sumn3)) / (v(xintegrate.xloop3.gatep) - v(xintegrate.xloop3.gaten))
+let loop = -(v(xintegrate.sump3) - v(xintegrate.sumn3)) / (v(xintegrate.gatep3) - v(xintegrate.gaten3))
 let loop_db = db(loop)
 let loop_angle = cph(loop) * 180 / pi
 meas ac unity_integrate3 when loop_db=0 cross=1
 meas ac angle_integrate3 find loop_angle at=unity_integrate3
 let margin_integrate3 = 180 + angle_integrate3
-let cmloop = -v(xintegratecm.xloop3.cmcnet) / v(xintegratecm.xloop3.cmcota)
+let cmloop = -v(xintegratecm.cmcfb3) / v(xintegratecm.cmcota3)
 let cm_db = db(cmloop)
 let cm_angle = cph(cmloop) * 180 / pi
 meas ac cm_unity_integrate3 when cm_db=0 cross=1

@@ -1,9 +1,9 @@
 * lemcas_int3 last-stage integrator
 
-* switches and capacitors
-* The amplifier sits outside this level so that the loop and noise benches can open its loop.
-.subckt lemcas_int3_net vdd vss inp inn outp outn refp refn vcmi vcm y1 y1b t6 t5 t4 t3 t2 t1 t0 p1
-+ p1b p1d p1db p2 p2b p2d p2db sump sumn
+* Summing nodes, amplifier gates and both sides of cmc are separate ports, joined by the level
+* above, as in lemcas_int1.
+.subckt lemcas_int3 vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b t6 t5 t4 t3 t2 t1 t0 p1
++ p1b p1d p1db p2 p2b p2d p2db sump sumn gatep gaten cmcfb cmcota
 
 * y1 branch, 7 Cu3 for g3' = 1/2
 xyinp inp ybotp p1d p1db vdd vss lemcas_tg wn=4u wp=8u
@@ -126,13 +126,8 @@ cwsump sump vss 10f
 cwsumn sumn vss 10f
 cwoutp outp vss 30f
 cwoutn outn vss 30f
-.ends lemcas_int3_net
 
-* whole integrator
-.subckt lemcas_int3 vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b t6 t5 t4 t3 t2 t1 t0 p1
-+ p1b p1d p1db p2 p2b p2d p2db
-xnet vdd vss inp inn outp outn refp refn vcmi vcm y1 y1b t6 t5 t4 t3 t2 t1 t0 p1 p1b p1d p1db p2
-+ p2b p2d p2db sump sumn lemcas_int3_net
-xota vdd vss sump sumn outp outn ib cmc vbcm lemcas_ota
-xcmfb vdd vss outp outn vcm vbcm cmc p1 p1b p2 p2b lemcas_cmfb
+* amplifier and common-mode feedback
+xota vdd vss gatep gaten outp outn ib cmcota vbcm lemcas_ota
+xcmfb vdd vss outp outn vcm vbcm cmcfb p1 p1b p2 p2b lemcas_cmfb
 .ends lemcas_int3

@@ -8,10 +8,11 @@ xbias vdd vss ib1 ib2 ib3 vcmi vcm lemcas_bias
 xclock vdd vss clk p1 p1b p1d p1db p2 p2b p2d p2db strobe lemcas_clockgen
 
 * first stage
+* each integrator's summing nodes and cmc are joined here, by net name
 xint1 vdd vss inp inn v1p v1n refp refn vcmi vcm ib1 y1 y1b
-+ p1 p1b p1d p1db p2 p2b p2d p2db cal_en lemcas_int1
++ p1 p1b p1d p1db p2 p2b p2d p2db cal_en sum1p sum1n sum1p sum1n cmc1 cmc1 lemcas_int1
 xint2 vdd vss v1p v1n v2p v2n refp refn vcmi vcm ib2 y1 y1b
-+ p1 p1b p1d p1db p2 p2b p2d p2db lemcas_int2
++ p1 p1b p1d p1db p2 p2b p2d p2db sum2p sum2n sum2p sum2n cmc2 cmc2 lemcas_int2
 xquant vdd vss v2p v2n thp thn strobe y1 y1b lemcas_latch
 
 * threshold select
@@ -31,7 +32,8 @@ xthndown tap8 dithn ditherb dither vdd vss lemcas_tg wn=1u wp=2u
 
 * second stage
 xint3 vdd vss v2p v2n v3p v3n refp refn vcmi vcm ib3 y1 y1b
-+ t6 t5 t4 t3 t2 t1 t0 p1 p1b p1d p1db p2 p2b p2d p2db lemcas_int3
++ t6 t5 t4 t3 t2 t1 t0 p1 p1b p1d p1db p2 p2b p2d p2db sum3p sum3n sum3p sum3n cmc3 cmc3
++ lemcas_int3
 xflash vdd vss v3p v3n refp refn strobe t6 t5 t4 t3 t2 t1 t0 tap6 tap7 tap8 lemcas_flash
 
 * wire estimates
