@@ -6,18 +6,34 @@
 .subckt lemcas_int1 vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db p2 p2b
 + p2d p2db cal_en sump sumn gatep gaten cmcfb cmcota
 
-* calibration select
-* cal_en steers the sampled node between the input and vcm, so the clocked switch stays ungated
-xcalinvp calb cal_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcalinvn calb cal_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sampling clocks
+* cal_en picks which bootstrapped switch p1d closes: the input pair in normal operation, the
+* short across the bottom plates in calibration.
+xcalinvp calb cal_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcalinvn calb cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinnandpa inclkb p1d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinnandpb inclkb calb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinnandna inclkb p1d innand vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stacked pair as strong as the inverter
+xinnandnb innand calb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xininvp inclk inclkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xininvn inclk inclkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcalnandpa calclkb p1d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcalnandpb calclkb cal_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcalnandna calclkb p1d calnand vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcalnandnb calnand cal_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcalinvclkp calclk calclkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcalinvclkn calclk calclkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input path, two 16u/32u gates in series
-xinselp inp selp calb cal_en vdd vss lemcas_tg wn=4u wp=8u mult=4
-xinseln inn seln calb cal_en vdd vss lemcas_tg wn=4u wp=8u mult=4
-xcalselp vcm selp cal_en calb vdd vss lemcas_tg wn=4u wp=8u mult=4
-xcalseln vcm seln cal_en calb vdd vss lemcas_tg wn=4u wp=8u mult=4
-xsampp selp botp p1d p1db vdd vss lemcas_tg wn=4u wp=8u mult=4
-xsampn seln botn p1d p1db vdd vss lemcas_tg wn=4u wp=8u mult=4
+* input sampling
+xinputp vdd vss inp botp inclk inclkb lemcas_bootsw w=6u ; 0.5 ns with Cs1 at ss -40 C
+xinputn vdd vss inn botn inclk inclkb lemcas_bootsw w=6u
+
+* calibration short
+* The short joins the two bottom plates instead of taking each to vcm. A bootstrapped switch
+* draws its gate charge from its signal side every cycle, and two of them on vcm pulled the
+* bias block's 50 kohm divider down by 30 mV, which would move every common mode during the
+* calibration. The plates leave p2 at refp and refn, so the short settles at their mean, vdd/2.
+xcalshort vdd vss botp botn calclk calclkb lemcas_bootsw w=6u
 
 * reference path
 * y1 steers each side to its reference, the p2d switch connects it

@@ -6,16 +6,19 @@
 + p2d p2db sump sumn gatep gaten cmcfb cmcota
 
 * v1 branch, g2 = 1
-xsigp inp sigbotp p1d p1db vdd vss lemcas_tg wn=4u wp=8u mult=2
-xsign inn sigbotn p1d p1db vdd vss lemcas_tg wn=4u wp=8u mult=2
-xsigcmp vcm sigbotp p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=2
-xsigcmn vcm sigbotn p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=2
+* v1 spans 0.29 to 0.79 V, so it is sampled through bootstrapped switches. The return to vcm
+* stays on wide gates, because a bootstrapped switch would draw its gate charge from the bias
+* block's high-impedance vcm every cycle.
+xsigp vdd vss inp sigbotp p1d p1db lemcas_bootsw w=2u ; 0.5 kohm, 0.6 ns with Cs2 at ss -40 C
+xsign vdd vss inn sigbotn p1d p1db lemcas_bootsw w=2u
+xsigcmp vcm sigbotp p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=8 ; 2.2 kohm at vcm, ss -40 C
+xsigcmn vcm sigbotn p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=8
 xcsigp topp sigbotp cap_cmim w=28.22u l=28.22u ; Cs2 = 1.2 pF for kT/C
 xcsign topn sigbotn cap_cmim w=28.22u l=28.22u
 
 * y1 branch, g2' = 1/2
-xdcmp vcm dacbotp p1d p1db vdd vss lemcas_tg wn=4u wp=8u
-xdcmn vcm dacbotn p1d p1db vdd vss lemcas_tg wn=4u wp=8u
+xdcmp vcm dacbotp p1d p1db vdd vss lemcas_tg wn=4u wp=8u mult=4 ; 4.5 kohm at vcm, 2.7 ns with 0.6 pF
+xdcmn vcm dacbotn p1d p1db vdd vss lemcas_tg wn=4u wp=8u mult=4
 xrefap refp dacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=2
 xrefbp refn dacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=2
 xrefan refn dacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=2
