@@ -117,6 +117,9 @@ set clockb = ( xint1.inclkb xint1.inclkb xint1.calclkb p1db p1db )
 let gs = vector(50) * 0
 let gd = vector(50) * 0
 let ds = vector(50) * 0
+let switch_gs = 0
+let switch_gd = 0
+let switch_ds = 0
 let base = 0
 foreach k 1 2 3 4 5
   set i = $inst[$k]
@@ -163,10 +166,17 @@ foreach k 1 2 3 4 5
   let gd[base+9] = vecmax(abs(v($cb) - v({$i}.clamp)) * late)
   let ds[base+9] = vecmax(abs(v({$i}.clamp)) * late)
 
+  let switch_gs = (switch_gs + gs[base] + abs(switch_gs - gs[base])) / 2
+  let switch_gd = (switch_gd + gd[base] + abs(switch_gd - gd[base])) / 2
+  let switch_ds = (switch_ds + ds[base] + abs(switch_ds - ds[base])) / 2
   let base = base + 10
 end
 let boot_vgs_max_v = vecmax(gs)
 let boot_vgd_max_v = vecmax(gd)
 let boot_vds_max_v = vecmax(ds)
+let boot_switch_vgs_max_v = switch_gs
+let boot_switch_vgd_max_v = switch_gd
+let boot_switch_vds_max_v = switch_ds
 print boot_vgs_max_v boot_vgd_max_v boot_vds_max_v
+print boot_switch_vgs_max_v boot_switch_vgd_max_v boot_switch_vds_max_v
 .endc

@@ -1,0 +1,19 @@
+# lemcas_bootsw design failures
+
+## Device voltages above vdd at the clock edges
+
+The first cut of the cell kept the switch's own gate-drain voltage within vdd, because its gate rises over about 2 ns. Its helper devices did not. The switch bench read 1.57 V gate-source, 1.66 V gate-drain and 1.66 V drain-source at ff, 1.32 V, -40 C (schematic). Three effects added up at each edge:
+
+- The long pass device (0.5u/1.5u) coupled the fall of its control node into the gate, which went 0.19 V below ground as the switch closed.
+- The control node discharged into the bottom plate when the switch closed. The plates carry little capacitance to ground, so the bottom plate and the top plate jumped by 0.15 V.
+- The cascode source of the gate reset floated, so the cascode saw the whole gate voltage less one threshold at ff and was pulled below ground as the reset opened.
+
+The pass device is now 0.15u/0.45u with the same ratio. A 75 fF capacitor holds the bottom plate, a 10 fF capacitor from the control node to the bottom plate damps the clock edge, and a small PMOS holds the cascode source at vdd while the switch is closed. The cascode is 4 um and the reset 0.5 um, so the gate falls with the cascode source. The worst figures fell to 1.37 V gate-source, 1.37 V gate-drain and 1.36 V drain-source at ff, -40 C. They are short spikes of a few tens of ps on the helper devices. The clock lines themselves overshoot vdd by 20 to 40 mV at their edges, so a gate driven from them reads about 1.36 V. The signal switch stays at vdd or below.
+
+## vcm loaded by bootstrapped switches
+
+A bootstrapped switch draws its gate charge from its signal side every cycle and returns it to ground. Two 2 um switches on a copy of the bias block's vcm divider (100 kohm a side, 2 pF) pulled it from 0.54 V to 0.510 V at ss, -40 C, and from 0.66 V to 0.610 V at ff, -40 C (probe deck, schematic). The calibration short of int1 therefore joins the two bottom plates rather than taking each to vcm, and int2 returns its v1 branch to vcm and samples vcm on its DAC branch through transmission gates sized for 3 ns.
+
+## Operating point did not converge
+
+While the switch is closed, its gate and top plate have no DC path, so the operating point depends on leakage. After the changes above, the transient operating point of the switch and int1_step decks failed at ss_cold with "timestep too small", and single changes of one device's size moved it between converging and failing. Two diode-connected 0.15u/4u NMOS devices from the gate to the bottom plate now bound the gate in DC. They conduct only near vdd across them, and at ff, 85 C the gate's level fell by about 40 mV at 10 um length and by 0.12 V at 2 um (probe deck). Lengths of 3 to 5 um converged at ss_cold, 2 um too, 6 and 10 um did not. The margin is small, so an rshunt option for the whole configuration would be the sturdier cure.
