@@ -69,15 +69,27 @@ acancel [clk_d rst_n_d y1_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d zero_d zero_d zer
 acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 ybit11 ybit12 ybit13 ybit14 ybit15 ybit16 ybit17]
 + [yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17] cancel_out
 
-* integrators start at zero
+* integrators start at zero, latches in a definite state
+* A decision taken at the operating point with the set-reset latches balanced would follow
+* the solver's rounding, so y1 starts low and the flash holds a count of three.
 .ic v(xdut.v1p)={vdd/2} v(xdut.v1n)={vdd/2} v(xdut.v2p)={vdd/2} v(xdut.v2n)={vdd/2}
 + v(xdut.v3p)={vdd/2} v(xdut.v3n)={vdd/2}
 + v(xdut.sum1p)=0.3 v(xdut.sum1n)=0.3 v(xdut.sum2p)=0.3 v(xdut.sum2n)=0.3
 + v(xdut.sum3p)=0.3 v(xdut.sum3n)=0.3
+.ic v(xdut.xquant.q_latch)=0 v(xdut.xquant.qb_latch)={vdd}
+.ic v(xdut.xflash.xcmp0.q_latch)={vdd} v(xdut.xflash.xcmp0.qb_latch)=0
+.ic v(xdut.xflash.xcmp1.q_latch)={vdd} v(xdut.xflash.xcmp1.qb_latch)=0
+.ic v(xdut.xflash.xcmp2.q_latch)={vdd} v(xdut.xflash.xcmp2.qb_latch)=0
+.ic v(xdut.xflash.xcmp3.q_latch)=0 v(xdut.xflash.xcmp3.qb_latch)={vdd}
+.ic v(xdut.xflash.xcmp4.q_latch)=0 v(xdut.xflash.xcmp4.qb_latch)={vdd}
+.ic v(xdut.xflash.xcmp5.q_latch)=0 v(xdut.xflash.xcmp5.qb_latch)={vdd}
+.ic v(xdut.xflash.xcmp6.q_latch)=0 v(xdut.xflash.xcmp6.qb_latch)={vdd}
 
-* KLU and a relaxed reltol run this deck about twice as fast
-.options reltol=3e-4 klu
-.tran 0.5n {cycles*period}
+* solver settings
+* Each setting was accepted against a tight-tolerance run of 16 cycles at tt and ss_cold.
+* A 1 ns step limit held v1 within 20 uV of the tight run at tt, where 2 ns left 61 uV, at no cost.
+.options reltol=3e-4 chgtol=1e-13 abstol=1e-10 vntol=1e-5 klu
+.tran 0.5n {cycles*period} 0 1n
 
 .control
 save vcm y1 t0 t1 t2 t3 t4 t5 t6 yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17 xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n vsup vrefps vrefns vvdd#branch vrefp#branch vrefn#branch
