@@ -10,8 +10,9 @@
 .include $ROOT/circuits/lemcas_int2.spice
 
 .param period=62.5n
-.param cycles=11
+.param cycles=14
 .param calstart={8*period-10n}
+.param fullstart={11*period-10n}
 
 * supply and references
 vvdd vsup 0 {vdd}
@@ -21,10 +22,10 @@ rrefp vrefps refp 50
 vrefn vrefns 0 {vdd/2-0.2}
 rrefn vrefns refn 50
 
-* input held at vdd/2
-vinp inps 0 {vdd/2}
+* input at vdd/2, then at full scale for the last three cycles
+vinp inps 0 pwl(0 {vdd/2} {fullstart} {vdd/2} {fullstart+0.3n} {vdd/2+0.2})
 rinp inps inp 50
-vinn inns 0 {vdd/2}
+vinn inns 0 pwl(0 {vdd/2} {fullstart} {vdd/2} {fullstart+0.3n} {vdd/2-0.2})
 rinn inns inn 50
 
 * clock, high in the second half of each period
@@ -37,8 +38,8 @@ ry1 y1s y1 200
 vy1b y1bs 0 pulse({vdd} 0 {period+3n} 0.3n 0.3n {period-0.3n} {2*period})
 ry1b y1bs y1b 200
 
-* calibration for the last three cycles
-vcal cals 0 pwl(0 0 {calstart} 0 {calstart+0.3n} {vdd})
+* calibration for three cycles
+vcal cals 0 pwl(0 0 {calstart} 0 {calstart+0.3n} {vdd} {fullstart} {vdd} {fullstart+0.3n} 0)
 rcal cals cal_en 200
 
 * both integrators with their bias and clocks, int2 loads int1 as in the modulator
