@@ -17,3 +17,16 @@ A bootstrapped switch draws its gate charge from its signal side every cycle and
 ## Operating point did not converge
 
 While the switch is closed, its gate and top plate have no DC path, so the operating point depends on leakage. After the changes above, the transient operating point of the switch and int1_step decks failed at ss_cold with "timestep too small", and single changes of one device's size moved it between converging and failing. Two diode-connected 0.15u/4u NMOS devices from the gate to the bottom plate now bound the gate in DC. They conduct only near vdd across them, and at ff, 85 C the gate's level fell by about 40 mV at 10 um length and by 0.12 V at 2 um (probe deck). Lengths of 3 to 5 um converged at ss_cold, 2 um too, 6 and 10 um did not. The margin is small, so an rshunt option for the whole configuration would be the sturdier cure.
+
+## Results
+
+Figures are from the switch bench on the schematic at commit 508d8c8, with the first-cut amplifier. The peaks cover every device of the five bootstrapped switches of int1 and int2 after the first two cycles, with the input at vdd/2, in calibration and at full scale.
+
+| corner | temp | vdd | int1 error, mV | int2 error, mV | gate rise, ns | worst device, V | signal switch Vgs, Vgd, V |
+|---|---|---|---|---|---|---|---|
+| tt | 27 C | 1.20 | 0.00047 | 0.0020 | 1.84 | 1.26 | 1.16, 1.16 |
+| ss_cold | -40 C | 1.08 | 0.00063 | 0.076 | 2.48 | 1.28 | 1.07, 1.06 |
+| ff_hot | 85 C | 1.32 | 0.00030 | 0.00057 | 1.50 | 1.36 | 1.25, 1.24 |
+| ff_hot | -40 C | 1.32 | 0.00051 | 0.00069 | 1.15 | 1.37 | 1.27, 1.26 |
+
+At ss_cold the worst device is the gate-reset cascode of the int1 input switch at full scale, 1.28 V drain-source for a few tens of ps as the switch opens, because the reset pulls the cascode source down faster than the cascode can discharge the gate. The gate rise is read from 10 % to 90 % of the gate's swing. A holder now lifts the gate to about vdd less a threshold quickly, so the 1.15 ns at ff, -40 C is shorter than three time constants of the 6 um switch with Cs1 and 50 ohm (about 1.4 ns), while the slow part above the threshold keeps the switch's own gate-drain voltage at 1.26 V.
