@@ -27,6 +27,7 @@ int1 samples its input through bootstrapped NMOS switches (lemcas_bootsw), whose
 | run | netlist | deck | sndr_db | cpu_s |
 |---|---|---|---|---|
 | first-cut CI record | commit a689573 | first cut | 39.1 | |
-| modulator, ss_cold, -40 C | commit d35c449 | modulator.sp of 66e899c with lemcas_bootsw included | 70.2 | 3571 |
+| modulator, ss_cold, -40 C | commit d35c449, first cut of lemcas_bootsw | modulator.sp of 66e899c with lemcas_bootsw included | 70.2 | 3571 |
+| modulator, ss_cold, -40 C | commit 1f668a3 | modulator.sp of b4999ff, the faster solver settings, with lemcas_bootsw included | 71.4 | 1882 |
 
-The second run also read int1_peak_v 0.296 V, power_mw 0.870 and output common-mode errors of -1.8, 3.8 and 3.1 mV for int1 to int3 (schematic, first-cut amplifier).
+Both runs are on the schematic with the first-cut amplifier. The last one also read int1_peak_v 0.296 V, power_mw 0.871 and output common-mode errors of -2.4, 3.9 and 3.1 mV for int1 to int3. int3 still samples v2 through transmission gates, and 71.4 dB shows no loss from them at ss_cold.
