@@ -1,6 +1,7 @@
 * branch weights of int1 and int2 from their own capacitors
 
 .include $ROOT/circuits/lemcas_tg.spice
+.include $ROOT/circuits/lemcas_bootsw.spice
 .include $ROOT/circuits/lemcas_ota.spice
 .include $ROOT/circuits/lemcas_cmfb.spice
 .include $ROOT/circuits/lemcas_bias.spice

@@ -1,6 +1,7 @@
 * LEMCAS int1 settling, 0.4 V differential input step against y1 low
 
 .include $ROOT/circuits/lemcas_tg.spice
+.include $ROOT/circuits/lemcas_bootsw.spice
 .include $ROOT/circuits/lemcas_ota.spice
 .include $ROOT/circuits/lemcas_cmfb.spice
 .include $ROOT/circuits/lemcas_bias.spice

@@ -1,6 +1,7 @@
 * LEMCAS modulator at -6 dBFS, 187.5 kHz, 32 + 256 cycles
 
 .include $ROOT/circuits/lemcas_tg.spice
+.include $ROOT/circuits/lemcas_bootsw.spice
 .include $ROOT/circuits/lemcas_ota.spice
 .include $ROOT/circuits/lemcas_cmfb.spice
 .include $ROOT/circuits/lemcas_bias.spice

@@ -1,6 +1,7 @@
 * LEMCAS loop stability of the three integrators in both phases
 
 .include $ROOT/circuits/lemcas_tg.spice
+.include $ROOT/circuits/lemcas_bootsw.spice
 .include $ROOT/circuits/lemcas_ota.spice
 .include $ROOT/circuits/lemcas_cmfb.spice
 .include $ROOT/circuits/lemcas_bias.spice
