@@ -14,6 +14,9 @@
 * bench-only DC servos reach them through 1e12 H chokes to give an operating point. Chokes and
 * behavioural sources are noiseless and open at every frequency of the spectrum. The servo takes
 * the integrator's replica voltage by its inner name, vbcm.
+* The summing nodes are also held to vcmi through 1 Gohm without noise. A floating node turns
+* gate leakage into a spectrum that rises as 1/f^2, and 1 Gohm stays far above the node's own
+* impedance in band (about 10 Mohm at 1 kHz), so the loop is unchanged there.
 .subckt closed vss sum1 sum2 cmc outp outn vbcm vcmi vcm
 bservop servop vss v = v(vcmi) - (v(outp) - v(outn)) / 2
 bservon servon vss v = v(vcmi) + (v(outp) - v(outn)) / 2
@@ -21,6 +24,8 @@ bservoc servoc vss v = v(vbcm) + (v(outp) + v(outn)) / 2 - v(vcm)
 lchokep servop sum1 1e12
 lchoken servon sum2 1e12
 lchokec servoc cmc 1e12
+rhold1 sum1 vcmi 1G noisy=0
+rhold2 sum2 vcmi 1G noisy=0
 .ends closed
 
 * integrating phase
@@ -70,14 +75,13 @@ xquant vdd 0 v2p v2n tap7 tap7 strobe q1 q1b lemcas_latch
 xflash vdd 0 v3p v3n refp refn strobe f6 f5 f4 f3 f2 f1 f0 tap6 tap7 tap8 lemcas_flash
 
 .control
-set wr_singlescale
-set wr_vecnames
+set filetype=ascii
 
-* spectra at the differential outputs
-noise v(v1p,v1n) vrefp dec 20 1 10G
+* spectra at the differential outputs, with each device's own sources
+noise v(v1p,v1n) vrefp dec 10 1 10G 1
 setplot noise1
-wrdata noise_int1.txt onoise_spectrum
-noise v(v2p,v2n) vrefp dec 20 1 10G
+write noise_int1.raw
+noise v(v2p,v2n) vrefp dec 10 1 10G 1
 setplot noise3
-wrdata noise_int2.txt onoise_spectrum
+write noise_int2.raw
 .endc

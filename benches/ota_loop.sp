@@ -94,6 +94,10 @@ xintegratecm vdd 0 refp refn chain phase=0 dm=0 cm=1
 
 .ac dec 40 1k 10G
 
+* Twelve boosted amplifiers and their idle copies lose the operating point at ff, -40 C with
+* the default iteration limit. More iterations and 1 Tohm from every node to ground find it.
+.options itl1=500 rshunt=1e12
+
 .control
 run
 

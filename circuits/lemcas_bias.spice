@@ -3,9 +3,13 @@
 .subckt lemcas_bias vdd vss ib1 ib2 ib3 vcmi vcm
 
 * constant-gm core
+* The core resistor is silicided poly (rsil) rather than rppd. Its resistance rises about as
+* fast as absolute temperature, which cancels the kT/q rise of a weak-inversion constant-gm
+* current, so the OTA currents stay within 4 % from -40 C to 85 C. With rppd the int1 tail fell
+* to 0.63 times its typical value at ss_cold and slewed too slowly to settle in 24 ns.
 xmn1 vn vn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion unit
 xmn2 vpb vn rs vss sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; eight units, so the current is set by R
-xr1 rs vss vss rppd w=0.5u l=64u b=0
+xr1 rs vss vss rsil w=0.5u l=2375u b=0 ; 33 kohm at tt, 7 ohm a square
 xmp1 vn vpb vdd vdd sg13_lv_pmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
 xmp2 vpb vpb vdd vdd sg13_lv_pmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
 
@@ -15,9 +19,9 @@ xmsu2 su vn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xmsu3 vpb su vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the pmos gate down from the zero-current state
 
 * current outputs
-xmo1 ib1 vpb vdd vdd sg13_lv_pmos w=9u l=2u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; 6.5 uA for int1
-xmo2 ib2 vpb vdd vdd sg13_lv_pmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u ; 3.6 uA for int2
-xmo3 ib3 vpb vdd vdd sg13_lv_pmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u ; 3.6 uA for int3
+xmo1 ib1 vpb vdd vdd sg13_lv_pmos w=10u l=2u ng=10 as=2.04p ad=1.7p ps=15.08u pd=13.4u ; 7.4 uA for int1
+xmo2 ib2 vpb vdd vdd sg13_lv_pmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u ; 3.7 uA, int2 at half the current of int1
+xmo3 ib3 vpb vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=4.36u pd=2.34u ; 1.5 uA, int3 at a fifth
 
 * vcmi from a quarter of the supply
 xrc1 vdd c1 vss rppd w=1u l=38u b=0

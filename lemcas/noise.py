@@ -10,59 +10,118 @@ BANDWIDTH = 500e3
 FLICKER_FROM = 1e3
 
 # capacitors and weights of the coefficient table
-CS1 = 1.6e-12
-CF1 = 6.4e-12
-CS2 = 0.8e-12
-CDAC2 = 0.4e-12
-CF2 = 0.8e-12
+CS1 = 3.2e-12
+CF1 = 12.8e-12
+CS2 = 1.2e-12
+CDAC2 = 0.6e-12
+CF2 = 1.2e-12
 G1 = 0.25
 
-# summing-node parasitics, mostly the OTA input pair's gate, an estimate until extraction
-CP1 = 0.25e-12
-CP2 = 0.25e-12
+# Summing-node parasitics, mostly the OTA input pair's gate (0.5 pF at tt from the operating
+# point) and the wire estimate, until the layout is extracted
+CP1 = 0.55e-12
+CP2 = 0.55e-12
+
+# Device noise sources as the kit's PSP and r3_cmc models name them in a .noise summary.
+# The gate-to-source and gate-to-drain leakage shot noise (igs, igd) and the junction shot
+# noise are left out. In the switched circuit they integrate over one clock period only, while
+# a continuous .noise run integrates them on the summing node and reads a 1/f^2 rise.
+WHITE_SOURCES = ("idid", "ididedge", "igig", "rbulk", "rdrain", "rgate", "rjund", "rjuns",
+                 "rsource", "rwell", "body thermal noise", "end 1 resistance thermal noise",
+                 "end 2 resistance thermal noise")
+FLICKER_SOURCES = ("flicker", "body 1/f noise")
+LEAKAGE_SOURCES = ("igs", "igd", "ibs", "ibd", "end 1 parasitic shot noise",
+                   "end 2 parasitic shot noise")
 
 
 class NoiseError(ValueError):
     pass
 
 
-def read_spectrum(path):
-    """Frequency and output noise density (V/sqrt(Hz)) from a two-column ngspice wrdata file."""
+def read_raw(path):
+    """Names and values (one row a frequency) of an ASCII ngspice raw file."""
     try:
-        rows = [line.split() for line in open(path).read().splitlines() if line.strip()]
+        text = open(path).read()
     except OSError as error:
         raise NoiseError(f"cannot read {path}: {error.strerror}") from None
-    if rows and not _numbers(rows[0]):
-        rows = rows[1:]
-    if len(rows) < 10:
-        raise NoiseError(f"{path} holds {len(rows)} rows of noise data, too few for a spectrum")
-    for number, row in enumerate(rows, 1):
-        if len(row) < 2 or not _numbers(row[:2]):
-            raise NoiseError(f"{path}: row {number} is not two numbers: {' '.join(row)[:60]}")
-    data = np.array([[float(row[0]), float(row[1])] for row in rows])
-    frequency, density = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data)) or np.any(density < 0) or np.any(np.diff(frequency) <= 0):
-        raise NoiseError(f"{path}: frequencies must rise and densities be finite and positive")
-    return frequency, density
-
-
-def _numbers(words):
+    head, found, body = text.partition("Values:")
+    if not found:
+        raise NoiseError(f"{path} holds no Values section")
+    lines = head.splitlines()
     try:
-        [float(word) for word in words]
+        count = int(_field(lines, "No. Variables"))
+        points = int(_field(lines, "No. Points"))
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split("\t")[2] for index in range(count)]
+    except (ValueError, IndexError):
+        raise NoiseError(f"{path} has a garbled header") from None
+    words = body.split()
+    if len(words) != points * (count + 1):
+        raise NoiseError(f"{path} holds {len(words)} numbers where {points * (count + 1)} were announced")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
     except ValueError:
-        return False
-    return True
+        raise NoiseError(f"{path} holds a value that is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise NoiseError(f"{path} has its points out of order")
+    values = table[:, 1:]
+    if names[0] != "frequency" or points < 10:
+        raise NoiseError(f"{path} is not a noise spectrum of at least 10 points")
+    if not np.all(np.isfinite(values)) or np.any(values[:, 1:] < 0) or np.any(np.diff(values[:, 0]) <= 0):
+        raise NoiseError(f"{path}: frequencies must rise and densities be finite and positive")
+    return names, values
 
 
-def split_flicker(frequency, density, lower=FLICKER_FROM, upper=100e3):
-    """White floor and flicker coefficient K of S(f) = W + K / f, fitted from lower to upper."""
-    low = (frequency >= lower) & (frequency <= upper)
-    if np.count_nonzero(low) < 3:
-        raise NoiseError(f"the spectrum needs three points from {lower:g} Hz to {upper:g} Hz to separate flicker noise")
-    power = density[low] ** 2
-    design = np.column_stack([np.ones(np.count_nonzero(low)), 1 / frequency[low]])
-    (white, flicker), *_ = np.linalg.lstsq(design, power, rcond=None)
-    return max(white, 0.0), max(flicker, 0.0)
+def _field(lines, key):
+    for line in lines:
+        if line.startswith(key + ":"):
+            return line.split(":", 1)[1]
+    raise ValueError(key)
+
+
+def amplifier_spectra(names, values, amplifier, pair=("xmp1", "xmp2")):
+    """Output noise power densities (V^2/Hz) of one amplifier's own devices, by kind.
+
+    amplifier is the instance path of the OTA, such as xint1.xota. Returns the frequency and a
+    dict with white, flicker and leakage spectra of all its devices and the white spectrum of
+    its input pair alone.
+    """
+    prefix = f"onoise_n.{amplifier}."
+    frequency = values[:, 0]
+    spectra = {kind: np.zeros_like(frequency) for kind in ("white", "flicker", "leakage", "pair_white")}
+    sources = sorted(WHITE_SOURCES + FLICKER_SOURCES + LEAKAGE_SOURCES, key=len, reverse=True)
+    own = [name for name in names if name.startswith(prefix)]
+    found = 0
+    for column, name in enumerate(names):
+        if not name.startswith(prefix):
+            continue
+        source = next((source for source in sources if name.endswith("_" + source)), None)
+        if source is None:
+            # a device's own total, whose sources follow it
+            if any(other.startswith(name + "_") for other in own):
+                continue
+            raise NoiseError(f"unknown noise source in {name}")
+        device = name[len(prefix):-len(source) - 1]
+        power = values[:, column] ** 2
+        if source in WHITE_SOURCES:
+            spectra["white"] += power
+            if device.split(".")[0] in pair:
+                spectra["pair_white"] += power
+        elif source in FLICKER_SOURCES:
+            spectra["flicker"] += power
+        else:
+            spectra["leakage"] += power
+        found += 1
+    if not found:
+        raise NoiseError(f"the spectrum holds no device contributions under {amplifier}")
+    if not np.any(spectra["pair_white"] > 0):
+        raise NoiseError(f"the input pair {', '.join(pair)} of {amplifier} makes no white noise")
+    return frequency, spectra
+
+
+def shaping(frequency, weight, sample_rate=SAMPLE_RATE):
+    """|1 - z^-1|^2 / weight^2 on the unit circle, the path of int2's noise to the input."""
+    return (2 * np.sin(np.pi * frequency / sample_rate)) ** 2 / weight ** 2
 
 
 def shaping_gain(oversampling, weight):
@@ -72,19 +131,15 @@ def shaping_gain(oversampling, weight):
     return (edge - math.sin(edge)) * 2 / math.pi / weight ** 2
 
 
-def integrator_terms(frequency, density, oversampling, flicker_from=FLICKER_FROM, bandwidth=BANDWIDTH):
-    """White output variance and in-band flicker variance at the output.
-
-    Both start at flicker_from. Below it the bench's spectrum rises faster than 1/f, and
-    that part lies outside the signal band.
-    """
-    if bandwidth <= flicker_from:
-        raise NoiseError("the flicker band must start below the signal band")
-    _, flicker = split_flicker(frequency, density, flicker_from)
-    kept = frequency >= flicker_from
-    white_density = np.clip(density[kept] ** 2 - flicker / frequency[kept], 0, None)
-    white = np.trapezoid(white_density, frequency[kept])
-    return white, flicker * math.log(bandwidth / flicker_from)
+def in_band(frequency, power, weight=None, lower=FLICKER_FROM, upper=BANDWIDTH):
+    """Integral of a power density over the signal band, optionally shaped by int2's path."""
+    if not lower < upper:
+        raise NoiseError("the band must start below its upper edge")
+    kept = (frequency >= lower) & (frequency <= upper)
+    if np.count_nonzero(kept) < 3:
+        raise NoiseError(f"the spectrum needs three points from {lower:g} Hz to {upper:g} Hz")
+    density = power[kept] if weight is None else power[kept] * shaping(frequency[kept], weight)
+    return np.trapezoid(density, frequency[kept])
 
 
 def charge_referral(sampling, feedback, parasitic, others=0.0):
@@ -98,28 +153,33 @@ def charge_referral(sampling, feedback, parasitic, others=0.0):
     return feedback / (feedback + total) * total / sampling
 
 
+def noise_factor(frequency, spectra):
+    """White noise of all the amplifier's devices over that of its input pair alone."""
+    return np.trapezoid(spectra["white"], frequency) / np.trapezoid(spectra["pair_white"], frequency)
+
+
 def input_noise(first, second, temperature_c, sample_rate=SAMPLE_RATE, bandwidth=BANDWIDTH):
     """Components and total of the in-band input-referred noise, in V^2.
 
-    first and second are (frequency, density) at the differential outputs of int1 and int2
-    in their integrating phase. White noise folds evenly up to half the clock rate, so only
-    its in-band share counts. Flicker noise already lies in band and is taken whole.
+    first and second are (frequency, spectra) of int1's and int2's amplifiers, at their
+    differential outputs in the integrating phase. White noise folds evenly up to half the
+    clock rate, so only its in-band share counts, while flicker noise already lies in band.
+    int2's noise reaches the input through (1 - z^-1) / g1. Switch noise is the kT/C terms.
     """
     oversampling = sample_rate / (2 * bandwidth)
     kt = BOLTZMANN * (temperature_c + 273.15)
-    shaped = shaping_gain(oversampling, G1)
-
-    white1, flicker1 = integrator_terms(*first, oversampling)
-    white2, flicker2 = integrator_terms(*second, oversampling)
     refer1 = charge_referral(CS1, CF1, CP1) ** 2
     refer2 = charge_referral(CS2, CF2, CP2, CDAC2) ** 2
+    frequency1, spectra1 = first
+    frequency2, spectra2 = second
+
     terms = {
         "int1_ktc": 4 * kt / (CS1 * oversampling),
-        "int1_white": white1 * refer1 / oversampling,
-        "int1_flicker": flicker1 * refer1,
-        "int2_ktc": 4 * kt * (CS2 + CDAC2) / CS2 ** 2 * shaped,
-        # int2 flicker is shaped too, and is bounded here by the band average of the shaping
-        "int2_ota": (white2 * shaped + flicker2 * shaped * oversampling) * refer2,
+        "int1_white": np.trapezoid(spectra1["white"], frequency1) * refer1 / oversampling,
+        "int1_flicker": in_band(frequency1, spectra1["flicker"], upper=bandwidth) * refer1,
+        "int2_ktc": 4 * kt * (CS2 + CDAC2) / CS2 ** 2 * shaping_gain(oversampling, G1),
+        "int2_white": np.trapezoid(spectra2["white"], frequency2) * refer2 * shaping_gain(oversampling, G1),
+        "int2_flicker": in_band(frequency2, spectra2["flicker"], G1, upper=bandwidth) * refer2,
     }
     terms["total"] = sum(terms.values())
     return terms

@@ -1,4 +1,4 @@
-"""Noise estimate from integrator spectra."""
+"""Noise estimate from the amplifiers' own device contributions."""
 
 import math
 import os
@@ -12,87 +12,151 @@ import pytest
 from lemcas import noise
 
 ROOT = Path(__file__).resolve().parent.parent
-FREQUENCY = np.logspace(0, 9, 901)
+FREQUENCY = np.logspace(0, 9, 91)
 
 
-def spectrum(white=0.0, flicker=0.0):
-    return FREQUENCY, np.sqrt(white + flicker / FREQUENCY)
+def raw_text(columns, frequency=FREQUENCY):
+    """An ASCII ngspice raw file holding a noise summary: name -> density (V/sqrt(Hz))."""
+    names = ["frequency"] + list(columns)
+    rows = [frequency] + [np.broadcast_to(density, frequency.shape) for density in columns.values()]
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(frequency)):
+        lines.append(f" {point}\t{rows[0][point]:.15e}")
+        lines += [f"\t{row[point]:.15e}" for row in rows[1:]]
+    return "\n".join(lines) + "\n"
 
 
-def write(path, frequency, density):
-    path.write_text("frequency onoise\n" + "".join(f"{f:.9e} {d:.9e}\n" for f, d in zip(frequency, density)))
+def amplifier(path="xint1.xota", pair=0.0, sink=0.0, flicker=0.0, leak=0.0):
+    """Contributions of a small amplifier: white power per device, flicker K of S = K/f."""
+    base = f"onoise_n.{path}"
+    return {
+        f"{base}.xmp1.nsg13_lv_pmos": np.sqrt(pair / 2 + flicker / FREQUENCY),
+        f"{base}.xmp1.nsg13_lv_pmos_idid": math.sqrt(pair / 2),
+        f"{base}.xmp2.nsg13_lv_pmos_idid": math.sqrt(pair / 2),
+        f"{base}.xmp2.nsg13_lv_pmos_igs": np.sqrt(leak / FREQUENCY ** 2),
+        f"{base}.xmn1.nsg13_lv_nmos_idid": math.sqrt(sink),
+        f"{base}.xmn1.nsg13_lv_nmos_flicker": np.sqrt(flicker / FREQUENCY),
+        f"{base}.xmn1.nsg13_lv_nmos_igig": 0.0,
+        f"onoise_n.xint3.xota.xmn1.nsg13_lv_nmos_idid": 1.0,
+        "onoise_spectrum": 1.0,
+    }
 
 
-def test_white_noise_counts_its_in_band_share():
-    print("white floor of 1e-16 V^2/Hz up to 1 GHz")
-    terms = noise.input_noise(spectrum(white=1e-16), spectrum(), 27)
-    expected = 1e-16 * (1e9 - 1e3) / 16 * noise.charge_referral(noise.CS1, noise.CF1, noise.CP1) ** 2
-    assert terms["int1_white"] == pytest.approx(expected, rel=1e-3)
-    assert terms["int1_flicker"] == pytest.approx(0, abs=expected * 1e-6)
+def spectra(tmp_path, name="int1.raw", **kind):
+    path = tmp_path / name
+    path.write_text(raw_text(amplifier(**kind)))
+    return noise.amplifier_spectra(*noise.read_raw(path), "xint1.xota")
 
 
-def test_flicker_noise_is_not_divided_by_the_oversampling_ratio():
-    print("flicker coefficient 1e-12 V^2, counted from 1 kHz to 500 kHz")
-    terms = noise.input_noise(spectrum(flicker=1e-12), spectrum(), 27)
+def test_sources_are_sorted_by_kind(tmp_path):
+    print("white from idid of every device, flicker apart, gate leakage and other amplifiers left out")
+    frequency, parts = spectra(tmp_path, pair=2e-16, sink=3e-16, flicker=1e-12, leak=1e-6)
+    assert parts["white"] == pytest.approx(np.full_like(frequency, 5e-16), rel=1e-9)
+    assert parts["pair_white"] == pytest.approx(np.full_like(frequency, 2e-16), rel=1e-9)
+    assert parts["flicker"] == pytest.approx(1e-12 / frequency, rel=1e-9)
+    assert parts["leakage"] == pytest.approx(1e-6 / frequency ** 2, rel=1e-9)
+
+
+def test_noise_factor_is_all_devices_over_the_pair(tmp_path):
+    frequency, parts = spectra(tmp_path, pair=2e-16, sink=6e-16)
+    assert noise.noise_factor(frequency, parts) == pytest.approx(4.0, rel=1e-6)
+    frequency, parts = spectra(tmp_path, pair=6e-16, sink=2e-16)
+    assert noise.noise_factor(frequency, parts) == pytest.approx(4 / 3, rel=1e-6)
+
+
+def test_white_noise_counts_its_in_band_share(tmp_path):
+    print("white floor of 1e-16 V^2/Hz up to 1 GHz, a sixteenth of it in band")
+    first = spectra(tmp_path, pair=1e-16)
+    second = spectra(tmp_path, "int2.raw", pair=1e-30)
+    terms = noise.input_noise(first, second, 27)
     refer = noise.charge_referral(noise.CS1, noise.CF1, noise.CP1) ** 2
-    assert terms["int1_flicker"] == pytest.approx(1e-12 * math.log(500) * refer, rel=1e-3)
+    assert terms["int1_white"] == pytest.approx(1e-16 * (1e9 - 1) / 16 * refer, rel=1e-6)
+    assert terms["int1_flicker"] == 0
 
 
-def test_doubled_density_reads_four_times_the_power():
-    single = noise.input_noise(spectrum(1e-16, 1e-12), spectrum(1e-16, 1e-12), 85)
-    double = noise.input_noise(spectrum(4e-16, 4e-12), spectrum(4e-16, 4e-12), 85)
-    for name in ("int1_white", "int1_flicker", "int2_ota"):
-        assert double[name] == pytest.approx(4 * single[name], rel=1e-6)
+def test_flicker_noise_is_taken_whole_over_the_band(tmp_path):
+    print("flicker coefficient 1e-12 V^2, counted from 1 kHz to 500 kHz")
+    first = spectra(tmp_path, pair=1e-30, flicker=1e-12)
+    terms = noise.input_noise(first, first, 27)
+    refer = noise.charge_referral(noise.CS1, noise.CF1, noise.CP1) ** 2
+    assert terms["int1_flicker"] == pytest.approx(1e-12 * math.log(500) * refer, rel=0.01)
 
 
-def test_ktc_terms_match_hand_figures():
-    print("kT/C of int1 at 85 C is about 28 uVrms, int2 about 22 uVrms")
-    terms = noise.input_noise(spectrum(1e-30), spectrum(1e-30), 85)
-    assert math.sqrt(terms["int1_ktc"]) * 1e6 == pytest.approx(27.8, rel=0.01)
-    assert math.sqrt(terms["int2_ktc"]) * 1e6 == pytest.approx(21.8, rel=0.02)
-    cold = noise.input_noise(spectrum(1e-30), spectrum(1e-30), -40)
+def test_flicker_of_int2_is_shaped():
+    print("K/f times |1 - z^-1|^2 / g1^2 integrates to about K 2 pi^2 (f2^2 - f1^2) / (fs g1)^2")
+    frequency = np.logspace(3, math.log10(500e3), 2001)
+    shaped = noise.in_band(frequency, 1e-12 / frequency, noise.G1)
+    expected = 1e-12 * 2 * math.pi ** 2 * (500e3 ** 2 - 1e3 ** 2) / (16e6 * noise.G1) ** 2
+    assert shaped == pytest.approx(expected, rel=0.02)
+    assert shaped < noise.in_band(frequency, 1e-12 / frequency)
+
+
+def test_ktc_terms_match_hand_figures(tmp_path):
+    print("kT/C of int1 at 85 C is 19.7 uVrms (Cs1 = 3.2 pF), int2 17.8 uVrms (Cs2 = 1.2 pF, 0.6 pF DAC)")
+    quiet = spectra(tmp_path, pair=1e-30)
+    terms = noise.input_noise(quiet, quiet, 85)
+    assert math.sqrt(terms["int1_ktc"]) * 1e6 == pytest.approx(19.66, rel=0.005)
+    assert math.sqrt(terms["int2_ktc"]) * 1e6 == pytest.approx(17.81, rel=0.005)
+    cold = noise.input_noise(quiet, quiet, -40)
     assert cold["int1_ktc"] < terms["int1_ktc"]
+
+
+def test_doubled_density_reads_four_times_the_power(tmp_path):
+    single = spectra(tmp_path, pair=1e-16, flicker=1e-12)
+    double = spectra(tmp_path, "double.raw", pair=4e-16, flicker=4e-12)
+    once = noise.input_noise(single, single, 85)
+    twice = noise.input_noise(double, double, 85)
+    for name in ("int1_white", "int1_flicker", "int2_white", "int2_flicker"):
+        assert twice[name] == pytest.approx(4 * once[name], rel=1e-6)
 
 
 def test_charge_referral_of_int1():
     print("with no parasitic, int1 output noise refers to the input through Cf / (Cf + Cs)")
-    assert noise.charge_referral(1.6e-12, 6.4e-12, 0) == pytest.approx(0.8)
-    assert noise.charge_referral(1.6e-12, 6.4e-12, 0.25e-12) > 0.8
+    assert noise.charge_referral(3.2e-12, 12.8e-12, 0) == pytest.approx(0.8)
+    assert noise.charge_referral(3.2e-12, 12.8e-12, 0.5e-12) > 0.8
     print("int2 adds its DAC capacitor to the charge at the node")
-    assert noise.charge_referral(0.8e-12, 0.8e-12, 0, 0.4e-12) == pytest.approx(0.4 / 1.0 * 1.5)
-
-
-def test_spectrum_below_the_band_is_left_out():
-    print("a steep rise below 1 kHz does not reach the flicker or white terms")
-    steep = FREQUENCY, np.sqrt(1e-16 + 1e-12 / FREQUENCY + 1e-9 / FREQUENCY ** 3)
-    plain = noise.input_noise(spectrum(1e-16, 1e-12), spectrum(), 27)
-    rising = noise.input_noise(steep, spectrum(), 27)
-    assert rising["int1_flicker"] == pytest.approx(plain["int1_flicker"], rel=0.02)
-    assert rising["int1_white"] == pytest.approx(plain["int1_white"], rel=0.02)
+    assert noise.charge_referral(1.2e-12, 1.2e-12, 0, 0.6e-12) == pytest.approx(1.2 / 3.0 * 1.5)
 
 
 def test_shaping_gain_of_int2_path():
     assert noise.shaping_gain(16, 0.25) == pytest.approx(0.01285, rel=0.01)
 
 
-def test_total_is_the_sum():
-    terms = noise.input_noise(spectrum(3e-16, 2e-12), spectrum(5e-16, 1e-12), 85)
+def test_total_is_the_sum(tmp_path):
+    first = spectra(tmp_path, pair=3e-16, flicker=2e-12)
+    second = spectra(tmp_path, "int2.raw", pair=5e-16, flicker=1e-12)
+    terms = noise.input_noise(first, second, 85)
     parts = sum(value for name, value in terms.items() if name != "total")
     assert terms["total"] == pytest.approx(parts)
 
 
+def test_unknown_source_and_absent_amplifier_fail(tmp_path):
+    columns = amplifier(pair=1e-16)
+    columns["onoise_n.xint1.xota.xmn1.nsg13_lv_nmos_mystery"] = 1e-9
+    path = tmp_path / "odd.raw"
+    path.write_text(raw_text(columns))
+    with pytest.raises(noise.NoiseError, match="mystery"):
+        noise.amplifier_spectra(*noise.read_raw(path), "xint1.xota")
+    path.write_text(raw_text(amplifier(pair=1e-16)))
+    with pytest.raises(noise.NoiseError, match="xint2.xota"):
+        noise.amplifier_spectra(*noise.read_raw(path), "xint2.xota")
+
+
 def test_missing_and_garbled_spectra_fail(tmp_path):
     with pytest.raises(noise.NoiseError):
-        noise.read_spectrum(tmp_path / "absent.txt")
-    empty = tmp_path / "empty.txt"
-    empty.write_text("")
-    with pytest.raises(noise.NoiseError):
-        noise.read_spectrum(empty)
-    garbled = tmp_path / "garbled.txt"
-    write(garbled, *spectrum(1e-16))
-    garbled.write_text(garbled.read_text().replace("e-08", "x-08", 3))
-    with pytest.raises(noise.NoiseError):
-        noise.read_spectrum(garbled)
+        noise.read_raw(tmp_path / "absent.raw")
+    good = raw_text(amplifier(pair=1e-16))
+    for name, text in (("empty.raw", ""),
+                       ("short.raw", good[: len(good) // 2]),
+                       ("word.raw", good.replace("e-09", "x-09", 1)),
+                       ("header.raw", good.replace("No. Points: 91", "No. Points: many"))):
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(noise.NoiseError):
+            noise.read_raw(path)
 
 
 def run_post(folder, temperature="85"):
@@ -101,18 +165,23 @@ def run_post(folder, temperature="85"):
                           capture_output=True, text=True)
 
 
-def test_post_script_prints_the_total(tmp_path):
-    write(tmp_path / "noise_int1.txt", *spectrum(1e-16, 1e-12))
-    write(tmp_path / "noise_int2.txt", *spectrum(1e-16, 1e-12))
+def test_post_script_prints_each_term_and_the_total(tmp_path):
+    (tmp_path / "noise_int1.raw").write_text(raw_text(amplifier(pair=1e-16, sink=2e-16, flicker=1e-12)))
+    (tmp_path / "noise_int2.raw").write_text(raw_text(amplifier("xint2.xota", pair=1e-16, flicker=1e-12)))
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    expected = noise.input_noise(spectrum(1e-16, 1e-12), spectrum(1e-16, 1e-12), 85)["total"]
-    assert float(figures["inband_uvrms"]) == pytest.approx(math.sqrt(expected) * 1e6, rel=1e-3)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    first = noise.amplifier_spectra(*noise.read_raw(tmp_path / "noise_int1.raw"), "xint1.xota")
+    second = noise.amplifier_spectra(*noise.read_raw(tmp_path / "noise_int2.raw"), "xint2.xota")
+    expected = noise.input_noise(first, second, 85)
+    assert figures["inband_uvrms"] == pytest.approx(math.sqrt(expected["total"]) * 1e6, rel=1e-3)
+    assert figures["int1_white_uvrms"] == pytest.approx(math.sqrt(expected["int1_white"]) * 1e6, rel=1e-3)
+    assert figures["int1_noise_factor"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["int2_noise_factor"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_post_script_fails_without_its_spectra(tmp_path):
-    write(tmp_path / "noise_int1.txt", *spectrum(1e-16))
+    (tmp_path / "noise_int1.raw").write_text(raw_text(amplifier(pair=1e-16)))
     done = run_post(tmp_path)
     assert done.returncode != 0
-    assert "noise_int2.txt" in done.stderr
+    assert "noise_int2.raw" in done.stderr
