@@ -3,16 +3,27 @@
 .include circuits/lemcas_bias.spice
 .include circuits/lemcas_ota.spice
 
-* supply and bias, ib1 into a diode like the int1 amplifier
+* supply and bias, each block on its own current probe
 vsup vdd 0 {vdd}
-xbias vdd 0 ib1 ib2 ib3 vcmi vcm lemcas_bias
-xload1 ib1 ib1 0 0 sg13_lv_nmos w=22u l=2u ng=4 as=4.4p ad=3.3p ps=12.4u pd=6.6u
+vprobeb vdd vddb 0
+vprobe1 vdd vdd1 0
+vprobe2 vdd vdd2 0
+vprobe3 vdd vdd3 0
+xbias vddb 0 ib1 ib2 ib3 vcmi vcm lemcas_bias
+
+* int1 amplifier at balance, for its supply current
+xota1 vdd1 0 inp1 inn1 outp1 outn1 ib1 cmc1 vbcm1 lemcas_ota
+bcmfb1 cmc1 0 v = v(vbcm1) + (v(outp1) + v(outn1)) / 2 - v(vcm)
+bservop1 servop1 0 v = v(vcmi) - (v(outp1) - v(outn1)) / 2
+bservon1 servon1 0 v = v(vcmi) + (v(outp1) - v(outn1)) / 2
+lchokep1 servop1 inp1 1e9
+lchoken1 servon1 inn1 1e9
 
 * One amplifier on each bias, each held at its own target vod by a DC servo through 1 GH
 * chokes, with a 10 Hz test signal through 1 F as in ota_dc. The switched-capacitor CMFB is
 * replaced by its DC equivalent, cmc at vbcm plus the output common-mode error.
 .param vod2=0 vod3=0
-xota2 vdd 0 inp2 inn2 outp2 outn2 ib2 cmc2 vbcm2 lemcas_ota
+xota2 vdd2 0 inp2 inn2 outp2 outn2 ib2 cmc2 vbcm2 lemcas_ota
 cloadp2 outp2 0 1.5p
 cloadn2 outn2 0 1.5p
 bcmfb2 cmc2 0 v = v(vbcm2) + (v(outp2) + v(outn2)) / 2 - v(vcm)
@@ -26,7 +37,7 @@ btestn2 testn2 0 v = -v(test2) / 2
 ccouplep2 testp2 inp2 1
 ccouplen2 testn2 inn2 1
 
-xota3 vdd 0 inp3 inn3 outp3 outn3 ib3 cmc3 vbcm3 lemcas_ota
+xota3 vdd3 0 inp3 inn3 outp3 outn3 ib3 cmc3 vbcm3 lemcas_ota
 cloadp3 outp3 0 1p
 cloadn3 outn3 0 1p
 bcmfb3 cmc3 0 v = v(vbcm3) + (v(outp3) + v(outn3)) / 2 - v(vcm)
@@ -82,8 +93,16 @@ foreach step -4 -3 -2 -1 0 1 2 3 4
     end
   end
 
-  * saturation voltage and effective overdrive at balance
+  * saturation voltage and effective overdrive at balance, and the supply currents
   if $step = 0
+    let bias_ma = vprobeb#branch * 1e3
+    let int1_ota_ma = vprobe1#branch * 1e3
+    let int2_ota_ma = vprobe2#branch * 1e3
+    let int3_ota_ma = vprobe3#branch * 1e3
+    echo "bias_ma = $&bias_ma"
+    echo "int1_ota_ma = $&int1_ota_ma"
+    echo "int2_ota_ma = $&int2_ota_ma"
+    echo "int3_ota_ma = $&int3_ota_ma"
     foreach amplifier 2 3
       foreach device mn1 mnc1
         let vdsat = @n.xota{$amplifier}.x{$device}.nsg13_lv_nmos[vdss]

@@ -79,10 +79,11 @@ xcfn15 sump outn cap_cmim w=23.04u l=23.04u
 xcfn16 sump outn cap_cmim w=23.04u l=23.04u
 
 * output load
-* 0.8 pF a side lowers the sampling-phase loop bandwidth, where the feedback factor is near 1
-* and the load is light, to hold 60 degrees at ss_cold and ff_hot.
-xcloadp outp vss cap_cmim w=23.04u l=23.04u
-xcloadn outn vss cap_cmim w=23.04u l=23.04u
+* 1.2 pF a side lowers the sampling-phase loop bandwidth, where the feedback factor is near 1
+* and the load is light, to hold 60 degrees at ss_cold, -40 C, where the flat bias current gives
+* the highest gm.
+xcloadp outp vss cap_cmim w=28.2u l=28.2u
+xcloadn outn vss cap_cmim w=28.2u l=28.2u
 
 * wire estimates
 cwbotp botp vss 30f

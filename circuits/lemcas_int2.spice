@@ -35,6 +35,12 @@ xsumn topn sump p2 p2b vdd vss lemcas_tg wn=6u wp=1u
 xcfp sumn outp cap_cmim w=28.22u l=28.22u
 xcfn sump outn cap_cmim w=28.22u l=28.22u
 
+* output load
+* 1.5 pF a side narrows the band of the amplifier noise that int2 holds at the end of p2, where
+* only the latch and switch drains load it.
+xcloadp outp vss cap_cmim w=31.5u l=31.5u
+xcloadn outn vss cap_cmim w=31.5u l=31.5u
+
 * wire estimates
 cwbotp sigbotp vss 15f
 cwbotn sigbotn vss 15f

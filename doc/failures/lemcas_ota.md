@@ -23,3 +23,36 @@ At ff_hot, with a feedback factor of 0.95 into 1.5 pF, the booster loop peaked n
 ## Booster lock-up after a full-scale step
 
 A full-scale int1 step kicks the summing nodes 0.36 V apart at the start of p2, the input pair switches fully and one fold node rises. Its booster then pulled the cascode gate to ground, and the 5 uA booster load recharged it so slowly that the cascode stayed off for about 10 ns, and the 0.2 V step overshot to +0.83 V (int1_step, schematic, tt, -40 C). A diode between each booster and its cascode gate now keeps the gate near 0.35 V, and the booster load is doubled. int1 now settles in 16.9 ns at tt and 24.8 ns at ss_cold, -40 C, but the gain at 85 C fell to 51.4 dB at ff_hot and the int1 sampling-phase margin to 45.6 degrees at ff_hot, -40 C (CI run, schematic), so the booster needs another pass.
+
+## PMOS-input boosters in triode
+
+The redesign first gave each NMOS cascode a five-transistor booster with a PMOS pair that compared the fold node with vrefn. The pair's sources sit a Vsg above the fold node and its output, the cascode gate, sits a Vgs above it, so the output device had 0.1 V or less of drain voltage. The boosters gained 3 to 8 and the amplifier 45 to 50 dB at balance (scratch sweep of ota_dc with an ideal 6.65 uA ib, ss, 1.08 V, 85 C). Each booster is now an NMOS pair with a PMOS mirror, and matched PMOS followers lift the fold node and the reference by the same Vsg into its input range.
+
+## Short loads without a booster
+
+With 0.5 um loads and a plain 0.5 um PMOS cascode the amplifier read 52.1 dB at balance and 49.3 dB at +-0.5 V (same scratch sweep). The loads are now 1 um long at 0.44 uA/um, the cascodes 400u/0.3u, and vbpc puts the load drains about 30 mV above their Vdsat. The lowest ota_dc gain is now 56.4 dB (schematic, ss_cold, 85 C).
+
+## Booster mirror squeezing its pair
+
+A 2u/3u mirror, chosen for a small noise current, raised the mirror's Vsg until the diode-side pair device ran at 16 mV of Vds at ss_cold. The pair was then unbalanced, the booster tail's noise no longer cancelled, and the white-noise factor at 1 MHz read 13.2 (noise, schematic, ff_hot, 85 C). A 4u/1.5u mirror keeps that device at 0.2 V at ss_cold and the factor at 1 MHz is 5.8.
+
+## Slewing at ss_cold with the rppd bias
+
+With rppd in the constant-gm core, ib1 at ss_cold was 0.63 times its typical value and int1 took 45.0 ns to settle at ss_cold, -40 C (int1_step, schematic). A full-scale step must move Cs1 times 0.43 V, 1.37 pC a side, with at most half the tail current a side, which is 9 ns at a 300 uA tail. The core now uses rsil, whose resistance rises with absolute temperature and cancels the kT/q rise of the weak-inversion current. ib1 moves by less than 4 % from -40 C to 85 C and by 0.81 times from tt to ss_cold, wcs.
+
+## Sampling-phase margin with a lighter load
+
+Cutting the int1 output load from 0.8 pF to 0.3 pF a side sped settling by about 1.5 ns at tt, but the flat bias gives the highest gm at -40 C and the int1 sampling-phase margin fell to 55.9 degrees (ota_loop, schematic, ss_cold, -40 C), 57.7 degrees with 0.8 pF. With 1.2 pF it reads 61.2 degrees, and int1 settles 1.5 ns later at tt, 85 C (28.5 ns).
+
+## int1 settling at tt and ss_cold
+
+int1_settling is still missed. These attempts are int1_step runs on the schematic, in ns at -40 C and 85 C.
+
+| attempt | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | boosted amplifier, rppd bias, 0.8 pF int1 load | 28.8, 25.9 | 45.0, 37.8 | not run |
+| 2 | 0.3 pF int1 load, booster tails at 20 uA | 27.0, 24.5 | not run | not run |
+| 3 | rsil bias core, flat current | 22.2, 27.0 | 38.7, 40.6 | 17.1, 21.2 |
+| 4 | 1.2 pF int1 load for the sampling-phase margin | 24.6, 28.5 | 40.7, 43.4 | 16.5, 19.8 |
+
+At tt the amplifier slews for about 8 ns, because half the tail current must move 1.37 pC a side, and then settles with a time constant near 2.5 ns. At 85 C gm/Id is lower and the linear part takes longer. Doubling the booster tails changed nothing (27.4 ns against 27.0 ns at tt, 85 C), so the boosters do not set it. At ss_cold, -40 C the bottom plates of Cs1 still settle through the reference switches with a time constant of about 4.4 ns and stand 5.5 mV from their final value at 24 ns, so the amplifier follows a moving input. That part belongs to the reference switches. A faster int1 within 0.95 mA needs either a larger tail with less overhead or a smaller charge step per cycle.

@@ -7,3 +7,7 @@ The first version gave both sides of each opening their DC level through 1 Tohm 
 ## False instability from mixed test signals
 
 The next version drove the differential and the common-mode test signals in the same copy, and read -34.8 degrees for int1 in p2 (schematic, tt, -40 C). In p2 the int1 DAC branch sits at refp on one side and refn on the other, so its switches differ in resistance and turn the common-mode test signal into a differential one. Each copy now drives only one of the two signals. The network side of the opening also lacked the amplifier's gate capacitance, which made the common-mode feedback factor read about five times too high. An idle copy of lemcas_ota with its own bias block now loads the sum nodes and cmc, and the network-side DC paths are 10 Mohm so that its gate leakage cannot stall the operating point. The same int1 loop then read 82.0 degrees (ota_loop, schematic, tt, on the OTA before its booster change).
+
+## Operating point lost at ff, -40 C
+
+With the boosted amplifiers, twelve of them and their idle copies, the operating point failed at ff_hot, -40 C. Gmin and source stepping gave up and the transient operating point ran for more than 10 minutes before it was stopped. The deck now sets itl1=500 and rshunt=1e12, and the operating point converges in about 80 s. 1 Tohm to ground is negligible beside the 10 Mohm DC paths of the opening.
