@@ -11,7 +11,7 @@ vprobe2 vdd vdd2 0
 vprobe3 vdd vdd3 0
 xbias vddb 0 ib1 ib2 ib3 vcmi vcm lemcas_bias
 
-* int1 amplifier at balance, for its supply current
+* int1 amplifier at balance, for its supply current and input pair gm
 xota1 vdd1 0 inp1 inn1 outp1 outn1 ib1 cmc1 vbcm1 lemcas_ota
 bcmfb1 cmc1 0 v = v(vbcm1) + (v(outp1) + v(outn1)) / 2 - v(vcm)
 bservop1 servop1 0 v = v(vcmi) - (v(outp1) - v(outn1)) / 2
@@ -103,6 +103,8 @@ foreach step -4 -3 -2 -1 0 1 2 3 4
     echo "int1_ota_ma = $&int1_ota_ma"
     echo "int2_ota_ma = $&int2_ota_ma"
     echo "int3_ota_ma = $&int3_ota_ma"
+    let int1_gm_ms = @n.xota1.xmp1.nsg13_lv_pmos[gm] * 1e3
+    echo "int1_gm_ms = $&int1_gm_ms"
     foreach amplifier 2 3
       foreach device mn1 mnc1
         let vdsat = @n.xota{$amplifier}.x{$device}.nsg13_lv_nmos[vdss]
