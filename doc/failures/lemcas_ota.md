@@ -52,7 +52,7 @@ int1_settling is still missed. These attempts are int1_step runs on the schemati
 |---|---|---|---|---|
 | 1 | boosted amplifier, rppd bias, 0.8 pF int1 load | 28.8, 25.9 | 45.0, 37.8 | not run |
 | 2 | 0.3 pF int1 load, booster tails at 20 uA | 27.0, 24.5 | not run | not run |
-| 3 | rsil bias core, flat current | 22.2, 27.0 | 38.7, 40.6 | 17.1, 21.2 |
+| 3 | rsil bias core, flat current, still 0.3 pF | 22.2, 27.0 | 38.7, 40.6 | 17.1, 21.2 |
 | 4 | 1.2 pF int1 load for the sampling-phase margin | 24.6, 28.5 | 40.7, 43.4 | 16.5, 19.8 |
 
 At tt the amplifier slews for about 8 ns, because half the tail current must move 1.37 pC a side, and then settles with a time constant near 2.5 ns. At 85 C gm/Id is lower and the linear part takes longer. Doubling the booster tails changed nothing (27.4 ns against 27.0 ns at tt, 85 C), so the boosters do not set it. At ss_cold, -40 C the bottom plates of Cs1 still settle through the reference switches with a time constant of about 4.4 ns and stand 5.5 mV from their final value at 24 ns, so the amplifier follows a moving input. That part belongs to the reference switches. A faster int1 within 0.95 mA needs either a larger tail with less overhead or a smaller charge step per cycle.
