@@ -78,6 +78,12 @@ xloop1 vdd vss sump1 sumn1 gatep1 gaten1 cmcfb1 cmcota1 v1p v1n ibload1 vcmi vcm
 xint2 vdd vss v1p v1n v2p v2n refp refn vcmi vcm ib2 y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db
 + sump2 sumn2 gatep2 gaten2 cmcfb2 cmcota2 lemcas_int2
 xloop2 vdd vss sump2 sumn2 gatep2 gaten2 cmcfb2 cmcota2 v2p v2n ibload2 vcmi vcm opened dm={dm} cm={cm}
+* int2 samples v1 through bootstrapped switches, whose gate is lifted by a charge that no
+* operating point holds, so ngspice leaves it near 1 V and the switch almost open. Bench-only
+* sources put the gate a supply above v1 while p1d is high and at ground otherwise, as the
+* switch does in p1 and p2. Without them int1's sampling-phase loop lost int2's capacitor.
+bboot2p xint2.xsigp.gate vss v = {phase} * (v(v1p) + v(vdd))
+bboot2n xint2.xsign.gate vss v = {phase} * (v(v1n) + v(vdd))
 xint3 vdd vss v2p v2n v3p v3n refp refn vcmi vcm ib3 y1 y1b t6 t5 t4 t3 t2 t1 t0
 + p1 p1b p1d p1db p2 p2b p2d p2db sump3 sumn3 gatep3 gaten3 cmcfb3 cmcota3 lemcas_int3
 xloop3 vdd vss sump3 sumn3 gatep3 gaten3 cmcfb3 cmcota3 v3p v3n ibload3 vcmi vcm opened dm={dm} cm={cm}

@@ -117,3 +117,98 @@ datasheet.
        part by the oversampling ratio, and counts flicker from 1 kHz to 500 kHz whole.
      - tests/test_noise.py and the noise bench. Passing both parts to the model waits for the
        model, listed in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+A review of the first cut reran its OTA, switch and noise benches at the corners and timed
+short modulator runs, and a second reading of the revised plan checked it by hand. Their cases
+are R11 to R21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R11
+     - Transmission gates hardly conduct near vdd/2 at ss_cold (17.8 kohm at 0.54 V for a
+       4u/8u gate), so int1's input path left 5 to 17 mV near each zero crossing and the
+       modulator read 39.1 dB at ss_cold.
+     - serious
+     - int1 samples through lemcas_bootsw with no gate in series, and the calibration short is a
+       second bootstrapped switch. int2 samples v1 through bootstrapped switches, and its gates
+       at vcm are sized for 3 ns at ss_cold.
+     - switch bench at the three corners (own check), sndr_corners, crossings.
+       {R11}
+   * - R12
+     - The booster's level-shift diode put the booster in triode at ff, 85 C, and the gain fell
+       to 51.4 dB, with stack saturation voltages of 0.14 to 0.17 V at ss, 85 C.
+     - serious
+     - Each NMOS cascode has a booster amplifier, an NMOS pair against a fold-node reference
+       lifted by matched PMOS followers. The PMOS side has 1 um loads.
+     - ota_gain at every corner and both temperature ends. {R12}
+   * - R13
+     - The booster's unity-gain frequency sat on the loop crossover (45.6 deg at ff, -40 C), and
+       the sinks carried less than the tail, so a full-scale kick cut a cascode off (24.8 ns).
+     - serious
+     - Small booster input devices, sinks at 1.28 times the tail, 1.2 pF int1 output loads for
+       the sampling-phase margin.
+     - ota_stability and int1_settling at every corner. {R13}
+   * - R14
+     - Input noise read 91 to 124 uVrms: half of the OTA's white noise from loads, cascodes and
+       boosters, floating summing nodes in the noise deck, and switch noise counted twice.
+     - serious
+     - The noise deck holds the summing nodes through noiseless 1 Gohm and sums each device's
+       own white and flicker terms apart from kT/C. Cu1 is 0.8 pF, int2's capacitors 1.5 times
+       larger, and int1 and int2 carry output loads.
+     - input_noise at 85 C, with each contribution printed; tests/test_noise.py. {R14}
+   * - R15
+     - int2's OTA kept 62 dB over +-0.4 V but 38.9 dB over +-0.5 V at ss, -40 C, and ota_dc tested
+       int1's bias only.
+     - moderate
+     - The amplifier holds 55 dB over each integrator's own swing plus 0.1 V at its own bias.
+     - ota_bias at the three corners (own check, printed by CI). {R15}
+   * - R16
+     - The modulator run cost 11.7 s of CPU a cycle, an hour a corner and 65 minutes of CI, with
+       parallel subcircuit copies and a first decision taken at a metastable operating point.
+     - serious
+     - One kit device a side with m for every wide gate, solver settings accepted against a
+       tight-tolerance run, latches in a definite state at the start.
+     - cpu_s of every modulator run; doc/run_time.md. {R16}
+   * - R17
+     - The OTA rules did not fit 1.08 V for int2's swing, and a white-noise factor of 2 was out
+       of reach.
+     - serious
+     - Stack rule of 0.09 V at int2's bias printed by ota_bias, noise bought with capacitance.
+     - ota_bias, input_noise, int1_settling. {R17}
+   * - R18
+     - One 256-cycle reading scatters by about 2.9 dB, so a 3 dB agreement goal is decided by
+       chance.
+     - serious
+     - A lower-spread estimator and pooled transistor records at tt.
+     - Belongs to the behavioural model, which is not built yet (signoff/pending).
+   * - R19
+     - Running lemcas_cancel outside ngspice would leave logic that acts every cycle out of the
+       transistor run, and the timing was taken on a netlist without the new devices.
+     - serious
+     - lemcas_cancel stays co-simulated, every solver setting is accepted on v1 to v3 at every
+       phase end at tt and ss_cold, and the timing is repeated on the final netlist.
+     - doc/run_time.md and cpu_s. xtrtol was tried and rejected. {R19}
+   * - R20
+     - The drawn int1 could not enter the loop and noise benches, which opened the loop inside
+       the schematic.
+     - serious
+     - lemcas_int1 brings sump, sumn, gatep, gaten, cmcfb and cmcota out as ports, joined by
+       net name in the modulator and int1_step decks.
+     - ota_loop, noise, int1_step and modulator on the extraction. {R20}
+   * - R21
+     - A bootstrapped gate rising in a few hundred ps saw 1.5 to 1.6 V gate to drain at ff,
+       1.32 V.
+     - moderate
+     - The gate rises through a weak pass device over about 2 ns, and the switch bench prints
+       each device's peak voltages.
+     - switch bench at ff, -40 C and 85 C. {R21}

@@ -54,5 +54,11 @@ int1_settling is still missed. These attempts are int1_step runs on the schemati
 | 2 | 0.3 pF int1 load, booster tails at 20 uA | 27.0, 24.5 | not run | not run |
 | 3 | rsil bias core, flat current, still 0.3 pF | 22.2, 27.0 | 38.7, 40.6 | 17.1, 21.2 |
 | 4 | 1.2 pF int1 load for the sampling-phase margin | 24.6, 28.5 | 40.7, 43.4 | 16.5, 19.8 |
+| 5 | int1 reference and DAC gates doubled (mult 8) | not run | 36.1, 39.1 | not run |
+| 6 | as 5, with ib1 raised 1.4 times (int1 OTA near 1.26 mA) | 18.7, 22.0 | 30.4, 32.8 | not run |
 
 At tt the amplifier slews for about 8 ns, because half the tail current must move 1.37 pC a side, and then settles with a time constant near 2.5 ns. At 85 C gm/Id is lower and the linear part takes longer. Doubling the booster tails changed nothing (27.4 ns against 27.0 ns at tt, 85 C), so the boosters do not set it. At ss_cold, -40 C the bottom plates of Cs1 still settle through the reference switches with a time constant of about 4.4 ns and stand 5.5 mV from their final value at 24 ns, so the amplifier follows a moving input. That part belongs to the reference switches. A faster int1 within 0.95 mA needs either a larger tail with less overhead or a smaller charge step per cycle.
+
+Attempt 5 doubled the gates of int1's reference path. At ss_cold the bottom plates then stand 1.8 mV from their final value at 24 ns, against 5.5 mV, and settling gains about 4 ns, but the row is still missed by 12 to 15 ns. A probe of that run shows why (int1_step, schematic, ss_cold, -40 C): the summing nodes jump 0.28 V at the start of p2, Cf1 carries the kick to the outputs, which first move 0.21 V the wrong way, and the amplifier then slews about 0.4 V at 35 mV/ns before its linear settling starts near 12 ns.
+
+Attempt 6 kept attempt 5 and raised ib1 by 1.4 times. int1 then meets the row at tt (22.0 ns at 85 C) but still misses at ss_cold (32.8 ns at 85 C), and it costs two rows that are met without it: ota_gain falls to 54.7 dB at ss_cold, 85 C (ota_dc), and the int1 sampling-phase margin to 58.0 degrees at ss_cold, -40 C (ota_loop), because the stack's saturation voltages and the loop bandwidth both rise with the current. The design keeps the bias of attempt 4. Meeting 24 ns at ss_cold needs about 1.6 times the slew rate of attempt 4 without a wider loop bandwidth in p1. The next attempt would raise the tail current at a lower gm/Id of the input pair, with the sinks and the stack resized so that the gain at ss, 85 C holds, within the 0.3 mW left of the plan's power budget. It has not been made.

@@ -11,3 +11,7 @@ The next version drove the differential and the common-mode test signals in the 
 ## Operating point lost at ff, -40 C
 
 With the boosted amplifiers, twelve of them and their idle copies, the operating point failed at ff_hot, -40 C. Gmin and source stepping gave up and the transient operating point ran for more than 10 minutes before it was stopped. The deck now sets itl1=500 and rshunt=1e12, and the operating point converges in about 80 s. 1 Tohm to ground is negligible beside the 10 Mohm DC paths of the opening.
+
+## Bootstrapped switches open at the operating point
+
+Once int2 sampled v1 through lemcas_bootsw, the int1 sampling-phase margin fell from 70.6 to 56.8 degrees at tt, -40 C, and to 55.1 degrees at ff_hot, -40 C (ota_loop, schematic). The bootstrapped gate is lifted by charge on its boost capacitor, which an operating point does not hold, so ngspice left it at 1.03 V with the signal at 0.60 V and the switch almost open. int1's output then lost int2's 1.2 pF sampling capacitor at the loop crossover. Widening the int2 switch from 2 to 6 um changed nothing (56.9 degrees), which confirmed that the gate and not the size was the cause. Bench-only sources now hold int2's bootstrapped gates a supply above v1 in the sampling phase and at ground in the integrating phase, as the switch does in the transient. The int1 sampling-phase margin then reads 75.1 degrees at tt, -40 C, and 70.6 degrees at ff_hot, -40 C (ota_loop, schematic).
