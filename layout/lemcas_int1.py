@@ -1,0 +1,466 @@
+# lemcas_int1 layout
+
+import os
+import sys
+
+# Device table, flattened from the schematic. A device split into parts keeps its total width
+# and fingers, and netgen merges the parts again. Terminals are d g s b, or top bottom for cmim.
+DEVICES = """
+# name        model  w        l       ng  parts  terminals
+calinvp       pmos   2u       0.13u   1   1      calb cal_en vdd vdd
+calinvn       nmos   1u       0.13u   1   1      calb cal_en vss vss
+inselp.n      nmos   16u      0.13u   4   1      inp calb selp vss
+inselp.p      pmos   32u      0.13u   4   1      inp cal_en selp vdd
+inseln.n      nmos   16u      0.13u   4   1      inn calb seln vss
+inseln.p      pmos   32u      0.13u   4   1      inn cal_en seln vdd
+calselp.n     nmos   16u      0.13u   4   1      vcm cal_en selp vss
+calselp.p     pmos   32u      0.13u   4   1      vcm calb selp vdd
+calseln.n     nmos   16u      0.13u   4   1      vcm cal_en seln vss
+calseln.p     pmos   32u      0.13u   4   1      vcm calb seln vdd
+sampp.n       nmos   16u      0.13u   4   1      selp p1d botp vss
+sampp.p       pmos   32u      0.13u   4   1      selp p1db botp vdd
+sampn.n       nmos   16u      0.13u   4   1      seln p1d botn vss
+sampn.p       pmos   32u      0.13u   4   1      seln p1db botn vdd
+refap.n       nmos   16u      0.13u   4   1      refp y1 dacp vss
+refap.p       pmos   32u      0.13u   4   1      refp y1b dacp vdd
+refbp.n       nmos   16u      0.13u   4   1      refn y1b dacp vss
+refbp.p       pmos   32u      0.13u   4   1      refn y1 dacp vdd
+refan.n       nmos   16u      0.13u   4   1      refn y1 dacn vss
+refan.p       pmos   32u      0.13u   4   1      refn y1b dacn vdd
+refbn.n       nmos   16u      0.13u   4   1      refp y1b dacn vss
+refbn.p       pmos   32u      0.13u   4   1      refp y1 dacn vdd
+dacp.n        nmos   16u      0.13u   4   1      dacp p2d botp vss
+dacp.p        pmos   32u      0.13u   4   1      dacp p2db botp vdd
+dacn.n        nmos   16u      0.13u   4   1      dacn p2d botn vss
+dacn.p        pmos   32u      0.13u   4   1      dacn p2db botn vdd
+topp.n        nmos   8u       0.13u   1   1      topp p1 vcmi vss
+topp.p        pmos   1u       0.13u   1   1      topp p1b vcmi vdd
+topn.n        nmos   8u       0.13u   1   1      topn p1 vcmi vss
+topn.p        pmos   1u       0.13u   1   1      topn p1b vcmi vdd
+sump.n        nmos   8u       0.13u   1   1      topp p2 sumn vss
+sump.p        pmos   1u       0.13u   1   1      topp p2b sumn vdd
+sumn.n        nmos   8u       0.13u   1   1      topn p2 sump vss
+sumn.p        pmos   1u       0.13u   1   1      topn p2b sump vdd
+ota.mbn       nmos   6u       0.5u    1   1      ib ib vss vss
+ota.mbp       nmos   6u       0.5u    1   1      vbp ib vss vss
+ota.mpd       pmos   8u       0.5u    1   1      pd vbp vdd vdd
+ota.mpdc      pmos   8u       0.5u    1   1      vbp vbpc pd vdd
+ota.mbl       nmos   6u       0.5u    1   1      vbpl ib vss vss
+ota.mpdl      pmos   16u      0.5u    2   1      pdl vbpl vdd vdd
+ota.mpdlc     pmos   10u      0.5u    1   1      vbpl vbpc pdl vdd
+ota.mbpc      nmos   6u       0.5u    1   1      vbpc ib vss vss
+ota.mpct      pmos   1.5u     0.5u    1   1      xc vbpc vdd vdd
+ota.mpcc      pmos   10u      0.5u    1   1      vbpc vbpc xc vdd
+ota.mpt       pmos   216u     0.5u    18  2      tail vbp vdd vdd
+ota.mp1       pmos   96u      0.2u    8   2      foldn gatep tail tail
+ota.mp2       pmos   96u      0.2u    8   2      foldp gaten tail tail
+ota.mn1       nmos   120u     0.5u    10  2      foldn cmcota vss vss
+ota.mn2       nmos   120u     0.5u    10  2      foldp cmcota vss vss
+ota.mnc1      nmos   48u      0.25u   4   1      outn gn foldn vss
+ota.mnc2      nmos   48u      0.25u   4   1      outp gp foldp vss
+ota.mnb1      nmos   32u      2u      4   1      shiftn foldn vss vss
+ota.mnb2      nmos   32u      2u      4   1      shiftp foldp vss vss
+ota.mpb1      pmos   8u       0.5u    1   1      gn vbp vdd vdd
+ota.mpb2      pmos   8u       0.5u    1   1      gp vbp vdd vdd
+ota.mnd1      nmos   3u       0.25u   1   1      gn gn shiftn vss
+ota.mnd2      nmos   3u       0.25u   1   1      gp gp shiftp vss
+ota.mpc1      pmos   120u     0.5u    10  1      outn vbpc ldn vdd
+ota.mpc2      pmos   120u     0.5u    10  1      outp vbpc ldp vdd
+ota.mpl1      pmos   192u     0.5u    16  2      ldn vbpl vdd vdd
+ota.mpl2      pmos   192u     0.5u    16  2      ldp vbpl vdd vdd
+ota.mrt       pmos   10.8u    0.5u    1   1      rtail vbp vdd vdd
+ota.mra       pmos   4.8u     0.2u    1   1      vbcm gatep rtail rtail
+ota.mrb       pmos   4.8u     0.2u    1   1      vbcm gaten rtail rtail
+ota.mrn       nmos   11u      0.5u    1   1      vbcm vbcm vss vss
+ota.mrpc      pmos   12u      0.5u    1   1      vbcm vbpc rld vdd
+ota.mrpl      pmos   19.2u    0.5u    2   1      rld vbpl vdd vdd
+cmfb.s1.n     nmos   1u       0.13u   1   1      cmfb_tp p1 vbcm vss
+cmfb.s1.p     pmos   2u       0.13u   1   1      cmfb_tp p1b vbcm vdd
+cmfb.s2.n     nmos   1u       0.13u   1   1      cmfb_bp p1 vcm vss
+cmfb.s2.p     pmos   2u       0.13u   1   1      cmfb_bp p1b vcm vdd
+cmfb.s3.n     nmos   1u       0.13u   1   1      cmfb_tn p1 vbcm vss
+cmfb.s3.p     pmos   2u       0.13u   1   1      cmfb_tn p1b vbcm vdd
+cmfb.s4.n     nmos   1u       0.13u   1   1      cmfb_bn p1 vcm vss
+cmfb.s4.p     pmos   2u       0.13u   1   1      cmfb_bn p1b vcm vdd
+cmfb.s5.n     nmos   1u       0.13u   1   1      cmfb_tp p2 cmcfb vss
+cmfb.s5.p     pmos   2u       0.13u   1   1      cmfb_tp p2b cmcfb vdd
+cmfb.s6.n     nmos   1u       0.13u   1   1      cmfb_bp p2 outp vss
+cmfb.s6.p     pmos   2u       0.13u   1   1      cmfb_bp p2b outp vdd
+cmfb.s7.n     nmos   1u       0.13u   1   1      cmfb_tn p2 cmcfb vss
+cmfb.s7.p     pmos   2u       0.13u   1   1      cmfb_tn p2b cmcfb vdd
+cmfb.s8.n     nmos   1u       0.13u   1   1      cmfb_bn p2 outn vss
+cmfb.s8.p     pmos   2u       0.13u   1   1      cmfb_bn p2b outn vdd
+cmfb.ccp      cmim   8.2u     8.2u    -   1      cmcfb outp
+cmfb.ccn      cmim   8.2u     8.2u    -   1      cmcfb outn
+cmfb.cbp      cmim   8.2u     8.2u    -   1      cmfb_tp cmfb_bp
+cmfb.cbn      cmim   8.2u     8.2u    -   1      cmfb_tn cmfb_bn
+ota.cgn       cmim   8.2u     8.2u    -   1      gn vss
+ota.cgp       cmim   8.2u     8.2u    -   1      gp vss
+ota.cvb       cmim   11.5u    11.5u   -   1      vbcm vss
+cloadp        cmim   23.04u   23.04u  -   1      outp vss
+cloadn        cmim   23.04u   23.04u  -   1      outn vss
+"""
+
+# Capacitor array units, 23.04 um a side
+UNIT = "23.04u"
+UNIT_NETS = {"A": ("topp", "botp"), "B": ("topn", "botn"),
+             "C": ("sumn", "outp"), "D": ("sump", "outn"), "x": ("vss", "vss")}
+
+# Common-centroid array of Cs1 (A, B) and Cf1 (C, D) inside a ring of dummies (x).
+# Every group is symmetric about the centre, so each centroid lands on it.
+ARRAY = """
+x x x x x x x x x x
+x C D C D C D C D x
+x D C B A D C D C x
+x C D A B B A D C x
+x C D C D A B C D x
+x D C D C D C D C x
+x x x x x x x x x x
+"""
+
+# Placement rows from top to bottom; name/k is part k of a split device
+ROWS = [
+    ("ota loads", False, "ota.mpl1/0 ota.mpl2/0 ota.mpl2/1 ota.mpl1/1 ota.mpd ota.mpdl ota.mpct ota.mrpl"),
+    ("ota cascodes", True, "ota.mpc1 ota.mpc2 ota.mpdc ota.mpdlc ota.mpcc ota.mrpc ota.mpb1 ota.mpb2"),
+    ("ota tail and pair", False,
+     "ota.mpt/0 ota.mp1/0 ota.mp2/0 ota.mp2/1 ota.mp1/1 ota.mpt/1 ota.mrt ota.mra ota.mrb"),
+    ("ota nmos cascodes", True, "ota.mnc1 ota.mnc2 ota.mnd1 ota.mnd2 ota.mnb1 ota.mnb2"),
+    ("ota sinks", False, "ota.mn1/0 ota.mn2/0 ota.mn2/1 ota.mn1/1 ota.mbn ota.mbp ota.mbl ota.mbpc ota.mrn"),
+    ("small capacitors", False, "cmfb.ccp cmfb.ccn cmfb.cbp cmfb.cbn ota.cgn ota.cgp ota.cvb cloadp cloadn"),
+    ("cmfb nmos", False, " ".join(f"cmfb.s{k}.n" for k in range(1, 9))),
+    ("cmfb pmos", True, " ".join(f"cmfb.s{k}.p" for k in range(1, 9))),
+    ("array", False, None),
+    ("switch pmos", False, "inselp.p calselp.p sampp.p dacp.p refap.p refbp.p topp.p sump.p calinvp "
+     "sumn.p topn.p refbn.p refan.p dacn.p sampn.p calseln.p inseln.p"),
+    ("switch nmos", True, "inselp.n calselp.n sampp.n dacp.n refap.n refbp.n topp.n sump.n calinvn "
+     "sumn.n topn.n refbn.n refan.n dacn.n sampn.n calseln.n inseln.n"),
+]
+
+PORTS = ("vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db "
+         "cal_en sump sumn gatep gaten cmcfb cmcota").split()
+
+# Layers
+ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, NWELL = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0), (31, 0)
+
+# Rules with a little margin
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.3
+LINE_WIDTH = 0.26
+TRUNK_PITCH = 0.8
+DEVICE_GAP = 1.0
+SEGMENT_GAP = 2.6
+TAP_EVERY = 12.0
+CHANNEL_MARGIN = 0.6
+
+KLAYOUT_PATH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.append(os.path.join(KLAYOUT_PATH, "python"))
+sys.path.append(os.path.join(KLAYOUT_PATH, "python", "pycell4klayout-api", "source", "python"))
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+def read_devices():
+    devices = {}
+    for line in DEVICES.strip().splitlines():
+        if line.startswith("#"):
+            continue
+        name, model, w, l, ng, parts, *nets = line.split()
+        devices[name] = dict(model=model, w=w, l=l, ng=ng, parts=int(parts), nets=nets)
+    return devices
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("lemcas_int1")
+        self.pcells = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        index = self.layout.layer(*layer)
+        grid = lambda v: int(round(v * 200)) * 5  # noqa: E731
+        self.top.shapes(index).insert(pya.Box(grid(min(x0, x1)), grid(min(y0, y1)),
+                                              grid(max(x0, x1)), grid(max(y0, y1))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.pcells[key]
+
+    def place(self, cell, x, y, flip):
+        transform = pya.Trans(pya.Trans.M0 if flip else pya.Trans.R0,
+                              int(round(x * 200)) * 5, int(round(y * 200)) * 5)
+        self.top.insert(pya.CellInstArray(cell.cell_index(), transform))
+
+    def shapes_of(self, cell, layer):
+        region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*layer)))
+        return [box.to_dtype(self.layout.dbu) for box in (p.bbox() for p in region.merged().each())]
+
+    def label(self, net, layer, x, y):
+        text_layer = self.layout.layer(layer[0], 25)
+        self.top.shapes(text_layer).insert(pya.DText(net, pya.DTrans(x, y)))
+        self.square((layer[0], 2), x, y, 0.2)
+
+
+class Row:
+    """Devices of one row in local coordinates, with their pins."""
+
+    def __init__(self, drawing, flip):
+        self.drawing = drawing
+        self.flip = flip
+        self.items = []
+        self.boxes = []
+        self.pins = []
+        self.low = -0.8
+        self.high = 0.8
+        self.x = 0.0
+
+    def add_box(self, layer, x0, y0, x1, y1):
+        self.boxes.append((layer, x0, y0, x1, y1))
+
+    def pin(self, net, x, y, side):
+        self.pins.append((net, x, y, side))
+
+    def stack(self, x, y, reach):
+        # Lift a first-metal pin to the fourth metal, pads stretched for the area rule
+        for via in (VIA1, VIA2, VIA3):
+            self.add_box(via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in (METAL2, METAL3, METAL4):
+            self.add_box(metal, x - 0.13, y - 0.15 + min(reach, 0), x + 0.13, y + 0.15 + max(reach, 0))
+
+    def mos(self, device, part):
+        model, ng, parts = device["model"], int(device["ng"]), device["parts"]
+        w = microns(device["w"]) / parts
+        fingers = ng // parts
+        drain, gate, source, _ = device["nets"]
+        cell = self.drawing.pcell(model, {"w": f"{w:g}u", "l": device["l"], "ng": fingers})
+        strips = sorted(self.drawing.shapes_of(cell, METAL1), key=lambda b: b.left)
+        height = strips[0].top
+        width = self.drawing.shapes_of(cell, ACTIV)[0].right
+        x0 = self.x
+        self.items.append((cell, x0))
+
+        # gate bar above the fingers
+        self.add_box(GATPOLY, x0, height + 0.16, x0 + width, height + 0.5)
+        gate_x = x0 + (strips[0].left + strips[0].right) / 2
+        self.add_box(CONT, gate_x - 0.08, height + 0.27, gate_x + 0.08, height + 0.43)
+        self.add_box(METAL1, x0, height + 0.21, x0 + width, height + 0.49)
+        self.stack(gate_x, height + 0.35, 0.3)
+        self.pin(gate, gate_x, height + 0.35, "up")
+
+        # sources down, drains up
+        for k, strip in enumerate(strips):
+            x = x0 + (strip.left + strip.right) / 2
+            if k % 2 == 0:
+                self.add_box(METAL1, x - 0.13, 0.0, x + 0.13, 0.36)
+                self.stack(x, 0.18, -0.3)
+                self.pin(source, x, 0.18, "down")
+            else:
+                self.add_box(METAL1, x - 0.13, height - 0.36, x + 0.13, height)
+                self.stack(x, height - 0.18, 0.3)
+                self.pin(drain, x, height - 0.18, "up")
+        self.high = max(self.high, height + 1.0)
+        self.x = x0 + width + DEVICE_GAP
+        return x0, x0 + width, height
+
+    def tap(self, kind, net, height):
+        cell = self.drawing.pcell(kind, {"w": "1u", "l": f"{height:g}u"})
+        x0 = self.x + (0.3 if kind == "ntap1" else 0.0)
+        self.items.append((cell, x0))
+        x = x0 + 0.5
+        self.add_box(METAL1, x - 0.3, 0.16, x + 0.3, 0.5)
+        self.stack(x, 0.3, -0.3)
+        self.pin(net, x, 0.3, "down")
+        self.x = x0 + 1.0 + DEVICE_GAP + (0.3 if kind == "ntap1" else 0.0)
+
+    def capacitor(self, w, top, bottom):
+        size = microns(w)
+        cell = self.drawing.pcell("cmim", {"w": w, "l": w})
+        x0 = self.x + 0.6
+        self.items.append((cell, x0))
+
+        # top plate through the top metal
+        tx = x0 + 0.3 * size
+        self.add_box(TOPMETAL1, tx - 0.9, -4.6, tx + 0.9, 1.0)
+        self.add_box(TOPVIA1, tx - 0.21, -3.81, tx + 0.21, -3.39)
+        self.add_box(METAL5, tx - 0.35, -3.95, tx + 0.35, -3.25)
+        self.cap_stack(tx, -3.6)
+        self.pin(top, tx, -3.6, "down")
+
+        # bottom plate through the fifth metal
+        bx = x0 + 0.75 * size
+        self.add_box(METAL5, bx - 0.35, -3.1, bx + 0.35, -0.5)
+        self.cap_stack(bx, -2.8)
+        self.pin(bottom, bx, -2.8, "down")
+        self.low = min(self.low, -4.8)
+        self.high = max(self.high, size + 0.8)
+        self.x = x0 + size + 0.6 + DEVICE_GAP
+
+    def cap_stack(self, x, y):
+        for via in (VIA4, VIA3, VIA2):
+            self.add_box(via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in (METAL4, METAL3, METAL2):
+            self.add_box(metal, x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+
+
+def bulk_segments(devices, names):
+    """Group consecutive devices of one model and bulk net."""
+    segments = []
+    for ref in names:
+        name = ref.split("/")[0]
+        device = devices[name]
+        key = (device["model"], device["nets"][3] if device["model"] != "cmim" else None)
+        if not segments or segments[-1][0] != key:
+            segments.append((key, []))
+        segments[-1][1].append(ref)
+    return segments
+
+
+def build_row(drawing, devices, names, flip):
+    row = Row(drawing, flip)
+    for index, ((model, bulk), refs) in enumerate(bulk_segments(devices, names.split())):
+        if index:
+            row.x += SEGMENT_GAP
+        if model == "cmim":
+            for ref in refs:
+                device = devices[ref]
+                row.capacitor(device["w"], *device["nets"])
+            continue
+        parts = []
+        for ref in refs:
+            name, _, part = ref.partition("/")
+            parts.append((devices[name], int(part or 0)))
+        height = max(microns(d["w"]) / int(d["ng"]) for d, _ in parts)
+        tap = "ntap1" if model == "pmos" else "ptap1"
+        start = row.x
+        row.tap(tap, bulk, height)
+        last_tap = row.x
+        for device, part in parts:
+            if row.x - last_tap > TAP_EVERY:
+                row.tap(tap, bulk, height)
+                last_tap = row.x
+            row.mos(device, part)
+        row.tap(tap, bulk, height)
+        if model == "pmos":
+            row.add_box(NWELL, start - 0.1, -0.6, row.x - DEVICE_GAP + 0.6, height + 0.6)
+    return row
+
+
+def build_array(drawing):
+    rows = []
+    counters = {}
+    group_names = {"A": "csp", "B": "csn", "C": "cfp", "D": "cfn", "x": "dummy"}
+    pattern = [line.split() for line in ARRAY.strip().splitlines()]
+    for line in pattern:
+        row = Row(drawing, False)
+        for letter in line:
+            counters[letter] = counters.get(letter, 0) + 1
+            row.capacitor(UNIT, *UNIT_NETS[letter])
+        rows.append((f"array {len(rows)}", row))
+    counts = {group_names[k]: v for k, v in counters.items()}
+    print("array units:", counts)
+    return rows
+
+
+def main(path):
+    devices = read_devices()
+    drawing = Drawing()
+
+    # Build rows in local coordinates
+    print("placing rows")
+    rows = []
+    for title, flip, names in ROWS:
+        if names is None:
+            rows.extend(build_array(drawing))
+        else:
+            rows.append((title, build_row(drawing, devices, names, flip)))
+
+    # Gather the nets of every channel; channel k lies above row k
+    channels = [dict() for _ in range(len(rows) + 1)]
+    for k, (_, row) in enumerate(rows):
+        for net, x, y, side in row.pins:
+            up = (side == "up") != row.flip
+            channel = channels[k if up else k + 1]
+            channel.setdefault(net, [])
+
+    # Stack channels and rows downwards
+    print("stacking", len(rows), "rows")
+    y = 0.0
+    channel_tracks = []
+    row_origin = []
+    for k in range(len(rows) + 1):
+        nets = sorted(channels[k])
+        top = y - CHANNEL_MARGIN
+        tracks = {net: top - i * TRACK_PITCH for i, net in enumerate(nets)}
+        channel_tracks.append(tracks)
+        y = top - max(len(nets) - 1, 0) * TRACK_PITCH - CHANNEL_MARGIN
+        if k < len(rows):
+            row = rows[k][1]
+            height = row.high - row.low
+            origin = y - row.high if not row.flip else y + row.low
+            row_origin.append(origin)
+            y -= height
+
+    # Draw rows and their pin wires
+    spans = {}
+    for k, (title, row) in enumerate(rows):
+        origin = row_origin[k]
+        sign = -1 if row.flip else 1
+        for cell, x0 in row.items:
+            drawing.place(cell, x0, origin, row.flip)
+        for layer, x0, y0, x1, y1 in row.boxes:
+            drawing.box(layer, x0, origin + sign * y0, x1, origin + sign * y1)
+        for net, x, y_pin, side in row.pins:
+            up = (side == "up") != row.flip
+            channel = k if up else k + 1
+            y_track = channel_tracks[channel][net]
+            y_global = origin + sign * y_pin
+            if up:
+                drawing.box(METAL4, x - LINE_WIDTH / 2, y_global, x + LINE_WIDTH / 2, y_track + 0.15)
+                drawing.square(VIA3, x, y_track, 0.19)
+            else:
+                drawing.box(METAL2, x - LINE_WIDTH / 2, y_global, x + LINE_WIDTH / 2, y_track - 0.15)
+                drawing.square(VIA2, x, y_track, 0.19)
+            low, high = spans.setdefault((channel, net), [x, x])
+            spans[(channel, net)] = [min(low, x), max(high, x)]
+
+    # Trunks on the fourth metal, left of the rows
+    channels_of = {}
+    for channel, net in spans:
+        channels_of.setdefault(net, []).append(channel)
+    trunk_nets = sorted(net for net in channels_of if len(channels_of[net]) > 1 or net in PORTS)
+    trunk_x = {net: -2.0 - i * TRUNK_PITCH for i, net in enumerate(reversed(trunk_nets))}
+    print("trunks:", len(trunk_nets))
+    for (channel, net), (low, high) in spans.items():
+        y_track = channel_tracks[channel][net]
+        if net in trunk_x:
+            low = trunk_x[net]
+            drawing.square(VIA3, low, y_track, 0.19)
+        drawing.box(METAL3, low - 0.25, y_track - TRACK_WIDTH / 2, max(high, low + 0.6) + 0.25,
+                    y_track + TRACK_WIDTH / 2)
+    for net in trunk_nets:
+        ys = [channel_tracks[c][net] for c in channels_of[net]]
+        x = trunk_x[net]
+        drawing.box(METAL4, x - LINE_WIDTH / 2, min(ys) - 0.3, x + LINE_WIDTH / 2, max(ys) + 0.3)
+        if net in PORTS:
+            drawing.label(net, METAL4, x, max(ys))
+
+    missing = [net for net in PORTS if net not in trunk_x]
+    if missing:
+        raise SystemExit(f"ports without a wire: {missing}")
+    drawing.layout.write(path)
+    box = drawing.top.dbbox()
+    print(f"wrote {path}: {box.width():.1f} um by {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/lemcas_int1.gds")
