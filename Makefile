@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 RTL_BUILD := build/rtl
 
-.PHONY: all setup test modulator clean-rtl
+.PHONY: all setup test modulator clean-rtl layout
 
 all: $(RTL_BUILD)/lemcas_cancel.vvp $(RTL_BUILD)/lemcas_cancel_tb.vvp
 
@@ -31,3 +31,12 @@ modulator: all
 
 clean-rtl:
 	rm -rf $(RTL_BUILD)
+
+# Draw the first integrator, and copy its schematics for LVS without the wire estimates
+LAYOUT_BUILD := build/layout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	@mkdir -p $(LAYOUT_BUILD) build/lvs
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/lemcas_int1.py $(LAYOUT_BUILD)/lemcas_int1.gds
+	for cell in lemcas_int1 lemcas_ota lemcas_cmfb lemcas_tg; do sed '/^cw/d' circuits/$$cell.spice > build/lvs/$$cell.spice; done
