@@ -139,6 +139,23 @@ ROWS = [
 PORTS = ("vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db "
          "cal_en sump sumn gatep gaten cmcfb cmcota").split()
 
+# Track and trunk order: the two halves of each differential pair sit apart, with vss between
+FIRST = "sumn gatep topp botp outp vss".split()
+LAST = "vdd outn botn topn gaten sump".split()
+
+
+def halves(net):
+    return {"n": 0, "p": 2}.get(net[-1], 1)
+
+
+def track_order(net):
+    if net in FIRST:
+        return (0, FIRST.index(net), net)
+    if net in LAST:
+        return (2, LAST.index(net), net)
+    return (1, halves(net), net)
+
+
 # Layers
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, NWELL = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0), (31, 0)
@@ -398,7 +415,7 @@ def main(path):
     channel_tracks = []
     row_origin = []
     for k in range(len(rows) + 1):
-        nets = sorted(channels[k])
+        nets = sorted(channels[k], key=track_order)
         top = y - CHANNEL_MARGIN
         tracks = {net: top - i * TRACK_PITCH for i, net in enumerate(nets)}
         channel_tracks.append(tracks)
@@ -437,8 +454,13 @@ def main(path):
     channels_of = {}
     for channel, net in spans:
         channels_of.setdefault(net, []).append(channel)
-    trunk_nets = sorted(net for net in channels_of if len(channels_of[net]) > 1 or net in PORTS)
-    trunk_x = {net: -2.0 - i * TRUNK_PITCH for i, net in enumerate(reversed(trunk_nets))}
+    # Keep the pairs outermost and the shortest trunks nearest the rows
+    trunk_nets = [net for net in channels_of if len(channels_of[net]) > 1 or net in PORTS]
+    span = {net: max(channels_of[net]) - min(channels_of[net]) for net in trunk_nets}
+    outer = sorted((net for net in trunk_nets if net in FIRST + LAST), key=lambda net: (FIRST + LAST).index(net))
+    inner = sorted((net for net in trunk_nets if net not in outer), key=lambda net: (-span[net], halves(net), net))
+    trunk_x = {net: -2.0 - i * TRUNK_PITCH for i, net in enumerate(reversed(outer + inner))}
+    trunk_nets = outer + inner
     print("trunks:", len(trunk_nets))
     for (channel, net), (low, high) in spans.items():
         y_track = channel_tracks[channel][net]
