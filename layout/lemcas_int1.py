@@ -139,9 +139,10 @@ ROWS = [
 PORTS = ("vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db "
          "cal_en sump sumn gatep gaten cmcfb cmcota").split()
 
-# Track and trunk order: the two halves of each differential pair sit apart, with vss between
+# Track and trunk order: the halves of each differential pair sit apart, and the summing
+# nodes keep clear of the clock lines
 FIRST = "sumn gatep topp botp outp vss".split()
-LAST = "vdd outn botn topn gaten sump".split()
+LAST = "outn botn topn gaten sump vdd".split()
 
 
 def halves(net):
@@ -161,7 +162,8 @@ ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0
 VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, NWELL = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0), (31, 0)
 
 # Rules with a little margin
-TRACK_PITCH = 0.7
+TRACK_PITCH = 0.8
+WIDE_PITCH = 1.6
 TRACK_WIDTH = 0.3
 LINE_WIDTH = 0.26
 TRUNK_PITCH = 0.8
@@ -240,6 +242,7 @@ class Row:
         self.low = -0.8
         self.high = 0.8
         self.x = 0.0
+        self.capacitors = False
 
     def add_box(self, layer, x0, y0, x1, y1):
         self.boxes.append((layer, x0, y0, x1, y1))
@@ -304,6 +307,7 @@ class Row:
         cell = self.drawing.pcell("cmim", {"w": w, "l": w})
         x0 = self.x + 0.6
         self.items.append((cell, x0))
+        self.capacitors = True
 
         # top plate through the top metal
         tx = x0 + 0.3 * size
@@ -417,9 +421,12 @@ def main(path):
     for k in range(len(rows) + 1):
         nets = sorted(channels[k], key=track_order)
         top = y - CHANNEL_MARGIN
-        tracks = {net: top - i * TRACK_PITCH for i, net in enumerate(nets)}
+
+        # Space the long tracks under the capacitors wider, for less coupling
+        pitch = WIDE_PITCH if k and rows[k - 1][1].capacitors else TRACK_PITCH
+        tracks = {net: top - i * pitch for i, net in enumerate(nets)}
         channel_tracks.append(tracks)
-        y = top - max(len(nets) - 1, 0) * TRACK_PITCH - CHANNEL_MARGIN
+        y = top - max(len(nets) - 1, 0) * pitch - CHANNEL_MARGIN
         if k < len(rows):
             row = rows[k][1]
             height = row.high - row.low
