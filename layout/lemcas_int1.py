@@ -4,7 +4,8 @@ import os
 import sys
 
 # Device table, flattened from the schematic. A device split into parts keeps its total width
-# and fingers, and netgen merges the parts again. Terminals are d g s b, or top bottom for cmim.
+# and fingers, and netgen merges the parts again. Parts are a count of equal parts or the
+# fingers of each (38+37). Terminals are d g s b, or top bottom for cmim.
 DEVICES = """
 # name        model  w        l       ng  parts  terminals
 calinvp       pmos   2u       0.13u   1   1      calb cal_en vdd vdd
@@ -189,7 +190,13 @@ def read_devices():
         if line.startswith("#"):
             continue
         name, model, w, l, ng, parts, *nets = line.split()
-        devices[name] = dict(model=model, w=w, l=l, ng=ng, parts=int(parts), nets=nets)
+        if model == "cmim":
+            fingers = [1]
+        elif "+" in parts:
+            fingers = [int(n) for n in parts.split("+")]
+        else:
+            fingers = [int(ng) // int(parts)] * int(parts)
+        devices[name] = dict(model=model, w=w, l=l, ng=ng, fingers=fingers, nets=nets)
     return devices
 
 
@@ -258,9 +265,9 @@ class Row:
             self.add_box(metal, x - 0.13, y - 0.15 + min(reach, 0), x + 0.13, y + 0.15 + max(reach, 0))
 
     def mos(self, device, part):
-        model, ng, parts = device["model"], int(device["ng"]), device["parts"]
-        w = microns(device["w"]) / parts
-        fingers = ng // parts
+        model, ng = device["model"], int(device["ng"])
+        fingers = device["fingers"][part]
+        w = microns(device["w"]) * fingers / ng
         drain, gate, source, _ = device["nets"]
         cell = self.drawing.pcell(model, {"w": f"{w:g}u", "l": device["l"], "ng": fingers})
         strips = sorted(self.drawing.shapes_of(cell, METAL1), key=lambda b: b.left)
@@ -396,6 +403,14 @@ def main(path):
     devices = read_devices()
     drawing = Drawing()
 
+    # Check that every device and part is placed once
+    placed = [ref for _, _, names in ROWS if names for ref in names.split()]
+    wanted = [name if len(d["fingers"]) == 1 else f"{name}/{k}"
+              for name, d in devices.items() for k in range(len(d["fingers"]))]
+    if sorted(placed) != sorted(wanted):
+        raise SystemExit(f"placement differs from the table: missing {sorted(set(wanted) - set(placed))}, "
+                         f"extra {sorted(set(placed) - set(wanted))}, twice {sorted({r for r in placed if placed.count(r) > 1})}")
+
     # Build rows in local coordinates
     print("placing rows")
     rows = []
@@ -476,16 +491,18 @@ def main(path):
             drawing.square(VIA3, low, y_track, 0.19)
         drawing.box(METAL3, low - 0.25, y_track - TRACK_WIDTH / 2, max(high, low + 0.6) + 0.25,
                     y_track + TRACK_WIDTH / 2)
+    # A port that no device uses still gets a labelled stub
+    for net in PORTS:
+        if net not in channels_of:
+            trunk_x[net] = -2.0 - len(trunk_x) * TRUNK_PITCH
+            trunk_nets.append(net)
     for net in trunk_nets:
-        ys = [channel_tracks[c][net] for c in channels_of[net]]
+        ys = [channel_tracks[c][net] for c in channels_of[net]] if net in channels_of else [-0.3]
         x = trunk_x[net]
         drawing.box(METAL4, x - LINE_WIDTH / 2, min(ys) - 0.3, x + LINE_WIDTH / 2, max(ys) + 0.3)
         if net in PORTS:
             drawing.label(net, METAL4, x, max(ys))
 
-    missing = [net for net in PORTS if net not in trunk_x]
-    if missing:
-        raise SystemExit(f"ports without a wire: {missing}")
     drawing.layout.write(path)
     box = drawing.top.dbbox()
     print(f"wrote {path}: {box.width():.1f} um by {box.height():.1f} um")
