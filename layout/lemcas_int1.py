@@ -476,13 +476,13 @@ def main(path):
     channels_of = {}
     for channel, net in spans:
         channels_of.setdefault(net, []).append(channel)
-    # Keep the pairs outermost and the shortest trunks nearest the rows
+    # Keep the pairs nearest the rows and the longest trunks outermost
     trunk_nets = [net for net in channels_of if len(channels_of[net]) > 1 or net in PORTS]
     span = {net: max(channels_of[net]) - min(channels_of[net]) for net in trunk_nets}
     outer = sorted((net for net in trunk_nets if net in FIRST + LAST), key=lambda net: (FIRST + LAST).index(net))
     inner = sorted((net for net in trunk_nets if net not in outer), key=lambda net: (-span[net], halves(net), net))
-    trunk_x = {net: -2.0 - i * TRUNK_PITCH for i, net in enumerate(reversed(outer + inner))}
-    trunk_nets = outer + inner
+    trunk_x = {net: -2.0 - i * TRUNK_PITCH for i, net in enumerate(reversed(inner + outer))}
+    trunk_nets = inner + outer
     print("trunks:", len(trunk_nets))
     for (channel, net), (low, high) in spans.items():
         y_track = channel_tracks[channel][net]
