@@ -35,8 +35,9 @@ clean-rtl:
 # Draw the first integrator, and copy its schematics for LVS without the wire estimates
 LAYOUT_BUILD := build/layout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LVS_SOURCES := $(wildcard $(addprefix circuits/,lemcas_int1.spice lemcas_ota.spice lemcas_cmfb.spice lemcas_tg.spice lemcas_bootsw.spice))
 
 layout:
 	@mkdir -p $(LAYOUT_BUILD) build/lvs
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/lemcas_int1.py $(LAYOUT_BUILD)/lemcas_int1.gds
-	for cell in lemcas_int1 lemcas_ota lemcas_cmfb lemcas_tg; do sed '/^cw/d' circuits/$$cell.spice > build/lvs/$$cell.spice; done
+	for file in $(LVS_SOURCES); do sed '/^cw/d' $$file > build/lvs/$$(basename $$file); done
