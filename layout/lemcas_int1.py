@@ -276,13 +276,21 @@ class Row:
         x0 = self.x
         self.items.append((cell, x0))
 
+        # Raise the gate bar and drain pads above a finger under 1 um, so the pads keep apart
+        top = max(height, 1.0)
+        if top > height:
+            for finger in self.drawing.shapes_of(cell, GATPOLY):
+                self.add_box(GATPOLY, x0 + finger.left, height, x0 + finger.right, top + 0.3)
+            for strip in strips[1::2]:
+                self.add_box(METAL1, x0 + strip.left, height - 0.1, x0 + strip.right, top)
+
         # gate bar above the fingers
-        self.add_box(GATPOLY, x0, height + 0.16, x0 + width, height + 0.5)
+        self.add_box(GATPOLY, x0, top + 0.16, x0 + width, top + 0.5)
         gate_x = x0 + (strips[0].left + strips[0].right) / 2
-        self.add_box(CONT, gate_x - 0.08, height + 0.27, gate_x + 0.08, height + 0.43)
-        self.add_box(METAL1, x0, height + 0.21, x0 + width, height + 0.49)
-        self.stack(gate_x, height + 0.35, 0.3)
-        self.pin(gate, gate_x, height + 0.35, "up")
+        self.add_box(CONT, gate_x - 0.08, top + 0.27, gate_x + 0.08, top + 0.43)
+        self.add_box(METAL1, x0, top + 0.21, x0 + width, top + 0.49)
+        self.stack(gate_x, top + 0.35, 0.3)
+        self.pin(gate, gate_x, top + 0.35, "up")
 
         # sources down, drains up
         for k, strip in enumerate(strips):
@@ -292,10 +300,10 @@ class Row:
                 self.stack(x, 0.18, -0.3)
                 self.pin(source, x, 0.18, "down")
             else:
-                self.add_box(METAL1, x - 0.13, height - 0.36, x + 0.13, height)
-                self.stack(x, height - 0.18, 0.3)
-                self.pin(drain, x, height - 0.18, "up")
-        self.high = max(self.high, height + 1.0)
+                self.add_box(METAL1, x - 0.13, top - 0.36, x + 0.13, top)
+                self.stack(x, top - 0.18, 0.3)
+                self.pin(drain, x, top - 0.18, "up")
+        self.high = max(self.high, top + 1.0)
         self.x = x0 + width + DEVICE_GAP
         return x0, x0 + width, height
 
@@ -367,7 +375,7 @@ def build_row(drawing, devices, names, flip):
         for ref in refs:
             name, _, part = ref.partition("/")
             parts.append((devices[name], int(part or 0)))
-        height = max(microns(d["w"]) / int(d["ng"]) for d, _ in parts)
+        height = max(max(microns(d["w"]) / int(d["ng"]) for d, _ in parts), 1.0)
         tap = "ntap1" if model == "pmos" else "ptap1"
         start = row.x
         row.tap(tap, bulk, height)
