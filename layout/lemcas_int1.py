@@ -140,10 +140,12 @@ ROWS = [
 PORTS = ("vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db "
          "cal_en sump sumn gatep gaten cmcfb cmcota").split()
 
-# Track and trunk order: the halves of each differential pair sit apart, and the summing
-# nodes keep clear of the clock lines
-FIRST = "sumn gatep topp botp outp vss".split()
-LAST = "outn botn topn gaten sump vdd".split()
+# Track and trunk order. The two halves of each node that floats during a phase run side by
+# side, so that any clock couples into both alike. vss and vdd keep them off the clocks and the
+# top plates off the bottom plates, and each summing node lies next to the top plate that joins
+# it in p2. The outputs are split, because their coupling loads the amplifier.
+FIRST = "vss gatep gaten sumn sump topn topp vdd botp botn outp".split()
+LAST = "outn".split()
 
 
 def halves(net):
