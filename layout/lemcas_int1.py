@@ -7,99 +7,152 @@ import sys
 # and fingers, and netgen merges the parts again. Parts are a count of equal parts or the
 # fingers of each (38+37). Terminals are d g s b, or top bottom for cmim.
 DEVICES = """
-# name        model  w        l       ng  parts  terminals
-calinvp       pmos   2u       0.13u   1   1      calb cal_en vdd vdd
-calinvn       nmos   1u       0.13u   1   1      calb cal_en vss vss
-inselp.n      nmos   16u      0.13u   4   1      inp calb selp vss
-inselp.p      pmos   32u      0.13u   4   1      inp cal_en selp vdd
-inseln.n      nmos   16u      0.13u   4   1      inn calb seln vss
-inseln.p      pmos   32u      0.13u   4   1      inn cal_en seln vdd
-calselp.n     nmos   16u      0.13u   4   1      vcm cal_en selp vss
-calselp.p     pmos   32u      0.13u   4   1      vcm calb selp vdd
-calseln.n     nmos   16u      0.13u   4   1      vcm cal_en seln vss
-calseln.p     pmos   32u      0.13u   4   1      vcm calb seln vdd
-sampp.n       nmos   16u      0.13u   4   1      selp p1d botp vss
-sampp.p       pmos   32u      0.13u   4   1      selp p1db botp vdd
-sampn.n       nmos   16u      0.13u   4   1      seln p1d botn vss
-sampn.p       pmos   32u      0.13u   4   1      seln p1db botn vdd
-refap.n       nmos   16u      0.13u   4   1      refp y1 dacp vss
-refap.p       pmos   32u      0.13u   4   1      refp y1b dacp vdd
-refbp.n       nmos   16u      0.13u   4   1      refn y1b dacp vss
-refbp.p       pmos   32u      0.13u   4   1      refn y1 dacp vdd
-refan.n       nmos   16u      0.13u   4   1      refn y1 dacn vss
-refan.p       pmos   32u      0.13u   4   1      refn y1b dacn vdd
-refbn.n       nmos   16u      0.13u   4   1      refp y1b dacn vss
-refbn.p       pmos   32u      0.13u   4   1      refp y1 dacn vdd
-dacp.n        nmos   16u      0.13u   4   1      dacp p2d botp vss
-dacp.p        pmos   32u      0.13u   4   1      dacp p2db botp vdd
-dacn.n        nmos   16u      0.13u   4   1      dacn p2d botn vss
-dacn.p        pmos   32u      0.13u   4   1      dacn p2db botn vdd
-topp.n        nmos   8u       0.13u   1   1      topp p1 vcmi vss
-topp.p        pmos   1u       0.13u   1   1      topp p1b vcmi vdd
-topn.n        nmos   8u       0.13u   1   1      topn p1 vcmi vss
-topn.p        pmos   1u       0.13u   1   1      topn p1b vcmi vdd
-sump.n        nmos   8u       0.13u   1   1      topp p2 sumn vss
-sump.p        pmos   1u       0.13u   1   1      topp p2b sumn vdd
-sumn.n        nmos   8u       0.13u   1   1      topn p2 sump vss
-sumn.p        pmos   1u       0.13u   1   1      topn p2b sump vdd
-ota.mbn       nmos   6u       0.5u    1   1      ib ib vss vss
-ota.mbp       nmos   6u       0.5u    1   1      vbp ib vss vss
-ota.mpd       pmos   8u       0.5u    1   1      pd vbp vdd vdd
-ota.mpdc      pmos   8u       0.5u    1   1      vbp vbpc pd vdd
-ota.mbl       nmos   6u       0.5u    1   1      vbpl ib vss vss
-ota.mpdl      pmos   16u      0.5u    2   1      pdl vbpl vdd vdd
-ota.mpdlc     pmos   10u      0.5u    1   1      vbpl vbpc pdl vdd
-ota.mbpc      nmos   6u       0.5u    1   1      vbpc ib vss vss
-ota.mpct      pmos   1.5u     0.5u    1   1      xc vbpc vdd vdd
-ota.mpcc      pmos   10u      0.5u    1   1      vbpc vbpc xc vdd
-ota.mpt       pmos   216u     0.5u    18  2      tail vbp vdd vdd
-ota.mp1       pmos   96u      0.2u    8   2      foldn gatep tail tail
-ota.mp2       pmos   96u      0.2u    8   2      foldp gaten tail tail
-ota.mn1       nmos   120u     0.5u    10  2      foldn cmcota vss vss
-ota.mn2       nmos   120u     0.5u    10  2      foldp cmcota vss vss
-ota.mnc1      nmos   48u      0.25u   4   1      outn gn foldn vss
-ota.mnc2      nmos   48u      0.25u   4   1      outp gp foldp vss
-ota.mnb1      nmos   32u      2u      4   1      shiftn foldn vss vss
-ota.mnb2      nmos   32u      2u      4   1      shiftp foldp vss vss
-ota.mpb1      pmos   8u       0.5u    1   1      gn vbp vdd vdd
-ota.mpb2      pmos   8u       0.5u    1   1      gp vbp vdd vdd
-ota.mnd1      nmos   3u       0.25u   1   1      gn gn shiftn vss
-ota.mnd2      nmos   3u       0.25u   1   1      gp gp shiftp vss
-ota.mpc1      pmos   120u     0.5u    10  1      outn vbpc ldn vdd
-ota.mpc2      pmos   120u     0.5u    10  1      outp vbpc ldp vdd
-ota.mpl1      pmos   192u     0.5u    16  2      ldn vbpl vdd vdd
-ota.mpl2      pmos   192u     0.5u    16  2      ldp vbpl vdd vdd
-ota.mrt       pmos   10.8u    0.5u    1   1      rtail vbp vdd vdd
-ota.mra       pmos   4.8u     0.2u    1   1      vbcm gatep rtail rtail
-ota.mrb       pmos   4.8u     0.2u    1   1      vbcm gaten rtail rtail
-ota.mrn       nmos   11u      0.5u    1   1      vbcm vbcm vss vss
-ota.mrpc      pmos   12u      0.5u    1   1      vbcm vbpc rld vdd
-ota.mrpl      pmos   19.2u    0.5u    2   1      rld vbpl vdd vdd
-cmfb.s1.n     nmos   1u       0.13u   1   1      cmfb_tp p1 vbcm vss
-cmfb.s1.p     pmos   2u       0.13u   1   1      cmfb_tp p1b vbcm vdd
-cmfb.s2.n     nmos   1u       0.13u   1   1      cmfb_bp p1 vcm vss
-cmfb.s2.p     pmos   2u       0.13u   1   1      cmfb_bp p1b vcm vdd
-cmfb.s3.n     nmos   1u       0.13u   1   1      cmfb_tn p1 vbcm vss
-cmfb.s3.p     pmos   2u       0.13u   1   1      cmfb_tn p1b vbcm vdd
-cmfb.s4.n     nmos   1u       0.13u   1   1      cmfb_bn p1 vcm vss
-cmfb.s4.p     pmos   2u       0.13u   1   1      cmfb_bn p1b vcm vdd
-cmfb.s5.n     nmos   1u       0.13u   1   1      cmfb_tp p2 cmcfb vss
-cmfb.s5.p     pmos   2u       0.13u   1   1      cmfb_tp p2b cmcfb vdd
-cmfb.s6.n     nmos   1u       0.13u   1   1      cmfb_bp p2 outp vss
-cmfb.s6.p     pmos   2u       0.13u   1   1      cmfb_bp p2b outp vdd
-cmfb.s7.n     nmos   1u       0.13u   1   1      cmfb_tn p2 cmcfb vss
-cmfb.s7.p     pmos   2u       0.13u   1   1      cmfb_tn p2b cmcfb vdd
-cmfb.s8.n     nmos   1u       0.13u   1   1      cmfb_bn p2 outn vss
-cmfb.s8.p     pmos   2u       0.13u   1   1      cmfb_bn p2b outn vdd
-cmfb.ccp      cmim   8.2u     8.2u    -   1      cmcfb outp
-cmfb.ccn      cmim   8.2u     8.2u    -   1      cmcfb outn
-cmfb.cbp      cmim   8.2u     8.2u    -   1      cmfb_tp cmfb_bp
-cmfb.cbn      cmim   8.2u     8.2u    -   1      cmfb_tn cmfb_bn
-ota.cgn       cmim   8.2u     8.2u    -   1      gn vss
-ota.cgp       cmim   8.2u     8.2u    -   1      gp vss
-ota.cvb       cmim   11.5u    11.5u   -   1      vbcm vss
-cloadp        cmim   23.04u   23.04u  -   1      outp vss
-cloadn        cmim   23.04u   23.04u  -   1      outn vss
+# name                    model  w        l      ng  parts  terminals
+calinvp                   pmos   1u       0.13u  1   1      calb cal_en vdd vdd
+calinvn                   nmos   0.5u     0.13u  1   1      calb cal_en vss vss
+innandpa                  pmos   1u       0.13u  1   1      inclkb p1d vdd vdd
+innandpb                  pmos   1u       0.13u  1   1      inclkb calb vdd vdd
+innandna                  nmos   2u       0.13u  1   1      inclkb p1d innand vss
+innandnb                  nmos   2u       0.13u  1   1      innand calb vss vss
+ininvp                    pmos   2u       0.13u  1   1      inclk inclkb vdd vdd
+ininvn                    nmos   1u       0.13u  1   1      inclk inclkb vss vss
+calnandpa                 pmos   1u       0.13u  1   1      calclkb p1d vdd vdd
+calnandpb                 pmos   1u       0.13u  1   1      calclkb cal_en vdd vdd
+calnandna                 nmos   2u       0.13u  1   1      calclkb p1d calnand vss
+calnandnb                 nmos   2u       0.13u  1   1      calnand cal_en vss vss
+calinvclkp                pmos   2u       0.13u  1   1      calclk calclkb vdd vdd
+calinvclkn                nmos   1u       0.13u  1   1      calclk calclkb vss vss
+inputp.switch             nmos   6u       0.13u  1   1      inp inputp.gate botp vss
+inputp.boost              cmim   18.2u    18.2u  -   1      inputp.top inputp.bottom
+inputp.bottomreset        nmos   1u       0.13u  1   1      inputp.bottom inclkb vss vss
+inputp.topcharge          pmos   1u       0.13u  1   1      inputp.top inputp.gate vdd inputp.top
+inputp.bottomload         cmim   7u       7u     -   1      inputp.bottom vss
+inputp.bottomtrack        nmos   1u       0.13u  1   1      inp inputp.gate inputp.bottom vss
+inputp.gatepass           pmos   0.15u    0.45u  1   1      inputp.gate inputp.control inputp.top inputp.top
+inputp.controlload        cmim   2.6u     2.6u   -   1      inputp.control inputp.bottom
+inputp.controlstart       nmos   0.5u     0.13u  1   1      inputp.control inclk inputp.bottom vss
+inputp.controlhold        nmos   0.5u     0.13u  1   1      inputp.control inputp.gate inputp.bottom vss
+inputp.controlrelease     pmos   0.5u     0.13u  1   1      inputp.control inclk vdd vdd
+inputp.limitupper         nmos   0.15u    4u     1   1      inputp.gate inputp.gate inputp.limit vss
+inputp.limitlower         nmos   0.15u    4u     1   1      inputp.limit inputp.limit inputp.bottom vss
+inputp.gateclamp          nmos   4u       0.13u  1   1      inputp.gate vdd inputp.clamp vss
+inputp.clamphold          pmos   0.5u     0.13u  1   1      inputp.clamp inclkb vdd vdd
+inputp.gatereset          nmos   0.5u     0.13u  1   1      inputp.clamp inclkb vss vss
+inputn.switch             nmos   6u       0.13u  1   1      inn inputn.gate botn vss
+inputn.boost              cmim   18.2u    18.2u  -   1      inputn.top inputn.bottom
+inputn.bottomreset        nmos   1u       0.13u  1   1      inputn.bottom inclkb vss vss
+inputn.topcharge          pmos   1u       0.13u  1   1      inputn.top inputn.gate vdd inputn.top
+inputn.bottomload         cmim   7u       7u     -   1      inputn.bottom vss
+inputn.bottomtrack        nmos   1u       0.13u  1   1      inn inputn.gate inputn.bottom vss
+inputn.gatepass           pmos   0.15u    0.45u  1   1      inputn.gate inputn.control inputn.top inputn.top
+inputn.controlload        cmim   2.6u     2.6u   -   1      inputn.control inputn.bottom
+inputn.controlstart       nmos   0.5u     0.13u  1   1      inputn.control inclk inputn.bottom vss
+inputn.controlhold        nmos   0.5u     0.13u  1   1      inputn.control inputn.gate inputn.bottom vss
+inputn.controlrelease     pmos   0.5u     0.13u  1   1      inputn.control inclk vdd vdd
+inputn.limitupper         nmos   0.15u    4u     1   1      inputn.gate inputn.gate inputn.limit vss
+inputn.limitlower         nmos   0.15u    4u     1   1      inputn.limit inputn.limit inputn.bottom vss
+inputn.gateclamp          nmos   4u       0.13u  1   1      inputn.gate vdd inputn.clamp vss
+inputn.clamphold          pmos   0.5u     0.13u  1   1      inputn.clamp inclkb vdd vdd
+inputn.gatereset          nmos   0.5u     0.13u  1   1      inputn.clamp inclkb vss vss
+calshort.switch           nmos   6u       0.13u  1   1      botp calshort.gate botn vss
+calshort.boost            cmim   18.2u    18.2u  -   1      calshort.top calshort.bottom
+calshort.bottomreset      nmos   1u       0.13u  1   1      calshort.bottom calclkb vss vss
+calshort.topcharge        pmos   1u       0.13u  1   1      calshort.top calshort.gate vdd calshort.top
+calshort.bottomload       cmim   7u       7u     -   1      calshort.bottom vss
+calshort.bottomtrack      nmos   1u       0.13u  1   1      botp calshort.gate calshort.bottom vss
+calshort.gatepass         pmos   0.15u    0.45u  1   1      calshort.gate calshort.control calshort.top calshort.top
+calshort.controlload      cmim   2.6u     2.6u   -   1      calshort.control calshort.bottom
+calshort.controlstart     nmos   0.5u     0.13u  1   1      calshort.control calclk calshort.bottom vss
+calshort.controlhold      nmos   0.5u     0.13u  1   1      calshort.control calshort.gate calshort.bottom vss
+calshort.controlrelease   pmos   0.5u     0.13u  1   1      calshort.control calclk vdd vdd
+calshort.limitupper       nmos   0.15u    4u     1   1      calshort.gate calshort.gate calshort.limit vss
+calshort.limitlower       nmos   0.15u    4u     1   1      calshort.limit calshort.limit calshort.bottom vss
+calshort.gateclamp        nmos   4u       0.13u  1   1      calshort.gate vdd calshort.clamp vss
+calshort.clamphold        pmos   0.5u     0.13u  1   1      calshort.clamp calclkb vdd vdd
+calshort.gatereset        nmos   0.5u     0.13u  1   1      calshort.clamp calclkb vss vss
+refap.n                   nmos   16u      0.13u  4   1      refp y1 dacp vss
+refap.p                   pmos   32u      0.13u  4   1      refp y1b dacp vdd
+refbp.n                   nmos   16u      0.13u  4   1      refn y1b dacp vss
+refbp.p                   pmos   32u      0.13u  4   1      refn y1 dacp vdd
+refan.n                   nmos   16u      0.13u  4   1      refn y1 dacn vss
+refan.p                   pmos   32u      0.13u  4   1      refn y1b dacn vdd
+refbn.n                   nmos   16u      0.13u  4   1      refp y1b dacn vss
+refbn.p                   pmos   32u      0.13u  4   1      refp y1 dacn vdd
+dacp.n                    nmos   16u      0.13u  4   1      dacp p2d botp vss
+dacp.p                    pmos   32u      0.13u  4   1      dacp p2db botp vdd
+dacn.n                    nmos   16u      0.13u  4   1      dacn p2d botn vss
+dacn.p                    pmos   32u      0.13u  4   1      dacn p2db botn vdd
+topp.n                    nmos   8u       0.13u  1   1      topp p1 vcmi vss
+topp.p                    pmos   1u       0.13u  1   1      topp p1b vcmi vdd
+topn.n                    nmos   8u       0.13u  1   1      topn p1 vcmi vss
+topn.p                    pmos   1u       0.13u  1   1      topn p1b vcmi vdd
+sump.n                    nmos   8u       0.13u  1   1      topp p2 sumn vss
+sump.p                    pmos   1u       0.13u  1   1      topp p2b sumn vdd
+sumn.n                    nmos   8u       0.13u  1   1      topn p2 sump vss
+sumn.p                    pmos   1u       0.13u  1   1      topn p2b sump vdd
+cloadp                    cmim   23.04u   23.04u -   1      outp vss
+cloadn                    cmim   23.04u   23.04u -   1      outn vss
+ota.mbn                   nmos   22u      2u     4   1      ib ib vss vss
+ota.mbp                   nmos   25u      2u     5   1      ota.vbp ib vss vss
+ota.mpd                   pmos   8u       0.5u   1   1      ota.vbp ota.vbp vdd vdd
+ota.mbl                   nmos   25u      2u     5   1      ota.vbpl ib vss vss
+ota.mpdl                  pmos   24u      1u     3   1      ota.vbpl ota.vbpl vdd vdd
+ota.mbc                   nmos   25u      2u     5   1      ota.vbpc ib vss vss
+ota.mpct                  pmos   3.5u     1u     1   1      ota.xc ota.vbpc vdd vdd
+ota.mpcc                  pmos   16u      0.3u   2   1      ota.vbpc ota.vbpc ota.xc vdd
+ota.mpt                   pmos   224u     0.5u   28  2      ota.tail ota.vbp vdd vdd
+ota.mp1                   pmos   320u     0.3u   40  2      ota.foldn gatep ota.tail ota.tail
+ota.mp2                   pmos   320u     0.3u   40  2      ota.foldp gaten ota.tail ota.tail
+ota.mn1                   nmos   600u     0.5u   75  38+37  ota.foldn cmcota vss vss
+ota.mn2                   nmos   600u     0.5u   75  38+37  ota.foldp cmcota vss vss
+ota.mnc1                  nmos   80u      0.2u   10  1      outn ota.gn ota.foldn vss
+ota.mnc2                  nmos   80u      0.2u   10  1      outp ota.gp ota.foldp vss
+ota.mrs                   pmos   8u       0.5u   1   1      ota.vrefg ota.vbp vdd vdd
+ota.mrt                   nmos   4u       0.5u   1   1      ota.vrefg ota.vrefg ota.vrefn vss
+ota.mrb                   nmos   1.3u     1u     1   1      ota.vrefn ota.vrefg vss vss
+ota.mfr                   pmos   32u      0.5u   4   1      ota.sfr ota.vrefn vss ota.sfr
+ota.mfrs                  pmos   20u      2u     4   1      ota.sfr ota.vbp vdd vdd
+ota.mfn                   pmos   32u      0.5u   4   1      ota.sfn ota.foldn vss ota.sfn
+ota.mfns                  pmos   20u      2u     4   1      ota.sfn ota.vbp vdd vdd
+ota.mfp                   pmos   32u      0.5u   4   1      ota.sfp ota.foldp vss ota.sfp
+ota.mfps                  pmos   20u      2u     4   1      ota.sfp ota.vbp vdd vdd
+ota.mb1t                  nmos   60u      2u     12  1      ota.bt1 ib vss vss
+ota.mb1a                  nmos   16u      1u     2   1      ota.bm1 ota.sfr ota.bt1 vss
+ota.mb1b                  nmos   16u      1u     2   1      ota.gn ota.sfn ota.bt1 vss
+ota.mb1m                  pmos   4u       1.5u   1   1      ota.bm1 ota.bm1 vdd vdd
+ota.mb1o                  pmos   4u       1.5u   1   1      ota.gn ota.bm1 vdd vdd
+ota.mb2t                  nmos   60u      2u     12  1      ota.bt2 ib vss vss
+ota.mb2a                  nmos   16u      1u     2   1      ota.bm2 ota.sfr ota.bt2 vss
+ota.mb2b                  nmos   16u      1u     2   1      ota.gp ota.sfp ota.bt2 vss
+ota.mb2m                  pmos   4u       1.5u   1   1      ota.bm2 ota.bm2 vdd vdd
+ota.mb2o                  pmos   4u       1.5u   1   1      ota.gp ota.bm2 vdd vdd
+ota.mpc1                  pmos   400u     0.3u   50  2      outn ota.vbpc ota.ldn vdd
+ota.mpc2                  pmos   400u     0.3u   50  2      outp ota.vbpc ota.ldp vdd
+ota.mpl1                  pmos   544u     1u     68  4      ota.ldn ota.vbpl vdd vdd
+ota.mpl2                  pmos   544u     1u     68  4      ota.ldp ota.vbpl vdd vdd
+ota.mrht                  pmos   4u       0.5u   1   1      vbcm ota.vbp vdd vdd
+ota.mrhl                  pmos   24u      1u     3   1      vbcm ota.vbpl vdd vdd
+ota.mrn                   nmos   25.2u    0.5u   4   1      vbcm vbcm vss vss
+cmfb.ccp                  cmim   8.2u     8.2u   -   1      cmcfb outp
+cmfb.ccn                  cmim   8.2u     8.2u   -   1      cmcfb outn
+cmfb.cbp                  cmim   8.2u     8.2u   -   1      cmfb.tp cmfb.bp
+cmfb.cbn                  cmim   8.2u     8.2u   -   1      cmfb.tn cmfb.bn
+cmfb.s1.n                 nmos   1u       0.13u  1   1      cmfb.tp p1 vbcm vss
+cmfb.s1.p                 pmos   2u       0.13u  1   1      cmfb.tp p1b vbcm vdd
+cmfb.s2.n                 nmos   1u       0.13u  1   1      cmfb.bp p1 vcm vss
+cmfb.s2.p                 pmos   2u       0.13u  1   1      cmfb.bp p1b vcm vdd
+cmfb.s3.n                 nmos   1u       0.13u  1   1      cmfb.tn p1 vbcm vss
+cmfb.s3.p                 pmos   2u       0.13u  1   1      cmfb.tn p1b vbcm vdd
+cmfb.s4.n                 nmos   1u       0.13u  1   1      cmfb.bn p1 vcm vss
+cmfb.s4.p                 pmos   2u       0.13u  1   1      cmfb.bn p1b vcm vdd
+cmfb.s5.n                 nmos   1u       0.13u  1   1      cmfb.tp p2 cmcfb vss
+cmfb.s5.p                 pmos   2u       0.13u  1   1      cmfb.tp p2b cmcfb vdd
+cmfb.s6.n                 nmos   1u       0.13u  1   1      cmfb.bp p2 outp vss
+cmfb.s6.p                 pmos   2u       0.13u  1   1      cmfb.bp p2b outp vdd
+cmfb.s7.n                 nmos   1u       0.13u  1   1      cmfb.tn p2 cmcfb vss
+cmfb.s7.p                 pmos   2u       0.13u  1   1      cmfb.tn p2b cmcfb vdd
+cmfb.s8.n                 nmos   1u       0.13u  1   1      cmfb.bn p2 outn vss
+cmfb.s8.p                 pmos   2u       0.13u  1   1      cmfb.bn p2b outn vdd
 """
 
 # Capacitor array units, 23.04 um a side
@@ -121,20 +174,33 @@ x x x x x x x x x x
 
 # Placement rows from top to bottom; name/k is part k of a split device
 ROWS = [
-    ("ota loads", False, "ota.mpl1/0 ota.mpl2/0 ota.mpl2/1 ota.mpl1/1 ota.mpd ota.mpdl ota.mpct ota.mrpl"),
-    ("ota cascodes", True, "ota.mpc1 ota.mpc2 ota.mpdc ota.mpdlc ota.mpcc ota.mrpc ota.mpb1 ota.mpb2"),
-    ("ota tail and pair", False,
-     "ota.mpt/0 ota.mp1/0 ota.mp2/0 ota.mp2/1 ota.mp1/1 ota.mpt/1 ota.mrt ota.mra ota.mrb"),
-    ("ota nmos cascodes", True, "ota.mnc1 ota.mnc2 ota.mnd1 ota.mnd2 ota.mnb1 ota.mnb2"),
-    ("ota sinks", False, "ota.mn1/0 ota.mn2/0 ota.mn2/1 ota.mn1/1 ota.mbn ota.mbp ota.mbl ota.mbpc ota.mrn"),
-    ("small capacitors", False, "cmfb.ccp cmfb.ccn cmfb.cbp cmfb.cbn ota.cgn ota.cgp ota.cvb cloadp cloadn"),
+    ("ota loads", False, "ota.mpl1/0 ota.mpl2/0 ota.mpl2/1 ota.mpl1/1 ota.mpl1/2 ota.mpl2/2 ota.mpl2/3 ota.mpl1/3 "
+     "ota.mpdl ota.mrhl"),
+    ("ota cascodes", True, "ota.mpc1/0 ota.mpc2/0 ota.mpc2/1 ota.mpc1/1 ota.mpcc ota.mpct ota.mpd ota.mrs ota.mrht "
+     "ota.mfns ota.mfrs ota.mfps ota.mb1m ota.mb1o ota.mb2o ota.mb2m"),
+    ("ota tail and pair", False, "ota.mpt/0 ota.mp1/0 ota.mp2/0 ota.mp2/1 ota.mp1/1 ota.mpt/1 ota.mfn ota.mfr ota.mfp"),
+    ("ota nmos cascodes", True, "ota.mnc1 ota.mnc2 ota.mb1t ota.mb1a ota.mb1b ota.mb2b ota.mb2a ota.mb2t "
+     "ota.mrt ota.mrb"),
+    ("ota sinks", False, "ota.mn1/0 ota.mn2/0 ota.mn2/1 ota.mn1/1 ota.mbn ota.mbp ota.mbl ota.mbc ota.mrn"),
+    ("small capacitors", False, "cmfb.ccp cmfb.ccn cmfb.cbp cmfb.cbn cloadp cloadn"),
     ("cmfb nmos", False, " ".join(f"cmfb.s{k}.n" for k in range(1, 9))),
     ("cmfb pmos", True, " ".join(f"cmfb.s{k}.p" for k in range(1, 9))),
     ("array", False, None),
-    ("switch pmos", False, "inselp.p calselp.p sampp.p dacp.p refap.p refbp.p topp.p sump.p calinvp "
-     "sumn.p topn.p refbn.p refan.p dacn.p sampn.p calseln.p inseln.p"),
-    ("switch nmos", True, "inselp.n calselp.n sampp.n dacp.n refap.n refbp.n topp.n sump.n calinvn "
-     "sumn.n topn.n refbn.n refan.n dacn.n sampn.n calseln.n inseln.n"),
+    ("switch pmos", False, "inputp.topcharge inputp.gatepass inputp.controlrelease inputp.clamphold "
+     "refap.p refbp.p dacp.p topp.p sump.p calinvp innandpa innandpb ininvp "
+     "calshort.topcharge calshort.gatepass calshort.controlrelease calshort.clamphold "
+     "calinvclkp calnandpa calnandpb sumn.p topn.p dacn.p refbn.p refan.p "
+     "inputn.clamphold inputn.controlrelease inputn.gatepass inputn.topcharge"),
+    ("switch nmos", True, "inputp.switch inputp.bottomtrack inputp.bottomreset inputp.controlstart "
+     "inputp.controlhold inputp.limitupper inputp.limitlower inputp.gateclamp inputp.gatereset "
+     "refap.n refbp.n dacp.n topp.n sump.n calinvn innandna innandnb ininvn "
+     "calshort.switch calshort.bottomtrack calshort.bottomreset calshort.controlstart calshort.controlhold "
+     "calshort.limitupper calshort.limitlower calshort.gateclamp calshort.gatereset "
+     "calinvclkn calnandna calnandnb sumn.n topn.n dacn.n refbn.n refan.n "
+     "inputn.gatereset inputn.gateclamp inputn.limitlower inputn.limitupper inputn.controlhold "
+     "inputn.controlstart inputn.bottomreset inputn.bottomtrack inputn.switch"),
+    ("boost capacitors", False, "inputp.boost inputp.bottomload inputp.controlload calshort.boost "
+     "calshort.bottomload calshort.controlload inputn.controlload inputn.bottomload inputn.boost"),
 ]
 
 PORTS = ("vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db "
