@@ -527,6 +527,7 @@ def main(path):
 
     # Draw rows and their pin wires
     spans = {}
+    pin_x = {}
     for k, (title, row) in enumerate(rows):
         origin = row_origin[k]
         sign = -1 if row.flip else 1
@@ -547,30 +548,53 @@ def main(path):
                 drawing.square(VIA2, x, y_track, 0.19)
             low, high = spans.setdefault((channel, net), [x, x])
             spans[(channel, net)] = [min(low, x), max(high, x)]
+            pin_x.setdefault(net, []).append(x)
 
-    # Trunks on the fourth metal, left of the rows
+    # Trunks on the fourth metal
     channels_of = {}
     for channel, net in spans:
         channels_of.setdefault(net, []).append(channel)
-    # Keep the pairs nearest the rows and the longest trunks outermost
     trunk_nets = [net for net in channels_of if len(channels_of[net]) > 1 or net in PORTS]
     span = {net: max(channels_of[net]) - min(channels_of[net]) for net in trunk_nets}
+
+    # A net whose pins lie nearer the right edge of the rows around its channels takes a trunk there
+    def edge(net):
+        low, high = max(min(channels_of[net]) - 1, 0), min(max(channels_of[net]), len(rows) - 1)
+        return max(rows[k][1].x for k in range(low, high + 1))
+
+    right = sorted((net for net in trunk_nets if net not in FIRST + LAST
+                    and edge(net) - sum(pin_x[net]) / len(pin_x[net]) < sum(pin_x[net]) / len(pin_x[net])),
+                   key=lambda net: (span[net], net))
+    trunk_x = {}
+    taken = []
+    for net in right:
+        low, high = min(channels_of[net]), max(channels_of[net])
+        x = edge(net) + 2.0
+        while any(abs(x - other) < TRUNK_PITCH / 2 and low <= top and bottom <= high for other, bottom, top in taken):
+            x += TRUNK_PITCH
+        trunk_x[net] = x
+        taken.append((x, low, high))
+
+    # Keep the pairs nearest the rows and the longest trunks outermost
     outer = sorted((net for net in trunk_nets if net in FIRST + LAST), key=lambda net: (FIRST + LAST).index(net))
-    inner = sorted((net for net in trunk_nets if net not in outer), key=lambda net: (-span[net], halves(net), net))
-    trunk_x = {net: -2.0 - i * TRUNK_PITCH for i, net in enumerate(reversed(inner + outer))}
-    trunk_nets = inner + outer
-    print("trunks:", len(trunk_nets))
+    inner = sorted((net for net in trunk_nets if net not in outer + right), key=lambda net: (-span[net], halves(net), net))
+    trunk_x.update({net: -2.0 - i * TRUNK_PITCH for i, net in enumerate(reversed(inner + outer))})
+    trunk_nets = inner + outer + right
+    print("trunks:", len(trunk_nets), "of them right:", len(right))
     for (channel, net), (low, high) in spans.items():
         y_track = channel_tracks[channel][net]
         if net in trunk_x:
-            low = trunk_x[net]
-            drawing.square(VIA3, low, y_track, 0.19)
+            if net in right:
+                high = trunk_x[net]
+            else:
+                low = trunk_x[net]
+            drawing.square(VIA3, trunk_x[net], y_track, 0.19)
         drawing.box(METAL3, low - 0.25, y_track - TRACK_WIDTH / 2, max(high, low + 0.6) + 0.25,
                     y_track + TRACK_WIDTH / 2)
     # A port that no device uses still gets a labelled stub
     for net in PORTS:
         if net not in channels_of:
-            trunk_x[net] = -2.0 - len(trunk_x) * TRUNK_PITCH
+            trunk_x[net] = min(trunk_x.values()) - TRUNK_PITCH
             trunk_nets.append(net)
     for net in trunk_nets:
         ys = [channel_tracks[c][net] for c in channels_of[net]] if net in channels_of else [-0.3]
