@@ -570,7 +570,7 @@ def main(path):
     for net in right:
         low, high = min(channels_of[net]), max(channels_of[net])
         x = edge(net) + 2.0
-        while any(abs(x - other) < TRUNK_PITCH / 2 and low <= top and bottom <= high for other, bottom, top in taken):
+        while any(abs(x - other) < TRUNK_PITCH and low <= top and bottom <= high for other, bottom, top in taken):
             x += TRUNK_PITCH
         trunk_x[net] = x
         taken.append((x, low, high))

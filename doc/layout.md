@@ -4,7 +4,7 @@ lemcas_int1 is drawn whole, with its OTA, CMFB, switches and capacitors, as one 
 
 ![lemcas_int1 layout](lemcas_int1_layout.png)
 
-The picture is made by layout/plot.py. The horizontal bands are the Metal3 tracks and the vertical lines on the left are the Metal4 trunks.
+The picture is made by layout/plot.py. The horizontal bands are the Metal3 tracks and the vertical lines at the sides are the Metal4 trunks.
 
 ## Floorplan
 
@@ -47,7 +47,7 @@ In the OTA, the input pair, the sinks and the loads are split and placed common-
 
 ## Wiring
 
-Each device leaves its sources on the channel below it and its drains and gates on the channel above. Rows drawn mirrored swap the two. Wires going down use Metal2, wires going up use Metal4, and the tracks in the channels use Metal3, one track for each net. Two nets therefore never share a metal where their wires cross, whatever the placement. A net that reaches more than one channel, and every port, gets a vertical Metal4 trunk left of the rows.
+Each device leaves its sources on the channel below it and its drains and gates on the channel above. Rows drawn mirrored swap the two. Wires going down use Metal2, wires going up use Metal4, and the tracks in the channels use Metal3, one track for each net. Two nets therefore never share a metal where their wires cross, whatever the placement. A net that reaches more than one channel, and every port, gets a vertical Metal4 trunk. It stands left of the rows, or right of the rows around its channels where its pins lie nearer that edge.
 
 The summing nodes, top plates and bottom plates float for part of each cycle, so a clock that couples into one half of them more than the other leaves a differential offset. Their two halves therefore run on adjacent tracks and trunks, where any clock couples into both alike, and vss and vdd separate them from the clocks and the top plates from the bottom plates. Each summing node lies next to the top plate that joins it in p2. The two outputs are kept apart instead, because their coupling adds to the amplifier's load. Tracks under a capacitor row run at a 1.6 um pitch, because they span the whole array. The trunks of these nets sit nearest the rows, so their tracks are the shortest.
 
