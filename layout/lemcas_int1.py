@@ -90,8 +90,8 @@ sump.n                    nmos   8u       0.13u  1   1      topp p2 sumn vss
 sump.p                    pmos   1u       0.13u  1   1      topp p2b sumn vdd
 sumn.n                    nmos   8u       0.13u  1   1      topn p2 sump vss
 sumn.p                    pmos   1u       0.13u  1   1      topn p2b sump vdd
-cloadp                    cmim   23.04u   23.04u -   1      outp vss
-cloadn                    cmim   23.04u   23.04u -   1      outn vss
+cloadp                    cmim   28.2u    28.2u  -   1      outp vss
+cloadn                    cmim   28.2u    28.2u  -   1      outn vss
 ota.mbn                   nmos   22u      2u     4   1      ib ib vss vss
 ota.mbp                   nmos   25u      2u     5   1      ota.vbp ib vss vss
 ota.mpd                   pmos   8u       0.5u   1   1      ota.vbp ota.vbp vdd vdd
