@@ -1,6 +1,6 @@
 # Drawn first integrator
 
-lemcas_int1 is drawn whole, with its OTA, CMFB, switches and capacitors, as one flat cell. The script layout/lemcas_int1.py places the kit's SG13_dev cells (nmos, pmos, cmim, ptap1, ntap1) one at a time and draws every wire itself as straight segments and vias on fixed tracks. No router, generator library or schematic writer is involved. The cell measures about 320 um by 580 um, and the capacitor array takes most of it.
+lemcas_int1 is drawn whole, with its OTA, CMFB, switches and capacitors, as one flat cell. The script layout/lemcas_int1.py places the kit's SG13_dev cells (nmos, pmos, cmim, ptap1, ntap1) one at a time and draws every wire itself as straight segments and vias on fixed tracks. No router, generator library or schematic writer is involved. The cell measures about 310 um by 585 um, and the capacitor array takes most of it.
 
 ![lemcas_int1 layout](lemcas_int1_layout.png)
 
@@ -77,13 +77,16 @@ The device table DEVICES at the top of the script holds every transistor and cap
 
 ## Results
 
-The table matches the schematics of lemcas_int1 and lemcas_bootsw from the switch work (commit 7467d2e) and of lemcas_ota, lemcas_cmfb and lemcas_bias from the amplifier work (commit 553698b), checked in a tree that joins them.
+The table matches lemcas_int1 and lemcas_bootsw of the switch work (commit 56631f2, its circuits as in 7467d2e) with the output loads of the amplifier work, and lemcas_ota and lemcas_cmfb of the amplifier work (commit e89d25a). The figures come from a tree that joins them, with int1_step taking the bootstrapped switch and the KLU option of the main line.
 
 | check | figure | run |
 |---|---|---|
 | DRC, kit KLayout deck, one thread | 0 errors | `signoff run build/int1.toml --only drc,lvs,pex` |
 | LVS, Magic and netgen | match, 185 devices and 28 ports | same run |
-| wiring capacitance | 4987 fF (lemcas_int1.wiring_fF) | same run |
+| wiring capacitance | 4598 fF (lemcas_int1.wiring_fF) | same run |
+| int1_settling, extracted | 26.0 ns at -40 C, 31.1 ns at 85 C | `signoff sim build/int1.toml int1_step --corner tt` |
+
+The settling row misses its limit of 24 ns. doc/failures/layout_int1_settling.md records the attempts and what the wiring adds to the schematic's figure.
 
 ## Planted fault
 
