@@ -22,3 +22,7 @@ With the schematics of the bootstrapped switches (commit 7467d2e) and of the boo
 | extracted, output loads raised to 28.2 um units (commit e89d25a) | 26.0 ns | 31.1 ns |
 
 At 85 C, deleting every wiring capacitor from the extraction gives 27.7 ns, close to the schematic. Without those of the outputs it gives 28.8 ns, without those of the summing nodes, top plates and bottom plates 28.8 ns, and without those of the amplifier's inner nodes 29.6 ns. The layout therefore costs about 2 ns, shared about equally by the outputs and the capacitor nets, whose wires cross the whole array in each of its five channels. The amplifier alone misses the row at 85 C on the schematic. v1 starts the step 16 mV from zero at -40 C on the extraction and 11 mV on the schematic, so that offset comes from the circuit and not from the wiring.
+
+## Operating point at ss_cold
+
+At ss_cold the extraction's operating point fails at both temperatures under the KLU option that int1_step now carries. ngspice reports a singular matrix at the node between the two gate-limit devices of the positive input switch. The schematic converges with the same deck and reads 41.1 ns at -40 C and 43.3 ns at 85 C. Without the KLU option the extraction converges at -40 C and reads 43.8 ns, which is a hand run of the signoff deck and not a signoff figure.
