@@ -77,16 +77,18 @@ The device table DEVICES at the top of the script holds every transistor and cap
 
 ## Results
 
-The table matches lemcas_int1 and lemcas_bootsw of the switch work (commit 56631f2, its circuits as in 7467d2e) with the output loads of the amplifier work, and lemcas_ota and lemcas_cmfb of the amplifier work (commit e89d25a). The figures come from a tree that joins them, with int1_step taking the bootstrapped switch and the KLU option of the main line.
+The table matches lemcas_int1 and lemcas_bootsw of the switch work (commit 56631f2) with the output loads of the amplifier work, and lemcas_ota and lemcas_cmfb of the amplifier work (commit 9ac5eec). The figures come from a tree that joins them, with int1_step taking the bootstrapped switch and the KLU option of the main line.
 
 | check | figure | run |
 |---|---|---|
 | DRC, kit KLayout deck, one thread | 0 errors | `signoff run build/int1.toml --only drc,lvs,pex` |
 | LVS, Magic and netgen | match, 185 devices and 28 ports | same run |
 | wiring capacitance | 4598 fF (lemcas_int1.wiring_fF) | same run |
-| int1_settling, extracted | 26.0 ns at -40 C, 31.1 ns at 85 C | `signoff sim build/int1.toml int1_step --corner tt` |
+| int1_settling, extracted, tt | 26.0 ns at -40 C, 31.1 ns at 85 C | `signoff sim build/int1.toml int1_step --corner tt` |
+| int1_settling, extracted, ff_hot | 17.7 ns at -40 C, 21.6 ns at 85 C | same, `--corner ff_hot` |
+| int1_settling, extracted, ss_cold | no operating point under KLU | same, `--corner ss_cold` |
 
-The settling row misses its limit of 24 ns. doc/failures/layout_int1_settling.md records the attempts and what the wiring adds to the schematic's figure.
+The settling row misses its limit of 24 ns at tt, and at ss_cold the schematic alone reads 41.1 ns and 43.3 ns. doc/failures/layout_int1_settling.md records the attempts and what the wiring adds to the schematic's figure.
 
 ## Planted fault
 

@@ -20,6 +20,7 @@ With the schematics of the bootstrapped switches (commit 7467d2e) and of the boo
 | extracted, trunks left of the rows | 25.3 ns | 29.6 ns |
 | extracted, trunks right of the rows for nets that stay near the right edge | 25.2 ns | 29.6 ns |
 | extracted, output loads raised to 28.2 um units (commit e89d25a) | 26.0 ns | 31.1 ns |
+| the same at ff_hot | 17.7 ns | 21.6 ns |
 
 At 85 C, deleting every wiring capacitor from the extraction gives 27.7 ns, close to the schematic. Without those of the outputs it gives 28.8 ns, without those of the summing nodes, top plates and bottom plates 28.8 ns, and without those of the amplifier's inner nodes 29.6 ns. The layout therefore costs about 2 ns, shared about equally by the outputs and the capacitor nets, whose wires cross the whole array in each of its five channels. The amplifier alone misses the row at 85 C on the schematic. v1 starts the step 16 mV from zero at -40 C on the extraction and 11 mV on the schematic, so that offset comes from the circuit and not from the wiring.
 
