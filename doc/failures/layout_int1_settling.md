@@ -26,4 +26,4 @@ At 85 C, deleting every wiring capacitor from the extraction gives 27.7 ns, clos
 
 ## Operating point at ss_cold
 
-At ss_cold the extraction's operating point fails at both temperatures under the KLU option that int1_step now carries. ngspice reports a singular matrix at the node between the two gate-limit devices of the positive input switch. The schematic converges with the same deck and reads 41.1 ns at -40 C and 43.3 ns at 85 C. Without the KLU option the extraction converges at -40 C and reads 43.8 ns, which is a hand run of the signoff deck and not a signoff figure.
+At ss_cold the extraction's operating point fails at both temperatures under the KLU option that int1_step now carries. ngspice reports a singular matrix at the node between the two gate-limit devices of the positive input switch. The schematic converges with the same deck and reads 41.1 ns at -40 C and 43.3 ns at 85 C. Without the KLU option the extraction converges and reads 43.8 ns at -40 C and 46.9 ns at 85 C. These are hand runs of the signoff deck, not signoff figures.
