@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 RTL_BUILD := build/rtl
 
-.PHONY: all setup test modulator clean-rtl
+.PHONY: all setup test modulator clean-rtl layout
 
 all: $(RTL_BUILD)/lemcas_cancel.vvp $(RTL_BUILD)/lemcas_cancel_tb.vvp
 
@@ -31,3 +31,13 @@ modulator: all
 
 clean-rtl:
 	rm -rf $(RTL_BUILD)
+
+# Draw the first integrator, and copy its schematics for LVS without the wire estimates
+LAYOUT_BUILD := build/layout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LVS_SOURCES := $(wildcard $(addprefix circuits/,lemcas_int1.spice lemcas_ota.spice lemcas_cmfb.spice lemcas_tg.spice lemcas_bootsw.spice))
+
+layout:
+	@mkdir -p $(LAYOUT_BUILD) build/lvs
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/lemcas_int1.py $(LAYOUT_BUILD)/lemcas_int1.gds
+	for file in $(LVS_SOURCES); do sed '/^cw/d' $$file > build/lvs/$$(basename $$file); done
