@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 RTL_BUILD := build/rtl
 
-.PHONY: all setup test modulator clean-rtl layout
+.PHONY: all setup test modulator clean-rtl layout crossings
 
 all: $(RTL_BUILD)/lemcas_cancel.vvp $(RTL_BUILD)/lemcas_cancel_tb.vvp
 
@@ -41,3 +41,7 @@ layout:
 	@mkdir -p $(LAYOUT_BUILD) build/lvs
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/lemcas_int1.py $(LAYOUT_BUILD)/lemcas_int1.gds
 	for file in $(LVS_SOURCES); do sed '/^cw/d' $$file > build/lvs/$$(basename $$file); done
+
+# Each block's shortest bench at the crossing corners, outside CI
+crossings: all layout
+	bash benches/crossings.sh

@@ -67,8 +67,6 @@ cstrobe strobe 0 40f
 .ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(v2p)={vdd/2} v(v2n)={vdd/2}
 + v(sum1p)=0.3 v(sum1n)=0.3 v(sum2p)=0.3 v(sum2n)=0.3
 
-* The sparse solver's operating point failed at ss_cold, -40 C, and KLU's found it.
-.options klu
 .tran 0.05n {tp2+hold}
 
 .control

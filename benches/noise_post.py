@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lemcas.noise import NoiseError, amplifier_spectra, input_noise, noise_factor, read_raw  # noqa: E402
+from lemcas.noise import (NoiseError, amplifier_spectra, extracted_amplifier, input_noise,  # noqa: E402
+                          noise_factor, read_raw)
 
 
 def main():
@@ -17,10 +18,18 @@ def main():
         sys.exit("noise_post: SIGNOFF_DIR and SIGNOFF_TEMP must be set")
     try:
         print("noise_post: reading the int1 and int2 spectra", file=sys.stderr)
-        first = amplifier_spectra(*read_raw(Path(folder, "noise_int1.raw")), "xint1.xota")
+        names, values = read_raw(Path(folder, "noise_int1.raw"))
+        if any(name.startswith("onoise_n.xint1.xota.") for name in names):
+            first = amplifier_spectra(names, values, "xint1.xota")
+        else:
+            # the drawn int1 is flat, so its amplifier is found in the extracted netlist
+            print("noise_post: int1 is extracted, taking its amplifier from cells.spice", file=sys.stderr)
+            netlist = Path(folder, "cells.spice").read_text()
+            members, pair = extracted_amplifier(netlist, "lemcas_int1")
+            first = amplifier_spectra(names, values, "xint1", pair=pair, members=members)
         second = amplifier_spectra(*read_raw(Path(folder, "noise_int2.raw")), "xint2.xota")
         terms = input_noise(first, second, float(temperature))
-    except (NoiseError, ValueError) as error:
+    except (NoiseError, ValueError, OSError) as error:
         sys.exit(f"noise_post: {error}")
 
     # each contribution in uVrms, then the total

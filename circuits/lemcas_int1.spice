@@ -37,12 +37,14 @@ xcalshort vdd vss botp botn calclk calclkb lemcas_bootsw w=6u
 
 * reference path
 * y1 steers each side to its reference, the p2d switch connects it
-xrefap refp dacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=4
-xrefbp refn dacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=4
-xrefan refn dacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=4
-xrefbn refp dacn y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=4
-xdacp dacp botp p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=4
-xdacn dacn botn p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=4
+* Eight 4u/8u gates a switch leave the 3.2 pF plates 1.8 mV short at 24 ns at ss_cold, -40 C,
+* where four left 5.5 mV.
+xrefap refp dacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=8
+xrefbp refn dacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=8
+xrefan refn dacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=8
+xrefbn refp dacn y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=8
+xdacp dacp botp p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=8
+xdacn dacn botn p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=8
 
 * top-plate switches at 0.3 V, where the NMOS does the work
 xtopp topp vcmi p1 p1b vdd vss lemcas_tg wn=8u wp=1u

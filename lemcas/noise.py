@@ -79,14 +79,18 @@ def _field(lines, key):
     raise ValueError(key)
 
 
-def amplifier_spectra(names, values, amplifier, pair=("xmp1", "xmp2")):
+def amplifier_spectra(names, values, amplifier, pair=("xmp1", "xmp2"), members=None):
     """Output noise power densities (V^2/Hz) of one amplifier's own devices, by kind.
 
     amplifier is the instance path of the OTA, such as xint1.xota. Returns the frequency and a
     dict with white, flicker and leakage spectra of all its devices and the white spectrum of
-    its input pair alone.
+    its input pair alone. For a flat extraction, amplifier is the cell's instance (xint1) and
+    members names the amplifier's devices in it, as extracted_amplifier gives them.
     """
     prefix = f"onoise_n.{amplifier}."
+    if members is not None:
+        names = [name if name.startswith(prefix) and name[len(prefix):].split(".")[0] in members
+                 else "" for name in names]
     frequency = values[:, 0]
     spectra = {kind: np.zeros_like(frequency) for kind in ("white", "flicker", "leakage", "pair_white")}
     sources = sorted(WHITE_SOURCES + FLICKER_SOURCES + LEAKAGE_SOURCES, key=len, reverse=True)
@@ -117,6 +121,43 @@ def amplifier_spectra(names, values, amplifier, pair=("xmp1", "xmp2")):
     if not np.any(spectra["pair_white"] > 0):
         raise NoiseError(f"the input pair {', '.join(pair)} of {amplifier} makes no white noise")
     return frequency, spectra
+
+
+def extracted_amplifier(netlist, cell, amplifier="xota", gates=("gatep", "gaten")):
+    """Devices of one amplifier in a flat extraction of cell, found by the nets they touch.
+
+    Magic names the amplifier's inner nets after its instance (xota_tail), so a device with a
+    terminal on such a net belongs to it, and its input pair has the cell's gate ports as gates.
+    Returns two sets of lower-case device names: the amplifier's devices and its input pair.
+    """
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].startswith("+") and lines:
+            lines[-1] += words[1:]
+        elif inside:
+            lines.append(words)
+    if not lines:
+        raise NoiseError(f"the netlist holds no subcircuit {cell}")
+    members, pair = set(), set()
+    inner = amplifier + "_"
+    for words in lines:
+        if words[0][0].lower() != "x" or len(words) < 6:
+            continue
+        terminals = [word.lower() for word in words[1:5]]
+        if any(terminal.startswith(inner) for terminal in terminals):
+            members.add(words[0].lower())
+            if terminals[1] in gates:
+                pair.add(words[0].lower())
+    if not members or not pair:
+        raise NoiseError(f"no devices of {amplifier}, or no input pair, in the extraction of {cell}")
+    return members, pair
 
 
 def shaping(frequency, weight, sample_rate=SAMPLE_RATE):

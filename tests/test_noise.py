@@ -185,3 +185,53 @@ def test_post_script_fails_without_its_spectra(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "noise_int2.raw" in done.stderr
+
+
+EXTRACTED = """* lemcas_int1, extracted
+.subckt lemcas_int1 vdd vss gatep gaten outp outn
+X0 xota_foldn gatep xota_tail xota_tail sg13_lv_pmos w=8u l=0.3u
+X1 xota_foldp gaten xota_tail xota_tail sg13_lv_pmos w=8u l=0.3u
+X2 xota_foldn cmcota vss vss sg13_lv_nmos w=8u l=0.5u
+X3 botp xinputp_gate inp vss sg13_lv_nmos w=6u l=0.13u
+X4 sump gatep vss
++ vss sg13_lv_nmos w=1u l=0.13u
+C0 outp vss 1f
+.ends
+.subckt lemcas_int2 vdd vss
+X0 xota_tail gatep xota_x vdd sg13_lv_pmos w=8u l=0.3u
+.ends
+"""
+
+
+def test_extracted_amplifier_by_its_nets():
+    print("an extraction with a pair, a sink, a switch and a device on the gate port alone")
+    members, pair = noise.extracted_amplifier(EXTRACTED, "lemcas_int1")
+    assert members == {"x0", "x1", "x2"}
+    assert pair == {"x0", "x1"}
+
+
+def test_extracted_amplifier_needs_its_cell_and_pair():
+    print("a netlist without the cell, and one without an input pair")
+    with pytest.raises(noise.NoiseError, match="no subcircuit"):
+        noise.extracted_amplifier(EXTRACTED, "lemcas_int3")
+    without_pair = EXTRACTED.replace("gatep xota_tail", "vss xota_tail").replace("gaten xota_tail", "vss xota_tail")
+    with pytest.raises(noise.NoiseError, match="input pair"):
+        noise.extracted_amplifier(without_pair, "lemcas_int1")
+
+
+def test_extracted_spectra_keep_only_the_amplifier(tmp_path):
+    print("pair 2e-16, sink 6e-16 and a switch of 1e-12 V^2/Hz on a flat extraction")
+    base = "onoise_n.xint1"
+    columns = {
+        f"{base}.x0.nsg13_lv_pmos_idid": math.sqrt(1e-16),
+        f"{base}.x1.nsg13_lv_pmos_idid": math.sqrt(1e-16),
+        f"{base}.x2.nsg13_lv_nmos_idid": math.sqrt(6e-16),
+        f"{base}.x3.nsg13_lv_nmos_idid": math.sqrt(1e-12),
+    }
+    path = tmp_path / "flat.raw"
+    path.write_text(raw_text(columns))
+    members, pair = noise.extracted_amplifier(EXTRACTED, "lemcas_int1")
+    frequency, kinds = noise.amplifier_spectra(*noise.read_raw(path), "xint1", pair=pair, members=members)
+    assert kinds["white"] == pytest.approx(np.full_like(frequency, 8e-16))
+    assert kinds["pair_white"] == pytest.approx(np.full_like(frequency, 2e-16))
+    assert noise.noise_factor(frequency, kinds) == pytest.approx(4.0)
