@@ -32,17 +32,16 @@ datasheet.
      - serious
      - One common mode, vcm = vdd/2, for integrator outputs, input, reference and ladder. The
        benches centre input and reference on vdd/2, and vcm is an output pin.
-     - flash_trip at the three corners, sndr_corners. sndr_corners is missed at ss_cold (39.1 dB), for a
-       cause not found yet.
+     - flash_trip at the three corners, sndr_corners. sndr_corners met at every corner, {SNDR_SS} dB at
+       ss_cold after the switch change of R11.
    * - R3
      - About 650 PSP devices put the 288-cycle modulator run at 13 to 40 minutes a corner, and a
        fault on the modulator row would rerun every corner.
      - serious
      - A 16-cycle run at tt is timed first and must stay under 2 s a cycle. Only y1, t, v1 to v3
        and the supply and reference currents are saved. Planted faults sit on short benches.
-     - The timing runs in doc/failures/lemcas_modulator.md and the cpu_s figure of every modulator
-       run. Missed: 27 s a cycle in the 16-cycle run, 11.7 s in the full CI run with the deck's
-       solver settings.
+     - The timing runs in doc/run_time.md and the cpu_s figure of every modulator run. Missed:
+       {CPU_CYCLE} s a cycle at tt against the 4 s of the revised plan (R16), listed.
    * - R4
      - A 256-cycle SNDR reading varies from 61 to 80 dB with stimulus phase, and a symmetric
        window leaks the tone, so a 3 dB agreement goal would pass or fail by chance.
@@ -55,15 +54,16 @@ datasheet.
        and with Cs2 = 0.4 pF the total reached 64 to 66 uVrms.
      - moderate
      - Cs2 = Cf2 = 0.8 pF. The noise bench reports int1 and int2 referred to the input.
-     - noise bench at 85 C (row input_noise). Missed: 85.9 to 123.9 uVrms, listed.
+     - noise bench at 85 C (row input_noise). Met: {NOISE_MAX} uVrms at ff_hot with Cs2 = Cf2 = 1.2 pF
+       (R14).
    * - R6
      - A constant-gm bias raises overdrive by 1.5 to 1.9 times from -40 C to 85 C, so a stack
        sized at ss_cold collapses at ss, 1.08 V and 85 C.
      - serious
      - The output stack is sized at ss, 1.08 V, 85 C with at most 0.1 V of saturation voltage a
        device, and the cascode gates come from replica bias.
-     - ota_dc at every corner and both temperature ends (row ota_gain). Missed at 85 C since the
-       booster change for settling (51.4 dB at ff_hot), listed.
+     - ota_dc at every corner and both temperature ends (row ota_gain). Met, 56.4 dB lowest at
+       ss_cold, 85 C. Missed at two crossings at 1.08 V, 85 C with bcs passives, listed.
    * - R7
      - With the input shorted and 40 dB first-stage gain, the leaky 1-bit stage locks into its
        period-2 idle pattern and the calibration search drifts to low codes.
@@ -77,8 +77,7 @@ datasheet.
      - moderate
      - ota_loop opens each loop in both phases of all three integrators, with their networks
        and loads, and prints the lowest margins.
-     - ota_loop (rows ota_stability and cmfb_stability). cmfb_stability met (51.9 deg lowest).
-       ota_stability missed at -40 C in int1's sampling phase (45.6 deg at ff_hot), listed.
+     - ota_loop (rows ota_stability and cmfb_stability). Both met, {PM_MIN} deg and {CM_MIN} deg lowest.
    * - R9
      - lemcas_cmfb had no voltage to charge its bias capacitors to, so the output common mode
        followed a gate voltage by 0.1 to 0.2 V. lemcas_tg had no body pins.
@@ -92,15 +91,17 @@ datasheet.
        5 ns, so 1 mS needs about 27 ns.
      - moderate
      - gm at least 2 mS with a tail of about 0.27 mA.
-     - int1_step at every corner and both temperature ends (row int1_settling). Missed at ss_cold, -40 C
-       (24.8 ns), listed.
+     - int1_step at every corner and both temperature ends (row int1_settling). Missed at tt, 85 C
+       and ss_cold with Cu1 = 0.8 pF (28.7 and 43.0 ns, extracted), listed (R13, R17).
    * - S1
      - The only configuration is of kind models, so a drawn int1 with a slow wiring or an LVS
        error would never be judged on its extracted netlist.
      - serious
      - A configuration of kind analog for the drawn lemcas_int1, holding int1_settling and
        input_noise on its extracted netlist.
-     - Not built yet. The layout and its configuration are listed in signoff/pending.
+     - signoff/lemcas_int1.toml, of kind analog: zero DRC errors, an LVS match, int1_settling on the
+       extraction, and a planted layout fault caught by LVS. The noise row stays in the models
+       configuration, where the noise bench simulates the same extraction.
    * - S2
      - With p1 made from clk high, the latches change their outputs close to the clk edge on
        which the logic registers them, so a clock-tree delay can capture a stale y1.
@@ -143,21 +144,21 @@ are R11 to R21.
        second bootstrapped switch. int2 samples v1 through bootstrapped switches, and its gates
        at vcm are sized for 3 ns at ss_cold.
      - switch bench at the three corners (own check), sndr_corners, crossings.
-       {R11}
+       Met: int1's sampling error 0.0006 mV at ss_cold, -40 C, against 73.4 mV with gates; ss_cold reads {SNDR_SS} dB. Missed at one crossing (0.163 mV at ss, 1.08 V, -40 C, bcs), listed.
    * - R12
      - The booster's level-shift diode put the booster in triode at ff, 85 C, and the gain fell
        to 51.4 dB, with stack saturation voltages of 0.14 to 0.17 V at ss, 85 C.
      - serious
      - Each NMOS cascode has a booster amplifier, an NMOS pair against a fold-node reference
        lifted by matched PMOS followers. The PMOS side has 1 um loads.
-     - ota_gain at every corner and both temperature ends. {R12}
+     - ota_gain at every corner and both temperature ends. Met at every corner: 56.4 dB lowest, at ss_cold, 85 C. Missed at two crossings (54.0 and 54.3 dB at 1.08 V, 85 C, bcs), listed.
    * - R13
      - The booster's unity-gain frequency sat on the loop crossover (45.6 deg at ff, -40 C), and
        the sinks carried less than the tail, so a full-scale kick cut a cascode off (24.8 ns).
      - serious
      - Small booster input devices, sinks at 1.28 times the tail, 1.2 pF int1 output loads for
        the sampling-phase margin.
-     - ota_stability and int1_settling at every corner. {R13}
+     - ota_stability and int1_settling at every corner. ota_stability met, {PM_MIN} deg lowest. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 43.0 ns, extracted) after the attempts in doc/failures/lemcas_ota.md, listed.
    * - R14
      - Input noise read 91 to 124 uVrms: half of the OTA's white noise from loads, cascodes and
        boosters, floating summing nodes in the noise deck, and switch noise counted twice.
@@ -165,26 +166,26 @@ are R11 to R21.
      - The noise deck holds the summing nodes through noiseless 1 Gohm and sums each device's
        own white and flicker terms apart from kT/C. Cu1 is 0.8 pF, int2's capacitors 1.5 times
        larger, and int1 and int2 carry output loads.
-     - input_noise at 85 C, with each contribution printed; tests/test_noise.py. {R14}
+     - input_noise at 85 C, with each contribution printed; tests/test_noise.py. Met: {NOISE_MAX} uVrms at ff_hot, 85 C, extracted, against 60. The plan's 50 uVrms is missed, because the white-noise factor is 8.4 to 9.3, listed.
    * - R15
      - int2's OTA kept 62 dB over +-0.4 V but 38.9 dB over +-0.5 V at ss, -40 C, and ota_dc tested
        int1's bias only.
      - moderate
      - The amplifier holds 55 dB over each integrator's own swing plus 0.1 V at its own bias.
-     - ota_bias at the three corners (own check, printed by CI). {R15}
+     - ota_bias at the three corners (own check, printed by CI). Met at the three corners: int2 55.5 dB lowest over +-0.5 V, at ss_cold, 85 C (ota_bias, schematic). The 0.09 V stack rule is missed for cascodes and loads (0.096 to 0.117 V), listed.
    * - R16
      - The modulator run cost 11.7 s of CPU a cycle, an hour a corner and 65 minutes of CI, with
        parallel subcircuit copies and a first decision taken at a metastable operating point.
      - serious
      - One kit device a side with m for every wide gate, solver settings accepted against a
        tight-tolerance run, latches in a definite state at the start.
-     - cpu_s of every modulator run; doc/run_time.md. {R16}
+     - cpu_s of every modulator run; doc/run_time.md. Missed: {CPU_CYCLE} s of CPU a cycle at tt against the plan's 4 s, listed. The first cut took 11.7 s.
    * - R17
      - The OTA rules did not fit 1.08 V for int2's swing, and a white-noise factor of 2 was out
        of reach.
      - serious
      - Stack rule of 0.09 V at int2's bias printed by ota_bias, noise bought with capacitance.
-     - ota_bias, input_noise, int1_settling. {R17}
+     - ota_bias, input_noise, int1_settling. Noise met, stack rule missed (see R15), int1 gm 2.95 mS at ss_cold against 3.5 mS, listed.
    * - R18
      - One 256-cycle reading scatters by about 2.9 dB, so a 3 dB agreement goal is decided by
        chance.
@@ -197,18 +198,18 @@ are R11 to R21.
      - serious
      - lemcas_cancel stays co-simulated, every solver setting is accepted on v1 to v3 at every
        phase end at tt and ss_cold, and the timing is repeated on the final netlist.
-     - doc/run_time.md and cpu_s. xtrtol was tried and rejected. {R19}
+     - doc/run_time.md and cpu_s. xtrtol was tried and rejected. Timing repeated on the final netlist, {CPU_CYCLE} s a cycle at tt, listed as missed.
    * - R20
      - The drawn int1 could not enter the loop and noise benches, which opened the loop inside
        the schematic.
      - serious
      - lemcas_int1 brings sump, sumn, gatep, gaten, cmcfb and cmcota out as ports, joined by
        net name in the modulator and int1_step decks.
-     - ota_loop, noise, int1_step and modulator on the extraction. {R20}
+     - ota_loop, noise, int1_step and modulator on the extraction. Met: every bench that holds int1 simulates its extraction in CI.
    * - R21
      - A bootstrapped gate rising in a few hundred ps saw 1.5 to 1.6 V gate to drain at ff,
        1.32 V.
      - moderate
      - The gate rises through a weak pass device over about 2 ns, and the switch bench prints
        each device's peak voltages.
-     - switch bench at ff, -40 C and 85 C. {R21}
+     - switch bench at ff, -40 C and 85 C. The signal device stays within vdd. Helper devices peak at 1.37 V at ff_hot, -40 C, for tens of ps at clock edges, and the gate rises in 1.15 ns against 1.4 ns, both listed.

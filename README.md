@@ -14,29 +14,30 @@ LEMCAS is a fully differential switched-capacitor delta-sigma modulator for the 
 
 ## Results
 
-Every figure is from a schematic simulation with junction areas and estimated wire loads, made by the CI's `signoff run signoff/lemcas.toml` in a clean clone, at the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Rows marked at -40 C and 85 C were run at both temperatures at each corner, and each figure is the worst of the two.
+The figures come from `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml in a clean clone of commit {COMMIT}, at the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). lemcas_int1 is drawn, and every bench that holds it simulates its extraction. The other blocks are schematics with junction areas and estimated wire loads. Rows marked at -40 C and 85 C were run at both temperatures at each corner, and each figure is the worst of the two.
 
-| row | limit | tt | ss_cold | ff_hot | bench | status |
-|---|---|---|---|---|---|---|
-| sndr_typical | at least 55 dB | 70.4 dB | | | modulator | met |
-| sndr_corners | at least 55 dB | 70.4 dB | 39.1 dB | 68.5 dB | modulator | missed at ss_cold |
-| power | at most 3 mW | 1.70 mW | | | modulator | met |
-| int1_swing | at most 0.4 V | 0.319 V | 0.324 V | 0.305 V | modulator | met |
-| ota_gain, -40 C and 85 C | at least 55 dB | 54.6 dB | 54.5 dB | 51.4 dB | ota_dc | missed at 85 C |
-| ota_stability, -40 C and 85 C | at least 60 deg | 62.0 deg | 52.8 deg | 45.6 deg | ota_loop | missed at -40 C |
-| cmfb_stability, -40 C and 85 C | at least 45 deg | 55.4 deg | 62.1 deg | 51.9 deg | ota_loop | met |
-| int1_settling, -40 C and 85 C | at most 24 ns | 16.9 ns | 24.8 ns | 13.7 ns | int1_step | missed at ss_cold |
-| input_noise, 85 C | at most 60 uVrms | 91.1 uVrms | 85.9 uVrms | 123.9 uVrms | noise | missed |
-| bias_startup, -40 C and 85 C | at most 5 us | 0 us | 0 us | 0 us | bias_startup | met |
-| flash_offset (stretch), 30 samples | sigma at most 8 mV | 6.0 mV | | | flash_offset | met |
+| row | limit | tt | ss_cold | ff_hot | netlist | bench | status |
+|---|---|---|---|---|---|---|---|
+| sndr_typical | at least 55 dB | {SNDR_TT} dB | | | int1 extracted | modulator | {ST_SNDR_TT} |
+| sndr_corners | at least 55 dB | {SNDR_TT} dB | {SNDR_SS} dB | {SNDR_FF} dB | int1 extracted | modulator | {ST_SNDR} |
+| power | at most 3 mW | {POWER} mW | | | int1 extracted | modulator | {ST_POWER} |
+| int1_swing | at most 0.4 V | {SWING_TT} V | {SWING_SS} V | {SWING_FF} V | int1 extracted | modulator | {ST_SWING} |
+| int1_settling, -40 C and 85 C | at most 24 ns | 28.7 ns | 43.0 ns | 20.6 ns | extracted | int1_step | missed at tt and ss_cold |
+| ota_gain, -40 C and 85 C | at least 55 dB | 58.2 dB | 56.4 dB | 59.5 dB | schematic | ota_dc | met |
+| ota_stability, -40 C and 85 C | at least 60 deg | {PM_TT} deg | {PM_SS} deg | {PM_FF} deg | int1 extracted | ota_loop | {ST_PM} |
+| cmfb_stability, -40 C and 85 C | at least 45 deg | {CM_TT} deg | {CM_SS} deg | {CM_FF} deg | int1 extracted | ota_loop | {ST_CM} |
+| input_noise, 85 C | at most 60 uVrms | {N_TT} uVrms | {N_SS} uVrms | {N_FF} uVrms | int1 extracted | noise | {ST_N} |
+| bias_startup, -40 C and 85 C | at most 5 us | 0 us | 0 us | 0 us | schematic | bias_startup | met |
+| flash_offset (stretch), 30 samples | sigma at most 8 mV | 6.0 mV | | | schematic | flash_offset | met |
+| model_sndr, cal_gain, logic and flow rows | | | | | | | not built |
 
-The whole modulator converts at the typical corner with every analog block on transistors and the cancellation logic co-simulated in Icarus through d_cosim; the post script checks the co-simulated output bit for bit against a reference of the formula. The same runs put the integrators' output common mode within 6 mV of vcm at every corner, and took about 3440 s of CPU each. At ss_cold the modulator reads 39.1 dB, and the cause is not found yet. The behavioural model, the calibration logic, the OpenROAD flow and the layout are not built yet. Every open row stands in signoff/pending with its figure and reason.
+The whole modulator converts at every corner with every analog block on transistors and the cancellation logic co-simulated in Icarus through d_cosim, and the post script checks the co-simulated output bit for bit against a reference of the formula. int1 samples its input through bootstrapped switches, which took ss_cold from 39.1 dB in the first cut to {SNDR_SS} dB (doc/failures/sndr_ss_cold.md). The drawn first integrator has no DRC error, matches its schematic in LVS and catches its planted layout fault. It still settles too slowly at tt, 85 C and at ss_cold, for reasons and attempts given in doc/failures/lemcas_ota.md. The behavioural model, the calibration logic and the OpenROAD flow are not built yet. Every open row and every missed budget of the plan stands in signoff/pending with its figure.
 
 ## Running it
 
-You need the tools of the chip machine image: ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, Icarus Verilog, Python 3 and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends with `SIGNOFF OPEN`.
+You need the tools of the chip machine image: ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, KLayout's Python module in $PYTHON_EXE, Magic and netgen, Icarus Verilog, Python 3 and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends with `SIGNOFF OPEN`.
 
-Set up and run the whole modulator on transistors at the typical corner. It prints the in-band SNDR (sndr_db), the first integrator's peak swing, the power and the run's CPU time, and takes about an hour:
+Set up and run the whole modulator on transistors at the typical corner, with int1 drawn and extracted. It prints the in-band SNDR (sndr_db), the first integrator's peak swing, the power and the run's CPU time, and takes about {MOD_MIN} minutes:
 
     make setup modulator
 
@@ -44,16 +45,17 @@ Run the tests of the logic, the model equations and the measurement scripts:
 
     make test
 
-`bash .ci/run` installs what it needs, builds the logic, runs the tests, then runs `signoff run signoff/lemcas.toml` over every corner and prints signoff/pending. It takes about 65 minutes on eight cores, most of it the three modulator runs.
+`bash .ci/run` installs what it needs, builds the logic and the layout, runs the tests, runs `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml, prints the own checks (flash trip points, clock timing, switches and the amplifier at int2's and int3's bias at the three corners, and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples), and prints signoff/pending. It takes about {CI_MIN} minutes on eight cores, most of it the three modulator runs. `make layout` draws lemcas_int1 into build/layout, and `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a file |
-| benches/ | ngspice decks and their post scripts |
+| benches/ | ngspice decks, their post scripts and the crossing corners |
+| layout/ | the script that draws lemcas_int1, and the one that draws its picture |
 | rtl/ | lemcas_cancel, the cancellation logic in SystemVerilog |
 | lemcas/ | Python measurement code and the ideal difference-equation model |
 | tests/ | pytest tests and the planted fault patches |
-| signoff/ | lemcas.toml, the copied limits and the list of open items |
-| doc/ | datasheet, design review, timing and the design failure notes |
+| signoff/ | lemcas.toml, lemcas_int1.toml, the copied limits and the list of open items |
+| doc/ | datasheet, design review, amplifier, layout, run time, crossings and the design failure notes |

@@ -1,15 +1,15 @@
 # LEMCAS datasheet
 
-LEMCAS converts a differential input of 0.8 V peak-to-peak full scale into a 1-bit first-stage stream y1 and a 3-bit second-stage thermometer code t[6:0], clocked at 16 MHz. The cancellation logic lemcas_cancel combines them into an 18-bit output whose first-stage quantization error cancels and whose second-stage error is shaped to third order over the 500 kHz band. Every figure below is from a schematic simulation with estimated wire loads, named with the run that made it. Nothing is drawn or extracted yet.
+LEMCAS converts a differential input of 0.8 V peak-to-peak full scale into a 1-bit first-stage stream y1 and a 3-bit second-stage thermometer code t[6:0], clocked at 16 MHz. The cancellation logic lemcas_cancel combines them into an 18-bit output whose first-stage quantization error cancels and whose second-stage error is shaped to third order over the 500 kHz band. The first integrator is drawn and every bench that holds it simulates its extraction. The other blocks are schematics with junction areas and estimated wire loads. Every figure below names the run that made it.
 
 ## Operation
 
-The two stages share one two-phase clock. Every integrator samples in p1 and integrates in p2, and p1 starts after the falling edge of clk. Both quantizers strobe in the gap after p2d falls and before p1 rises, and their set-reset latches hold y1 and t through the next p2, where they drive the DAC switches. The logic registers y1 and t on the rising edge of clk, half a period after the strobe.
+The two stages share one two-phase clock. Every integrator samples in p1 and integrates in p2, and p1 starts after the falling edge of clk. int1 samples its input, and int2 samples v1, through bootstrapped NMOS switches whose gate follows the signal plus the supply, so their resistance does not rise near vdd/2 at the slow corner. Both quantizers strobe in the gap after p2d falls and before p1 rises, and their set-reset latches hold y1 and t through the next p2, where they drive the DAC switches. The logic registers y1 and t on the rising edge of clk, half a period after the strobe.
 
 | integrator | branches | capacitors, each side |
 |---|---|---|
-| int1 | input and y1 DAC on one capacitor, g1 = 1/4 | Cs1 = 1.6 pF as 4 units of 0.4 pF, Cf1 = 6.4 pF as 16 units |
-| int2 | v1, g2 = 1; y1 DAC, g2' = 1/2 | Cs2 = Cf2 = 0.8 pF, 0.4 pF DAC |
+| int1 | input and y1 DAC on one capacitor, g1 = 1/4 | Cs1 = 3.2 pF as 4 units of 0.8 pF, Cf1 = 12.8 pF as 16 units, 1.2 pF output load |
+| int2 | v1, g2 = 1; y1 DAC, g2' = 1/2 | Cs2 = Cf2 = 1.2 pF, 0.6 pF DAC, 1.5 pF output load |
 | int3 | v2 then y1 DAC, g3' = 1/2; v2 then 7-unit thermometer DAC, g3'' = 1/2 | 350 fF, 7 units of 50 fF, Cf3 = 700 fF |
 
 All integrator outputs, the input, the reference and the flash ladder sit at one common mode, vcm = vdd/2. The OTA inputs sit at vcmi, a quarter of the supply. The output is
@@ -46,42 +46,60 @@ y needs 18 bits because the worst case of the formula is 93184 LSB.
 
 ## Blocks
 
-| cell | content | current at tt, block benches (OTA before its booster change) |
+| cell | content | current at tt |
 |---|---|---|
-| lemcas_bias | constant-gm core with an rppd resistor and a start-up branch; vcmi and vcm from rppd dividers with MIM decoupling | 59 uA |
-| lemcas_ota | PMOS-input folded cascode with regulated NMOS cascodes, cmc on the folding sinks, vbcm from a replica | 0.57 mA (int1), about 0.35 mA (int2, int3) |
+| lemcas_bias | constant-gm core on an rsil resistor, flat within 4 % over temperature, with a start-up branch; vcmi and vcm from rppd dividers with MIM decoupling | 0.06 mA |
+| lemcas_ota | PMOS-input folded cascode, each NMOS cascode regulated by an NMOS-pair booster against a fold-node reference, 1 um PMOS loads, sinks at 1.28 times the tail, vbcm from a replica | 0.90 mA (int1), 0.48 mA (int2), 0.20 mA (int3) |
 | lemcas_cmfb | switched-capacitor CMFB, 0.1 pF sense and bias capacitors | none |
-| lemcas_tg | CMOS transmission gate, sizes by instance | none |
+| lemcas_bootsw | bootstrapped NMOS switch with a 0.5 pF boost capacitor, its gate rising over about 2 ns | clock charge only |
+| lemcas_tg | CMOS transmission gate, sizes and multiplicity by instance, PMOS fingers of 8 um at most | none |
 | lemcas_latch | four-input StrongARM with an rppd and MIM filter on each input and a NOR latch | about 4 uA |
-| lemcas_flash | 14-segment rppd ladder, 1.41 kohm a segment, and seven latches | 20 uA of reference current |
+| lemcas_flash | 14-segment rppd ladder and seven latches | 20 uA of reference current |
 | lemcas_clockgen | two cross-held NOR gates, long-channel gap and delay inverters, 4u/8u drivers | 90 uA |
+
+The amplifier currents come from the ota_bias bench (schematic, tt, 27 C), the others from the first cut's block benches. doc/ota.md describes the amplifier and doc/layout.md the drawn first integrator.
 
 ## Results
 
-Every figure is from a schematic simulation with junction areas and estimated wire loads, made by the CI's `signoff run signoff/lemcas.toml` in a clean clone, at the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Rows marked at -40 C and 85 C were run at both temperatures at each corner, and each figure is the worst of the two.
+The figures come from the same clean-clone run as the README's, `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml on commit {COMMIT}. Noise is an estimate from .noise plus kT/C, because ngspice's devices are silent in transient and it has no periodic noise analysis, so the transistor SNDR holds quantization and circuit errors only.
 
-| row | limit | tt | ss_cold | ff_hot | bench | status |
-|---|---|---|---|---|---|---|
-| sndr_typical | at least 55 dB | 70.4 dB | | | modulator | met |
-| sndr_corners | at least 55 dB | 70.4 dB | 39.1 dB | 68.5 dB | modulator | missed at ss_cold |
-| power | at most 3 mW | 1.70 mW | | | modulator | met |
-| int1_swing | at most 0.4 V | 0.319 V | 0.324 V | 0.305 V | modulator | met |
-| ota_gain, -40 C and 85 C | at least 55 dB | 54.6 dB | 54.5 dB | 51.4 dB | ota_dc | missed at 85 C |
-| ota_stability, -40 C and 85 C | at least 60 deg | 62.0 deg | 52.8 deg | 45.6 deg | ota_loop | missed at -40 C |
-| cmfb_stability, -40 C and 85 C | at least 45 deg | 55.4 deg | 62.1 deg | 51.9 deg | ota_loop | met |
-| int1_settling, -40 C and 85 C | at most 24 ns | 16.9 ns | 24.8 ns | 13.7 ns | int1_step | missed at ss_cold |
-| input_noise, 85 C | at most 60 uVrms | 91.1 uVrms | 85.9 uVrms | 123.9 uVrms | noise | missed |
-| bias_startup, -40 C and 85 C | at most 5 us | 0 us | 0 us | 0 us | bias_startup | met |
-| flash_offset (stretch), 30 samples | sigma at most 8 mV | 6.0 mV | | | flash_offset | met |
+| row | limit | tt | ss_cold | ff_hot | netlist | bench | status |
+|---|---|---|---|---|---|---|---|
+| sndr_typical | at least 55 dB | {SNDR_TT} dB | | | int1 extracted | modulator | {ST_SNDR_TT} |
+| sndr_corners | at least 55 dB | {SNDR_TT} dB | {SNDR_SS} dB | {SNDR_FF} dB | int1 extracted | modulator | {ST_SNDR} |
+| power | at most 3 mW | {POWER} mW | | | int1 extracted | modulator | {ST_POWER} |
+| int1_swing | at most 0.4 V | {SWING_TT} V | {SWING_SS} V | {SWING_FF} V | int1 extracted | modulator | {ST_SWING} |
+| int1_settling, -40 C and 85 C | at most 24 ns | 28.7 ns | 43.0 ns | 20.6 ns | extracted | int1_step | missed at tt and ss_cold |
+| ota_gain, -40 C and 85 C | at least 55 dB | 58.2 dB | 56.4 dB | 59.5 dB | schematic | ota_dc | met |
+| ota_stability, -40 C and 85 C | at least 60 deg | {PM_TT} deg | {PM_SS} deg | {PM_FF} deg | int1 extracted | ota_loop | {ST_PM} |
+| cmfb_stability, -40 C and 85 C | at least 45 deg | {CM_TT} deg | {CM_SS} deg | {CM_FF} deg | int1 extracted | ota_loop | {ST_CM} |
+| input_noise, 85 C | at most 60 uVrms | {N_TT} uVrms | {N_SS} uVrms | {N_FF} uVrms | int1 extracted | noise | {ST_N} |
+| bias_startup, -40 C and 85 C | at most 5 us | 0 us | 0 us | 0 us | schematic | bias_startup | met |
+| flash_offset (stretch), 30 samples | sigma at most 8 mV | 6.0 mV | | | schematic | flash_offset | met |
+| model_sndr, cal_gain, logic and flow rows | | | | | | | not built |
 
-The whole modulator converts at the typical corner with every analog block on transistors and the cancellation logic co-simulated in Icarus through d_cosim; the post script checks the co-simulated output bit for bit against a reference of the formula. The same runs put the integrators' output common mode within 6 mV of vcm at every corner, and took about 3440 s of CPU each. At ss_cold the modulator reads 39.1 dB, and the cause is not found yet. The behavioural model, the calibration logic, the OpenROAD flow and the layout are not built yet. Every open row stands in signoff/pending with its figure and reason.
+
+## Noise by contributor
+
+Input-referred in-band noise at ff_hot, 85 C, from the noise bench on the extracted int1 ({NOISE_RUN}).
+
+| contributor | uVrms |
+|---|---|
+| int1 kT/C | {N_INT1_KTC} |
+| int1 amplifier, white | {N_INT1_WHITE} |
+| int1 amplifier, flicker | {N_INT1_FLICKER} |
+| int2 kT/C | {N_INT2_KTC} |
+| int2 amplifier, white | {N_INT2_WHITE} |
+| int2 amplifier, flicker | {N_INT2_FLICKER} |
+| total | {N_FF} |
+
+With this noise added in power to the transistor run's in-band error, the SNDR at tt would read about {SNDR_NOISE} dB, an estimate and not a simulation.
 
 ## Known shortfalls
 
-- The OTA's gain falls to 51.4 dB at ff_hot, 85 C, after its cascode boosters were changed for faster settling. int1 settles in 24.8 ns at ss_cold, -40 C, just over the 24 ns limit.
-- int1's loop in its sampling phase, where the feedback factor is near 1 and the load is light, has 45.6 degrees at ff_hot, -40 C.
-- The modulator reads 39.1 dB at ss_cold, and the cause is not found yet.
-- The in-band noise estimate is 85.9 to 123.9 uVrms against 60 uVrms. int1's white OTA and switch noise gives about 61 uVrms and int2's OTA noise 37 to 90 uVrms.
-- The whole-modulator run takes about 11.7 s of CPU a cycle, against the plan's 2 s.
+- int1 settles in 28.7 ns at tt, 85 C and 43.0 ns at ss_cold, against 24 ns (extracted). A full-scale step kicks the summing nodes by 0.28 V, the outputs first run 0.2 V the wrong way, and the amplifier slews for about 0.4 V within its 0.95 mA.
+- The amplifier's white-noise factor is 8.4 to 9.3, against the plan's 3 to 4, so the noise meets the specification's 60 uVrms but not the plan's 50 uVrms.
+- The whole-modulator run takes {CPU_CYCLE} s of CPU a cycle at tt, against the plan's 4 s.
+- At the crossings of 1.08 V and 85 C with bcs passives the amplifier's gain falls to 54.0 to 54.3 dB, and the bootstrapped switches' helper devices see more than the supply at the cold crossings (doc/crossings.md).
 
 Every shortfall stands in signoff/pending with its figure.

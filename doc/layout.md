@@ -77,18 +77,20 @@ The device table DEVICES at the top of the script holds every transistor and cap
 
 ## Results
 
-The table matches lemcas_int1 and lemcas_bootsw of the switch work (commit 56631f2) with the output loads of the amplifier work, and lemcas_ota and lemcas_cmfb of the amplifier work (commit 9ac5eec). The figures come from a tree that joins them, with int1_step taking the bootstrapped switch and the KLU option of the main line.
+The table matches lemcas_int1, lemcas_bootsw, lemcas_ota and lemcas_cmfb as committed, with int1's reference and DAC gates at mult 8. The figures come from `signoff run signoff/lemcas_int1.toml` on commit 9b9bf2b, every int1_step figure on the extraction.
 
-| check | figure | run |
-|---|---|---|
-| DRC, kit KLayout deck, one thread | 0 errors | `signoff run build/int1.toml --only drc,lvs,pex` |
-| LVS, Magic and netgen | match, 185 devices and 28 ports | same run |
-| wiring capacitance | 4598 fF (lemcas_int1.wiring_fF) | same run |
-| int1_settling, extracted, tt | 26.0 ns at -40 C, 31.1 ns at 85 C | `signoff sim build/int1.toml int1_step --corner tt` |
-| int1_settling, extracted, ff_hot | 17.7 ns at -40 C, 21.6 ns at 85 C | same, `--corner ff_hot` |
-| int1_settling, extracted, ss_cold | no operating point under KLU | same, `--corner ss_cold` |
+| check | figure |
+|---|---|
+| DRC, kit KLayout deck, one thread | 0 errors |
+| LVS, Magic and netgen | match |
+| area | 181442 um2 (lemcas_int1.area_um2) |
+| wiring capacitance | 4696 fF (lemcas_int1.wiring_fF) |
+| int1_settling, tt | 23.8 ns at -40 C, 28.7 ns at 85 C |
+| int1_settling, ss_cold | 38.7 ns at -40 C, 43.0 ns at 85 C |
+| int1_settling, ff_hot | 16.6 ns at -40 C, 20.6 ns at 85 C |
+| planted fault layout_cf_unit_as_cs | caught by LVS |
 
-The settling row misses its limit of 24 ns at tt, and at ss_cold the schematic alone reads 41.1 ns and 43.3 ns. doc/failures/layout_int1_settling.md records the attempts and what the wiring adds to the schematic's figure.
+The settling row misses its limit of 24 ns at tt, 85 C and at ss_cold. The schematic misses it too at ss_cold (35.8 ns at -40 C and 38.9 ns at 85 C, a run of the same deck with a 1 Tohm shunt on every node for its operating point), and doc/failures/layout_int1_settling.md records what the wiring adds.
 
 ## Planted fault
 

@@ -27,3 +27,7 @@ At 85 C, deleting every wiring capacitor from the extraction gives 27.7 ns, clos
 ## Operating point at ss_cold
 
 At ss_cold the extraction's operating point fails at both temperatures under the KLU option that int1_step now carries. ngspice reports a singular matrix at the node between the two gate-limit devices of the positive input switch. The schematic converges with the same deck and reads 41.1 ns at -40 C and 43.3 ns at 85 C. Without the KLU option the extraction converges and reads 43.8 ns at -40 C and 46.9 ns at 85 C. These are hand runs of the signoff deck, not signoff figures.
+
+## Operating point of the extraction
+
+The bench's operating point at ss_cold depended on the solver option. With KLU the extraction failed with a singular matrix at the node between the two gate-limit devices of the positive input switch. With a 1 Tohm shunt from every node to ground it converged, but the floating switched-capacitor nodes started at ground, both int1 outputs ran to the supply, and within the eight cycles before the step the common mode only came back to 0.87 V. The step then took 147 ns to settle at -40 C (int1_step, extraction, ss_cold). With neither option the operating point converges through ngspice's transient fallback at every corner, and the deck now sets none. The modulator deck keeps KLU with the 1 Tohm shunt, because its 32 start-up cycles let the common mode settle before the measured record.
