@@ -37,4 +37,10 @@ At ss_cold v1 differs by about 0.2 mV from the first phase on in every setting, 
 
 ## Budget
 
-The plan allows 4 s of CPU a cycle at tt. The kept settings take 4.6 s a cycle on the first-cut netlist, so a 293-cycle corner takes about 22 minutes and the budget is missed. The bench prints the CPU time of every run as cpu_s, and the timing is repeated on the final netlist in the section below.
+The plan allows 4 s of CPU a cycle at tt. The kept settings take 4.6 s a cycle on the first-cut netlist, so a 293-cycle corner takes about 22 minutes and the budget is missed. The bench prints the CPU time of every run as cpu_s.
+
+## Timing on the final netlist
+
+With the boosted amplifiers, the bootstrapped switches and the same settings, the whole run took 1828 s at tt (6.2 s a cycle) with int1 on its schematic (`signoff run signoff/lemcas.toml` on commit 0b48481). With int1 extracted, the clean-clone CI run of commit {COMMIT} took {CPU_TT} s at tt ({CPU_CYCLE} s a cycle), {CPU_SS} s at ss_cold and {CPU_FF} s at ff_hot. The budget of 4 s a cycle is missed and listed in signoff/pending.
+
+The extracted int1 needed one more option. Its operating point failed at ss_cold under KLU alone, at a node between the two gate-limit devices of a bootstrapped switch, so the deck adds a 1 Tohm shunt from every node to ground. The shunt starts the switched-capacitor nodes at ground, the outputs run to the supply for the first cycles, and the 32 start-up cycles bring the common mode back before the measured record.
