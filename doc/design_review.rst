@@ -32,7 +32,7 @@ datasheet.
      - serious
      - One common mode, vcm = vdd/2, for integrator outputs, input, reference and ladder. The
        benches centre input and reference on vdd/2, and vcm is an output pin.
-     - flash_trip at the three corners, sndr_corners. sndr_corners met at every corner, {SNDR_SS} dB at
+     - flash_trip at the three corners, sndr_corners. sndr_corners met at every corner, 66.5 dB at
        ss_cold after the switch change of R11.
    * - R3
      - About 650 PSP devices put the 288-cycle modulator run at 13 to 40 minutes a corner, and a
@@ -41,7 +41,7 @@ datasheet.
      - A 16-cycle run at tt is timed first and must stay under 2 s a cycle. Only y1, t, v1 to v3
        and the supply and reference currents are saved. Planted faults sit on short benches.
      - The timing runs in doc/run_time.md and the cpu_s figure of every modulator run. Missed:
-       {CPU_CYCLE} s a cycle at tt against the 4 s of the revised plan (R16), listed.
+       6.2 s a cycle at tt against the 4 s of the revised plan (R16), listed.
    * - R4
      - A 256-cycle SNDR reading varies from 61 to 80 dB with stimulus phase, and a symmetric
        window leaks the tone, so a 3 dB agreement goal would pass or fail by chance.
@@ -54,7 +54,7 @@ datasheet.
        and with Cs2 = 0.4 pF the total reached 64 to 66 uVrms.
      - moderate
      - Cs2 = Cf2 = 0.8 pF. The noise bench reports int1 and int2 referred to the input.
-     - noise bench at 85 C (row input_noise). Met: {NOISE_MAX} uVrms at ff_hot with Cs2 = Cf2 = 1.2 pF
+     - noise bench at 85 C (row input_noise). Met: 55.5 uVrms at ff_hot, extracted, with Cs2 = Cf2 = 1.2 pF
        (R14).
    * - R6
      - A constant-gm bias raises overdrive by 1.5 to 1.9 times from -40 C to 85 C, so a stack
@@ -77,7 +77,7 @@ datasheet.
      - moderate
      - ota_loop opens each loop in both phases of all three integrators, with their networks
        and loads, and prints the lowest margins.
-     - ota_loop (rows ota_stability and cmfb_stability). Both met, {PM_MIN} deg and {CM_MIN} deg lowest.
+     - ota_loop (rows ota_stability and cmfb_stability). On the extraction 71.0 deg and 76.0 deg lowest where measured, open at ss_cold, -40 C, whose operating point was not found.
    * - R9
      - lemcas_cmfb had no voltage to charge its bias capacitors to, so the output common mode
        followed a gate voltage by 0.1 to 0.2 V. lemcas_tg had no body pins.
@@ -144,7 +144,7 @@ are R11 to R21.
        second bootstrapped switch. int2 samples v1 through bootstrapped switches, and its gates
        at vcm are sized for 3 ns at ss_cold.
      - switch bench at the three corners (own check), sndr_corners, crossings.
-       Met: int1's sampling error 0.0006 mV at ss_cold, -40 C, against 73.4 mV with gates; ss_cold reads {SNDR_SS} dB. Missed at one crossing (0.163 mV at ss, 1.08 V, -40 C, bcs), listed.
+       Met: int1's sampling error 0.0006 mV at ss_cold, -40 C, against 73.4 mV with gates; ss_cold reads 66.5 dB. Missed at one crossing (0.163 mV at ss, 1.08 V, -40 C, bcs), listed.
    * - R12
      - The booster's level-shift diode put the booster in triode at ff, 85 C, and the gain fell
        to 51.4 dB, with stack saturation voltages of 0.14 to 0.17 V at ss, 85 C.
@@ -158,7 +158,7 @@ are R11 to R21.
      - serious
      - Small booster input devices, sinks at 1.28 times the tail, 1.2 pF int1 output loads for
        the sampling-phase margin.
-     - ota_stability and int1_settling at every corner. ota_stability met, {PM_MIN} deg lowest. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 43.0 ns, extracted) after the attempts in doc/failures/lemcas_ota.md, listed.
+     - ota_stability and int1_settling at every corner. ota_stability 71.0 deg lowest on the extraction where measured, open at ss_cold, -40 C, whose operating point was not found. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 43.0 ns, extracted) after the attempts in doc/failures/lemcas_ota.md, listed.
    * - R14
      - Input noise read 91 to 124 uVrms: half of the OTA's white noise from loads, cascodes and
        boosters, floating summing nodes in the noise deck, and switch noise counted twice.
@@ -166,7 +166,7 @@ are R11 to R21.
      - The noise deck holds the summing nodes through noiseless 1 Gohm and sums each device's
        own white and flicker terms apart from kT/C. Cu1 is 0.8 pF, int2's capacitors 1.5 times
        larger, and int1 and int2 carry output loads.
-     - input_noise at 85 C, with each contribution printed; tests/test_noise.py. Met: {NOISE_MAX} uVrms at ff_hot, 85 C, extracted, against 60. The plan's 50 uVrms is missed, because the white-noise factor is 8.4 to 9.3, listed.
+     - input_noise at 85 C, with each contribution printed; tests/test_noise.py. Met: 55.5 uVrms at ff_hot, 85 C, extracted, against 60. The plan's 50 uVrms is missed, because the white-noise factor is 8.4 to 9.3, listed.
    * - R15
      - int2's OTA kept 62 dB over +-0.4 V but 38.9 dB over +-0.5 V at ss, -40 C, and ota_dc tested
        int1's bias only.
@@ -179,7 +179,7 @@ are R11 to R21.
      - serious
      - One kit device a side with m for every wide gate, solver settings accepted against a
        tight-tolerance run, latches in a definite state at the start.
-     - cpu_s of every modulator run; doc/run_time.md. Missed: {CPU_CYCLE} s of CPU a cycle at tt against the plan's 4 s, listed. The first cut took 11.7 s.
+     - cpu_s of every modulator run; doc/run_time.md. Missed: 6.2 s of CPU a cycle at tt against the plan's 4 s, listed. The first cut took 11.7 s.
    * - R17
      - The OTA rules did not fit 1.08 V for int2's swing, and a white-noise factor of 2 was out
        of reach.
@@ -198,7 +198,7 @@ are R11 to R21.
      - serious
      - lemcas_cancel stays co-simulated, every solver setting is accepted on v1 to v3 at every
        phase end at tt and ss_cold, and the timing is repeated on the final netlist.
-     - doc/run_time.md and cpu_s. xtrtol was tried and rejected. Timing repeated on the final netlist, {CPU_CYCLE} s a cycle at tt, listed as missed.
+     - doc/run_time.md and cpu_s. xtrtol was tried and rejected. Timing repeated on the final netlist, 6.2 s a cycle at tt, listed as missed.
    * - R20
      - The drawn int1 could not enter the loop and noise benches, which opened the loop inside
        the schematic.

@@ -14,30 +14,30 @@ LEMCAS is a fully differential switched-capacitor delta-sigma modulator for the 
 
 ## Results
 
-The figures come from `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml in a clean clone of commit {COMMIT}, at the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). lemcas_int1 is drawn, and every bench that holds it simulates its extraction. The other blocks are schematics with junction areas and estimated wire loads. Rows marked at -40 C and 85 C were run at both temperatures at each corner, and each figure is the worst of the two.
+Rows marked int1 extracted come from a clean-clone CI run of commit 9b9bf2b, which simulates the extraction of the drawn int1 in every bench that holds it; int1_settling there agrees with `signoff run signoff/lemcas_int1.toml` on the same commit. That run's modulator had not ended when this table was written, so the modulator rows come from `signoff run signoff/lemcas.toml` on commit 0b48481, where int1 was still simulated from its schematic. In the CI run, ota_loop at ss_cold, -40 C found no operating point on the extraction before its time limit, so both loop rows stand open there. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). The blocks other than int1 are schematics with junction areas and estimated wire loads. Rows marked at -40 C and 85 C were run at both temperatures at each corner, and each figure is the worst of the two.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench | status |
 |---|---|---|---|---|---|---|---|
-| sndr_typical | at least 55 dB | {SNDR_TT} dB | | | int1 extracted | modulator | {ST_SNDR_TT} |
-| sndr_corners | at least 55 dB | {SNDR_TT} dB | {SNDR_SS} dB | {SNDR_FF} dB | int1 extracted | modulator | {ST_SNDR} |
-| power | at most 3 mW | {POWER} mW | | | int1 extracted | modulator | {ST_POWER} |
-| int1_swing | at most 0.4 V | {SWING_TT} V | {SWING_SS} V | {SWING_FF} V | int1 extracted | modulator | {ST_SWING} |
+| sndr_typical | at least 55 dB | 73.7 dB | | | int1 schematic | modulator | met |
+| sndr_corners | at least 55 dB | 73.7 dB | 66.5 dB | 74.6 dB | int1 schematic | modulator | met |
+| power | at most 3 mW | 2.05 mW | | | int1 schematic | modulator | met |
+| int1_swing | at most 0.4 V | 0.300 V | 0.274 V | 0.284 V | int1 schematic | modulator | met |
 | int1_settling, -40 C and 85 C | at most 24 ns | 28.7 ns | 43.0 ns | 20.6 ns | extracted | int1_step | missed at tt and ss_cold |
 | ota_gain, -40 C and 85 C | at least 55 dB | 58.2 dB | 56.4 dB | 59.5 dB | schematic | ota_dc | met |
-| ota_stability, -40 C and 85 C | at least 60 deg | {PM_TT} deg | {PM_SS} deg | {PM_FF} deg | int1 extracted | ota_loop | {ST_PM} |
-| cmfb_stability, -40 C and 85 C | at least 45 deg | {CM_TT} deg | {CM_SS} deg | {CM_FF} deg | int1 extracted | ota_loop | {ST_CM} |
-| input_noise, 85 C | at most 60 uVrms | {N_TT} uVrms | {N_SS} uVrms | {N_FF} uVrms | int1 extracted | noise | {ST_N} |
+| ota_stability, -40 C and 85 C | at least 60 deg | 73.1 deg | 76.4 deg at 85 C, -40 C not measured | 71.0 deg | int1 extracted | ota_loop | open at ss_cold, -40 C |
+| cmfb_stability, -40 C and 85 C | at least 45 deg | 76.0 deg | 77.0 deg at 85 C, -40 C not measured | 78.5 deg | int1 extracted | ota_loop | open at ss_cold, -40 C |
+| input_noise, 85 C | at most 60 uVrms | 54.3 uVrms | 54.2 uVrms | 55.5 uVrms | int1 extracted | noise | met |
 | bias_startup, -40 C and 85 C | at most 5 us | 0 us | 0 us | 0 us | schematic | bias_startup | met |
 | flash_offset (stretch), 30 samples | sigma at most 8 mV | 6.0 mV | | | schematic | flash_offset | met |
 | model_sndr, cal_gain, logic and flow rows | | | | | | | not built |
 
-The whole modulator converts at every corner with every analog block on transistors and the cancellation logic co-simulated in Icarus through d_cosim, and the post script checks the co-simulated output bit for bit against a reference of the formula. int1 samples its input through bootstrapped switches, which took ss_cold from 39.1 dB in the first cut to {SNDR_SS} dB (doc/failures/sndr_ss_cold.md). The drawn first integrator has no DRC error, matches its schematic in LVS and catches its planted layout fault. It still settles too slowly at tt, 85 C and at ss_cold, for reasons and attempts given in doc/failures/lemcas_ota.md. The behavioural model, the calibration logic and the OpenROAD flow are not built yet. Every open row and every missed budget of the plan stands in signoff/pending with its figure.
+The whole modulator converts at every corner with every analog block on transistors and the cancellation logic co-simulated in Icarus through d_cosim, and the post script checks the co-simulated output bit for bit against a reference of the formula. int1 samples its input through bootstrapped switches, which took ss_cold from 39.1 dB in the first cut to 66.5 dB (doc/failures/sndr_ss_cold.md). The drawn first integrator has no DRC error, matches its schematic in LVS and catches its planted layout fault. It still settles too slowly at tt, 85 C and at ss_cold, for reasons and attempts given in doc/failures/lemcas_ota.md. The behavioural model, the calibration logic and the OpenROAD flow are not built yet. Every open row and every missed budget of the plan stands in signoff/pending with its figure.
 
 ## Running it
 
 You need the tools of the chip machine image: ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, KLayout's Python module in $PYTHON_EXE, Magic and netgen, Icarus Verilog, Python 3 and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends with `SIGNOFF OPEN`.
 
-Set up and run the whole modulator on transistors at the typical corner, with int1 drawn and extracted. It prints the in-band SNDR (sndr_db), the first integrator's peak swing, the power and the run's CPU time, and takes about {MOD_MIN} minutes:
+Set up and run the whole modulator on transistors at the typical corner, with int1 drawn and extracted. It prints the in-band SNDR (sndr_db), the first integrator's peak swing, the power and the run's CPU time, and takes about 30 minutes:
 
     make setup modulator
 
@@ -45,7 +45,7 @@ Run the tests of the logic, the model equations and the measurement scripts:
 
     make test
 
-`bash .ci/run` installs what it needs, builds the logic and the layout, runs the tests, runs `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml, prints the own checks (flash trip points, clock timing, switches and the amplifier at int2's and int3's bias at the three corners, and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples), and prints signoff/pending. It takes about {CI_MIN} minutes on eight cores, most of it the three modulator runs. `make layout` draws lemcas_int1 into build/layout, and `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md).
+`bash .ci/run` installs what it needs, builds the logic and the layout, runs the tests, runs `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml, prints the own checks (flash trip points, clock timing, switches and the amplifier at int2's and int3's bias at the three corners, and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples), and prints signoff/pending. It takes about 90 minutes on eight cores, most of it the three modulator runs. `make layout` draws lemcas_int1 into build/layout, and `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md).
 
 ## Layout of the repository
 

@@ -61,19 +61,19 @@ The amplifier currents come from the ota_bias bench (schematic, tt, 27 C), the o
 
 ## Results
 
-The figures come from the same clean-clone run as the README's, `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml on commit {COMMIT}. Noise is an estimate from .noise plus kT/C, because ngspice's devices are silent in transient and it has no periodic noise analysis, so the transistor SNDR holds quantization and circuit errors only.
+The figures come from the same runs as the README's: the clean-clone CI run of commit 9b9bf2b for the rows on the extracted int1, and `signoff run signoff/lemcas.toml` on commit 0b48481, with int1 on its schematic, for the modulator rows. Noise is an estimate from .noise plus kT/C, because ngspice's devices are silent in transient and it has no periodic noise analysis, so the transistor SNDR holds quantization and circuit errors only.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench | status |
 |---|---|---|---|---|---|---|---|
-| sndr_typical | at least 55 dB | {SNDR_TT} dB | | | int1 extracted | modulator | {ST_SNDR_TT} |
-| sndr_corners | at least 55 dB | {SNDR_TT} dB | {SNDR_SS} dB | {SNDR_FF} dB | int1 extracted | modulator | {ST_SNDR} |
-| power | at most 3 mW | {POWER} mW | | | int1 extracted | modulator | {ST_POWER} |
-| int1_swing | at most 0.4 V | {SWING_TT} V | {SWING_SS} V | {SWING_FF} V | int1 extracted | modulator | {ST_SWING} |
+| sndr_typical | at least 55 dB | 73.7 dB | | | int1 schematic | modulator | met |
+| sndr_corners | at least 55 dB | 73.7 dB | 66.5 dB | 74.6 dB | int1 schematic | modulator | met |
+| power | at most 3 mW | 2.05 mW | | | int1 schematic | modulator | met |
+| int1_swing | at most 0.4 V | 0.300 V | 0.274 V | 0.284 V | int1 schematic | modulator | met |
 | int1_settling, -40 C and 85 C | at most 24 ns | 28.7 ns | 43.0 ns | 20.6 ns | extracted | int1_step | missed at tt and ss_cold |
 | ota_gain, -40 C and 85 C | at least 55 dB | 58.2 dB | 56.4 dB | 59.5 dB | schematic | ota_dc | met |
-| ota_stability, -40 C and 85 C | at least 60 deg | {PM_TT} deg | {PM_SS} deg | {PM_FF} deg | int1 extracted | ota_loop | {ST_PM} |
-| cmfb_stability, -40 C and 85 C | at least 45 deg | {CM_TT} deg | {CM_SS} deg | {CM_FF} deg | int1 extracted | ota_loop | {ST_CM} |
-| input_noise, 85 C | at most 60 uVrms | {N_TT} uVrms | {N_SS} uVrms | {N_FF} uVrms | int1 extracted | noise | {ST_N} |
+| ota_stability, -40 C and 85 C | at least 60 deg | 73.1 deg | 76.4 deg at 85 C, -40 C not measured | 71.0 deg | int1 extracted | ota_loop | open at ss_cold, -40 C |
+| cmfb_stability, -40 C and 85 C | at least 45 deg | 76.0 deg | 77.0 deg at 85 C, -40 C not measured | 78.5 deg | int1 extracted | ota_loop | open at ss_cold, -40 C |
+| input_noise, 85 C | at most 60 uVrms | 54.3 uVrms | 54.2 uVrms | 55.5 uVrms | int1 extracted | noise | met |
 | bias_startup, -40 C and 85 C | at most 5 us | 0 us | 0 us | 0 us | schematic | bias_startup | met |
 | flash_offset (stretch), 30 samples | sigma at most 8 mV | 6.0 mV | | | schematic | flash_offset | met |
 | model_sndr, cal_gain, logic and flow rows | | | | | | | not built |
@@ -81,25 +81,25 @@ The figures come from the same clean-clone run as the README's, `signoff run` on
 
 ## Noise by contributor
 
-Input-referred in-band noise at ff_hot, 85 C, from the noise bench on the extracted int1 ({NOISE_RUN}).
+Input-referred in-band noise at ff_hot, 85 C, from the noise bench with int1 on its schematic (signoff run signoff/lemcas.toml, commit 0b48481). The same bench on the extracted int1 read 55.5 uVrms in total (signoff sim on commit 9b9bf2b).
 
 | contributor | uVrms |
 |---|---|
-| int1 kT/C | {N_INT1_KTC} |
-| int1 amplifier, white | {N_INT1_WHITE} |
-| int1 amplifier, flicker | {N_INT1_FLICKER} |
-| int2 kT/C | {N_INT2_KTC} |
-| int2 amplifier, white | {N_INT2_WHITE} |
-| int2 amplifier, flicker | {N_INT2_FLICKER} |
-| total | {N_FF} |
+| int1 kT/C | 19.7 |
+| int1 amplifier, white | 42.8 |
+| int1 amplifier, flicker | 17.1 |
+| int2 kT/C | 17.8 |
+| int2 amplifier, white | 24.8 |
+| int2 amplifier, flicker | 5.4 |
+| total | 58.9 |
 
-With this noise added in power to the transistor run's in-band error, the SNDR at tt would read about {SNDR_NOISE} dB, an estimate and not a simulation.
+With this noise added in power to the transistor run's in-band error, the SNDR at tt would read about 66.8 dB, an estimate and not a simulation.
 
 ## Known shortfalls
 
 - int1 settles in 28.7 ns at tt, 85 C and 43.0 ns at ss_cold, against 24 ns (extracted). A full-scale step kicks the summing nodes by 0.28 V, the outputs first run 0.2 V the wrong way, and the amplifier slews for about 0.4 V within its 0.95 mA.
 - The amplifier's white-noise factor is 8.4 to 9.3, against the plan's 3 to 4, so the noise meets the specification's 60 uVrms but not the plan's 50 uVrms.
-- The whole-modulator run takes {CPU_CYCLE} s of CPU a cycle at tt, against the plan's 4 s.
+- The whole-modulator run takes 6.2 s of CPU a cycle at tt, against the plan's 4 s.
 - At the crossings of 1.08 V and 85 C with bcs passives the amplifier's gain falls to 54.0 to 54.3 dB, and the bootstrapped switches' helper devices see more than the supply at the cold crossings (doc/crossings.md).
 
 Every shortfall stands in signoff/pending with its figure.
