@@ -26,7 +26,7 @@ test: all
 	$(PYTHON) -m pytest -v
 
 # Run the whole modulator on transistors at the typical corner
-modulator: all layout
+modulator: all
 	signoff sim signoff/lemcas.toml modulator --corner tt
 
 clean-rtl:

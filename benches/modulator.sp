@@ -89,10 +89,7 @@ acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 
 * solver settings
 * Each setting was accepted against a tight-tolerance run of 16 cycles at tt and ss_cold.
 * A 1 ns step limit held v1 within 20 uV of the tight run at tt, where 2 ns left 61 uV, at no cost.
-* With the extracted int1 the operating point failed at ss_cold under KLU alone. 1 Tohm from every
-* node to ground gives the switched-capacitor nodes a level, and the start-up cycles settle the
-* common mode that it leaves.
-.options reltol=3e-4 chgtol=1e-13 abstol=1e-10 vntol=1e-5 klu rshunt=1e12
+.options reltol=3e-4 chgtol=1e-13 abstol=1e-10 vntol=1e-5 klu
 .tran 0.5n {cycles*period} 0 1n
 
 .control

@@ -103,6 +103,16 @@ xcfn16 sump outn cap_cmim w=23.04u l=23.04u
 xcloadp outp vss cap_cmim w=28.2u l=28.2u
 xcloadn outn vss cap_cmim w=28.2u l=28.2u
 
+* wire estimates
+cwbotp botp vss 30f
+cwbotn botn vss 30f
+cwtopp topp vss 10f
+cwtopn topn vss 10f
+cwsump sump vss 10f
+cwsumn sumn vss 10f
+cwoutp outp vss 30f
+cwoutn outn vss 30f
+
 * amplifier and common-mode feedback
 xota vdd vss gatep gaten outp outn ib cmcota vbcm lemcas_ota
 xcmfb vdd vss outp outn vcm vbcm cmcfb p1 p1b p2 p2b lemcas_cmfb

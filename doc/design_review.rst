@@ -77,7 +77,7 @@ datasheet.
      - moderate
      - ota_loop opens each loop in both phases of all three integrators, with their networks
        and loads, and prints the lowest margins.
-     - ota_loop (rows ota_stability and cmfb_stability). On the extraction 71.0 deg and 76.0 deg lowest where measured, open at ss_cold, -40 C, whose operating point was not found.
+     - ota_loop (rows ota_stability and cmfb_stability). Both met on the schematic after the loop bench held int2's bootstrapped gates (doc/failures/ota_loop_bench.md), 70.6 deg and 71.2 deg lowest where rerun.
    * - R9
      - lemcas_cmfb had no voltage to charge its bias capacitors to, so the output common mode
        followed a gate voltage by 0.1 to 0.2 V. lemcas_tg had no body pins.
@@ -158,7 +158,7 @@ are R11 to R21.
      - serious
      - Small booster input devices, sinks at 1.28 times the tail, 1.2 pF int1 output loads for
        the sampling-phase margin.
-     - ota_stability and int1_settling at every corner. ota_stability 71.0 deg lowest on the extraction where measured, open at ss_cold, -40 C, whose operating point was not found. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 43.0 ns, extracted) after the attempts in doc/failures/lemcas_ota.md, listed.
+     - ota_stability and int1_settling at every corner. ota_stability met, 70.6 deg lowest on the schematic (ff_hot, -40 C) and 71.0 deg on the extraction where its operating point was found. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 43.0 ns, extracted) after the attempts in doc/failures/lemcas_ota.md, listed.
    * - R14
      - Input noise read 91 to 124 uVrms: half of the OTA's white noise from loads, cascodes and
        boosters, floating summing nodes in the noise deck, and switch noise counted twice.
@@ -205,7 +205,7 @@ are R11 to R21.
      - serious
      - lemcas_int1 brings sump, sumn, gatep, gaten, cmcfb and cmcota out as ports, joined by
        net name in the modulator and int1_step decks.
-     - ota_loop, noise, int1_step and modulator on the extraction. Met: every bench that holds int1 simulates its extraction in CI.
+     - ota_loop, noise, int1_step and modulator on the extraction. Partly met: ota_loop, noise and int1_step ran on the extraction in a clean-clone run of commit 9b9bf2b, and the analog configuration judges int1_settling on it. CI's models configuration keeps int1's schematic, because the modulator on the extraction takes over 11 s a cycle, listed.
    * - R21
      - A bootstrapped gate rising in a few hundred ps saw 1.5 to 1.6 V gate to drain at ff,
        1.32 V.

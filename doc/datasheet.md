@@ -81,25 +81,25 @@ The figures come from the same runs as the README's: the clean-clone CI run of c
 
 ## Noise by contributor
 
-Input-referred in-band noise at ff_hot, 85 C, from the noise bench with int1 on its schematic (signoff run signoff/lemcas.toml, commit 0b48481). The same bench on the extracted int1 read 55.5 uVrms in total (signoff sim on commit 9b9bf2b).
+Input-referred in-band noise at ff_hot, 85 C, from the noise bench on the extracted int1 (clean-clone CI run of commit 9b9bf2b).
 
 | contributor | uVrms |
 |---|---|
 | int1 kT/C | 19.7 |
-| int1 amplifier, white | 42.8 |
-| int1 amplifier, flicker | 17.1 |
+| int1 amplifier, white | 37.6 |
+| int1 amplifier, flicker | 17.6 |
 | int2 kT/C | 17.8 |
 | int2 amplifier, white | 24.8 |
 | int2 amplifier, flicker | 5.4 |
-| total | 58.9 |
+| total | 55.5 |
 
-With this noise added in power to the transistor run's in-band error, the SNDR at tt would read about 66.8 dB, an estimate and not a simulation.
+With this noise added in power to the transistor run's in-band error, the SNDR at tt would read about 67.0 dB (73.7 dB from the transistor run with int1 on its schematic), an estimate and not a simulation.
 
 ## Known shortfalls
 
 - int1 settles in 28.7 ns at tt, 85 C and 43.0 ns at ss_cold, against 24 ns (extracted). A full-scale step kicks the summing nodes by 0.28 V, the outputs first run 0.2 V the wrong way, and the amplifier slews for about 0.4 V within its 0.95 mA.
 - The amplifier's white-noise factor is 8.4 to 9.3, against the plan's 3 to 4, so the noise meets the specification's 60 uVrms but not the plan's 50 uVrms.
-- The whole-modulator run takes 6.2 s of CPU a cycle at tt, against the plan's 4 s.
+- The whole-modulator run takes 6.2 s of CPU a cycle at tt with int1 on its schematic, and more than 11 s with int1 extracted, against the plan's 4 s, so CI simulates int1's schematic in the modulator.
 - At the crossings of 1.08 V and 85 C with bcs passives the amplifier's gain falls to 54.0 to 54.3 dB, and the bootstrapped switches' helper devices see more than the supply at the cold crossings (doc/crossings.md).
 
 Every shortfall stands in signoff/pending with its figure.

@@ -41,6 +41,6 @@ The plan allows 4 s of CPU a cycle at tt. The kept settings take 4.6 s a cycle o
 
 ## Timing on the final netlist
 
-With the boosted amplifiers, the bootstrapped switches and the same settings, the whole run took 1828 s at tt (6.2 s a cycle) with int1 on its schematic (`signoff run signoff/lemcas.toml` on commit 0b48481). With int1 extracted, the clean-clone CI run of commit {COMMIT} took {CPU_TT} s at tt ({CPU_CYCLE} s a cycle), {CPU_SS} s at ss_cold and {CPU_FF} s at ff_hot. The budget of 4 s a cycle is missed and listed in signoff/pending.
+With the boosted amplifiers, the bootstrapped switches and the same settings, the whole run took 1828 s at tt (6.2 s a cycle) with int1 on its schematic (`signoff run signoff/lemcas.toml` on commit 0b48481). With int1 extracted, the modulator runs of a clean-clone CI run of commit 9b9bf2b had used 60, 56 and 55 minutes of CPU at tt, ss_cold and ff_hot without finishing when the run was stopped, over 11 s a cycle, because the flat extraction with its coupling capacitors is a denser matrix than the schematic. CI therefore simulates int1's schematic in the modulator, and the budget of 4 s a cycle is missed and listed in signoff/pending.
 
-The extracted int1 needed one more option. Its operating point failed at ss_cold under KLU alone, at a node between the two gate-limit devices of a bootstrapped switch, so the deck adds a 1 Tohm shunt from every node to ground. The shunt starts the switched-capacitor nodes at ground, the outputs run to the supply for the first cycles, and the 32 start-up cycles bring the common mode back before the measured record.
+With the extracted int1 the operating point failed at ss_cold under KLU alone, at a node between the two gate-limit devices of a bootstrapped switch. A 1 Tohm shunt from every node to ground let it converge, but started the switched-capacitor nodes at ground, so the outputs ran to the supply for the first cycles. The deck keeps KLU alone, as it runs on int1's schematic.

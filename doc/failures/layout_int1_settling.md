@@ -30,4 +30,4 @@ At ss_cold the extraction's operating point fails at both temperatures under the
 
 ## Operating point of the extraction
 
-The bench's operating point at ss_cold depended on the solver option. With KLU the extraction failed with a singular matrix at the node between the two gate-limit devices of the positive input switch. With a 1 Tohm shunt from every node to ground it converged, but the floating switched-capacitor nodes started at ground, both int1 outputs ran to the supply, and within the eight cycles before the step the common mode only came back to 0.87 V. The step then took 147 ns to settle at -40 C (int1_step, extraction, ss_cold). With neither option the operating point converges through ngspice's transient fallback at every corner, and the deck now sets none. The modulator deck keeps KLU with the 1 Tohm shunt, because its 32 start-up cycles let the common mode settle before the measured record.
+The bench's operating point at ss_cold depended on the solver option. With KLU the extraction failed with a singular matrix at the node between the two gate-limit devices of the positive input switch. With a 1 Tohm shunt from every node to ground it converged, but the floating switched-capacitor nodes started at ground, both int1 outputs ran to the supply, and within the eight cycles before the step the common mode only came back to 0.87 V. The step then took 147 ns to settle at -40 C (int1_step, extraction, ss_cold). With neither option the operating point converges through ngspice's transient fallback at every corner, and the deck now sets none. The modulator deck converged at ss_cold on the extraction only with KLU and the 1 Tohm shunt, and CI now runs it on int1's schematic for its run time.
