@@ -3,6 +3,26 @@
 import os
 import sys
 
+# The three bootstrapped switches, as lemcas_bootsw draws them, with a and b its signal sides
+BOOTSW = """
+{name}.switch             nmos   6u     0.13u  1      1       {a} {name}.gate {b} vss
+{name}.boost              cmim   18.2u  18.2u  -      1       {name}.top {name}.bottom
+{name}.bottomreset        nmos   1u     0.13u  1      1       {name}.bottom {clkb} vss vss
+{name}.topcharge          pmos   1u     0.13u  1      1       {name}.top {name}.gate vdd {name}.top
+{name}.bottomload         cmim   7u     7u     -      1       {name}.bottom vss
+{name}.bottomtrack        nmos   1u     0.13u  1      1       {a} {name}.gate {name}.bottom vss
+{name}.gatepass           pmos   0.15u  0.45u  1      1       {name}.gate {name}.control {name}.top {name}.top
+{name}.controlload        cmim   2.6u   2.6u   -      1       {name}.control {name}.bottom
+{name}.controlstart       nmos   0.5u   0.13u  1      1       {name}.control {clk} {name}.bottom vss
+{name}.controlhold        nmos   0.5u   0.13u  1      1       {name}.control {name}.gate {name}.bottom vss
+{name}.controlrelease     pmos   0.5u   0.13u  1      1       {name}.control {clk} vdd vdd
+{name}.limitupper         nmos   0.15u  4u     1      1       {name}.gate {name}.gate {name}.limit vss
+{name}.limitlower         nmos   0.15u  4u     1      1       {name}.limit {name}.limit {name}.bottom vss
+{name}.gateclamp          nmos   4u     0.13u  1      1       {name}.gate vdd {name}.clamp vss
+{name}.clamphold          pmos   0.5u   0.13u  1      1       {name}.clamp {clkb} vdd vdd
+{name}.gatereset          nmos   0.5u   0.13u  1      1       {name}.clamp {clkb} vss vss
+"""
+
 # Device table, flattened from the schematic. A device split into parts keeps its total width
 # and fingers, and netgen merges the parts again. Parts are a count of equal parts or the
 # fingers of each (38+37). Terminals are d g s b, or top bottom for cmim.
@@ -22,55 +42,11 @@ calnandna                 nmos   2u       0.13u  1   1      calclkb p1d calnand 
 calnandnb                 nmos   2u       0.13u  1   1      calnand cal_en vss vss
 calinvclkp                pmos   2u       0.13u  1   1      calclk calclkb vdd vdd
 calinvclkn                nmos   1u       0.13u  1   1      calclk calclkb vss vss
-inputp.switch             nmos   6u       0.13u  1   1      inp inputp.gate botp vss
-inputp.boost              cmim   18.2u    18.2u  -   1      inputp.top inputp.bottom
-inputp.bottomreset        nmos   1u       0.13u  1   1      inputp.bottom inclkb vss vss
-inputp.topcharge          pmos   1u       0.13u  1   1      inputp.top inputp.gate vdd inputp.top
-inputp.bottomload         cmim   7u       7u     -   1      inputp.bottom vss
-inputp.bottomtrack        nmos   1u       0.13u  1   1      inp inputp.gate inputp.bottom vss
-inputp.gatepass           pmos   0.15u    0.45u  1   1      inputp.gate inputp.control inputp.top inputp.top
-inputp.controlload        cmim   2.6u     2.6u   -   1      inputp.control inputp.bottom
-inputp.controlstart       nmos   0.5u     0.13u  1   1      inputp.control inclk inputp.bottom vss
-inputp.controlhold        nmos   0.5u     0.13u  1   1      inputp.control inputp.gate inputp.bottom vss
-inputp.controlrelease     pmos   0.5u     0.13u  1   1      inputp.control inclk vdd vdd
-inputp.limitupper         nmos   0.15u    4u     1   1      inputp.gate inputp.gate inputp.limit vss
-inputp.limitlower         nmos   0.15u    4u     1   1      inputp.limit inputp.limit inputp.bottom vss
-inputp.gateclamp          nmos   4u       0.13u  1   1      inputp.gate vdd inputp.clamp vss
-inputp.clamphold          pmos   0.5u     0.13u  1   1      inputp.clamp inclkb vdd vdd
-inputp.gatereset          nmos   0.5u     0.13u  1   1      inputp.clamp inclkb vss vss
-inputn.switch             nmos   6u       0.13u  1   1      inn inputn.gate botn vss
-inputn.boost              cmim   18.2u    18.2u  -   1      inputn.top inputn.bottom
-inputn.bottomreset        nmos   1u       0.13u  1   1      inputn.bottom inclkb vss vss
-inputn.topcharge          pmos   1u       0.13u  1   1      inputn.top inputn.gate vdd inputn.top
-inputn.bottomload         cmim   7u       7u     -   1      inputn.bottom vss
-inputn.bottomtrack        nmos   1u       0.13u  1   1      inn inputn.gate inputn.bottom vss
-inputn.gatepass           pmos   0.15u    0.45u  1   1      inputn.gate inputn.control inputn.top inputn.top
-inputn.controlload        cmim   2.6u     2.6u   -   1      inputn.control inputn.bottom
-inputn.controlstart       nmos   0.5u     0.13u  1   1      inputn.control inclk inputn.bottom vss
-inputn.controlhold        nmos   0.5u     0.13u  1   1      inputn.control inputn.gate inputn.bottom vss
-inputn.controlrelease     pmos   0.5u     0.13u  1   1      inputn.control inclk vdd vdd
-inputn.limitupper         nmos   0.15u    4u     1   1      inputn.gate inputn.gate inputn.limit vss
-inputn.limitlower         nmos   0.15u    4u     1   1      inputn.limit inputn.limit inputn.bottom vss
-inputn.gateclamp          nmos   4u       0.13u  1   1      inputn.gate vdd inputn.clamp vss
-inputn.clamphold          pmos   0.5u     0.13u  1   1      inputn.clamp inclkb vdd vdd
-inputn.gatereset          nmos   0.5u     0.13u  1   1      inputn.clamp inclkb vss vss
-calshort.switch           nmos   6u       0.13u  1   1      botp calshort.gate botn vss
-calshort.boost            cmim   18.2u    18.2u  -   1      calshort.top calshort.bottom
-calshort.bottomreset      nmos   1u       0.13u  1   1      calshort.bottom calclkb vss vss
-calshort.topcharge        pmos   1u       0.13u  1   1      calshort.top calshort.gate vdd calshort.top
-calshort.bottomload       cmim   7u       7u     -   1      calshort.bottom vss
-calshort.bottomtrack      nmos   1u       0.13u  1   1      botp calshort.gate calshort.bottom vss
-calshort.gatepass         pmos   0.15u    0.45u  1   1      calshort.gate calshort.control calshort.top calshort.top
-calshort.controlload      cmim   2.6u     2.6u   -   1      calshort.control calshort.bottom
-calshort.controlstart     nmos   0.5u     0.13u  1   1      calshort.control calclk calshort.bottom vss
-calshort.controlhold      nmos   0.5u     0.13u  1   1      calshort.control calshort.gate calshort.bottom vss
-calshort.controlrelease   pmos   0.5u     0.13u  1   1      calshort.control calclk vdd vdd
-calshort.limitupper       nmos   0.15u    4u     1   1      calshort.gate calshort.gate calshort.limit vss
-calshort.limitlower       nmos   0.15u    4u     1   1      calshort.limit calshort.limit calshort.bottom vss
-calshort.gateclamp        nmos   4u       0.13u  1   1      calshort.gate vdd calshort.clamp vss
-calshort.clamphold        pmos   0.5u     0.13u  1   1      calshort.clamp calclkb vdd vdd
-calshort.gatereset        nmos   0.5u     0.13u  1   1      calshort.clamp calclkb vss vss
-refap.n                   nmos   32u      0.13u  8   1      refp y1 dacp vss
+"""
+DEVICES += BOOTSW.format(name="inputp", a="inp", b="botp", clk="inclk", clkb="inclkb")
+DEVICES += BOOTSW.format(name="inputn", a="inn", b="botn", clk="inclk", clkb="inclkb")
+DEVICES += BOOTSW.format(name="calshort", a="botp", b="botn", clk="calclk", clkb="calclkb")
+DEVICES += """refap.n                   nmos   32u      0.13u  8   1      refp y1 dacp vss
 refap.p                   pmos   64u      0.13u  8   1      refp y1b dacp vdd
 refbp.n                   nmos   32u      0.13u  8   1      refn y1b dacp vss
 refbp.p                   pmos   64u      0.13u  8   1      refn y1 dacp vdd
