@@ -231,7 +231,7 @@ def microns(text):
 def read_devices():
     devices = {}
     for line in DEVICES.strip().splitlines():
-        if line.startswith("#"):
+        if not line.strip() or line.startswith("#"):
             continue
         name, model, w, l, ng, parts, *nets = line.split()
         if model == "cmim":
