@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 RTL_BUILD := build/rtl
 
-.PHONY: all setup test modulator clean-rtl layout crossings
+.PHONY: all setup test modulator clean-rtl layout extract crossings
 
 all: $(RTL_BUILD)/lemcas_cancel.vvp $(RTL_BUILD)/lemcas_cancel_tb.vvp
 
@@ -26,7 +26,7 @@ test: all
 	$(PYTHON) -m pytest -v
 
 # Run the whole modulator on transistors at the typical corner
-modulator: all
+modulator: all extract
 	signoff sim signoff/lemcas.toml modulator --corner tt
 
 clean-rtl:
@@ -41,6 +41,12 @@ layout:
 	@mkdir -p $(LAYOUT_BUILD) build/lvs
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/lemcas_int1.py $(LAYOUT_BUILD)/lemcas_int1.gds
 	for file in $(LVS_SOURCES); do sed '/^cw/d' $$file > build/lvs/$$(basename $$file); done
+
+# Magic's flat extraction of the drawn int1 with the parallel fingers of each transistor merged
+# into one kit device with m, which the models configuration simulates (lemcas/merge_fingers.py)
+extract: layout
+	signoff extract signoff/lemcas_int1.toml lemcas_int1
+	$(PYTHON) lemcas/merge_fingers.py build/extracted/lemcas_int1.spice build/extracted/lemcas_int1_merged.spice
 
 # Each block's shortest bench at the crossing corners, outside CI
 crossings: all layout

@@ -87,9 +87,10 @@ acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 
 .ic v(xdut.xflash.xcmp6.q_latch)=0 v(xdut.xflash.xcmp6.qb_latch)={vdd}
 
 * solver settings
-* Each setting was accepted against a tight-tolerance run of 16 cycles at tt and ss_cold.
-* A 1 ns step limit held v1 within 20 uV of the tight run at tt, where 2 ns left 61 uV, at no cost.
-.options reltol=3e-4 chgtol=1e-13 abstol=1e-10 vntol=1e-5 klu
+* Each setting was accepted against a tight-tolerance run of 16 cycles at tt and ss_cold
+* (doc/run_time.md). The trapezoidal rule takes a quarter fewer steps than gear and stays nearer
+* the tight run; a 2 ns step limit cost more rejected steps than it saved.
+.options reltol=3e-4 chgtol=1e-13 abstol=1e-10 vntol=1e-5 klu method=trap
 .tran 0.5n {cycles*period} 0 1n
 
 .control

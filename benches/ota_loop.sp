@@ -44,6 +44,10 @@ cinjc cmcota injc 1
 vinjp injp vss dc 0 ac {0.5*dm}
 vinjn injn vss dc 0 ac {0.5*dm} 180
 vinjc injc vss dc 0 ac {cm}
+* A first guess for Newton only, not a condition: the amplifier side near vcmi and the outputs
+* at vdd/2. Without it the operating point of the extracted int1 at ss_cold, -40 C is not found,
+* and the transient fallback cannot hold the gates through the 1 GH chokes.
+.nodeset v(gatep)={vdd/4} v(gaten)={vdd/4} v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/4} v(sumn)={vdd/4}
 .ends opened
 
 * The three integrators with their loads, phases held at one setting

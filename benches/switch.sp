@@ -10,9 +10,12 @@
 .include $ROOT/circuits/lemcas_int2.spice
 
 .param period=62.5n
-.param cycles=14
-.param calstart={8*period-10n}
-.param fullstart={11*period-10n}
+* The start state leaves vcmi up to 0.2 V above its level for several cycles at ss_cold, -40 C,
+* and the top-plate gates pass it slowly while it stands high, so the errors are read from the
+* eighth p1 on, after it has come back.
+.param cycles=17
+.param calstart={11*period-10n}
+.param fullstart={14*period-10n}
 
 * supply and references
 vvdd vsup 0 {vdd}
@@ -71,12 +74,12 @@ let err1 = v(xint1.botp) - v(xint1.botn) - v(xint1.topp) + v(xint1.topn) - in1
 let err2sig = v(xint2.sigbotp) - v(xint2.sigbotn) - v(xint2.topp) + v(xint2.topn) - v(v1p) + v(v1n)
 let err2dac = v(xint2.dacbotp) - v(xint2.dacbotn) - v(xint2.topp) + v(xint2.topn)
 
-* worst of cycles 4 to 7 in operation, 8 to 10 in calibration
+* worst of cycles 7 to 10 in operation, 11 to 13 in calibration
 let int1_worst = 0
 let int2_sig_worst = 0
 let int2_dac_worst = 0
 let cal_worst = 0
-foreach edge 5 6 7 8 9 10 11
+foreach edge 8 9 10 11 12 13 14
   meas tran t_end when v(p1)=$&p1end fall=$edge > /dev/null
   meas tran e1 find err1 at=t_end > /dev/null
   meas tran e2s find err2sig at=t_end > /dev/null
@@ -84,7 +87,7 @@ foreach edge 5 6 7 8 9 10 11
   let e1 = abs(e1)
   let e2s = abs(e2s)
   let e2d = abs(e2d)
-  if $edge lt 9
+  if $edge lt 12
     let int1_worst = (int1_worst + e1 + abs(int1_worst - e1)) / 2
     let int2_sig_worst = (int2_sig_worst + e2s + abs(int2_sig_worst - e2s)) / 2
     let int2_dac_worst = (int2_dac_worst + e2d + abs(int2_dac_worst - e2d)) / 2

@@ -37,7 +37,7 @@ The whole modulator converts at every corner with every analog block on transist
 
 You need the tools of the chip machine image: ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, KLayout's Python module in $PYTHON_EXE, Magic and netgen, Icarus Verilog, Python 3 and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends with `SIGNOFF OPEN`.
 
-Set up and run the whole modulator on transistors at the typical corner. It prints the in-band SNDR (sndr_db), the first integrator's peak swing, the power and the run's CPU time, and takes about 30 minutes:
+Set up and run the whole modulator on transistors at the typical corner. It prints the in-band SNDR (sndr_db), the first integrator's peak swing, the power and the run's CPU time, and takes about 25 minutes:
 
     make setup modulator
 
@@ -45,7 +45,7 @@ Run the tests of the logic, the model equations and the measurement scripts:
 
     make test
 
-`bash .ci/run` installs what it needs, builds the logic and the layout, runs the tests, runs `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml, prints the own checks (flash trip points, clock timing, switches and the amplifier at int2's and int3's bias at the three corners, and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples), and prints signoff/pending. It takes about an hour on eight cores, most of it the three modulator runs. `make layout` draws lemcas_int1 into build/layout, and `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md).
+`bash .ci/run` installs what it needs, builds the logic, the layout and the merged extraction of int1 (`make extract`), runs the tests, runs `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml, prints the own checks (flash trip points, clock timing, switches and the amplifier at int2's and int3's bias at the three corners, and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples), and prints signoff/pending. The two sign-off runs and the own checks run side by side, and the three modulator runs, about 22 minutes each, set the length of CI. `make layout` draws lemcas_int1 into build/layout, and `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md).
 
 ## Layout of the repository
 

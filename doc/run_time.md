@@ -41,6 +41,36 @@ The plan allows 4 s of CPU a cycle at tt. The kept settings take 4.6 s a cycle o
 
 ## Timing on the final netlist
 
-With the boosted amplifiers, the bootstrapped switches and the same settings, the whole run took 1828 s at tt (6.2 s a cycle) with int1 on its schematic (`signoff run signoff/lemcas.toml` on commit 0b48481). With int1 extracted, the modulator runs of a clean-clone CI run of commit 9b9bf2b had used 60, 56 and 55 minutes of CPU at tt, ss_cold and ff_hot without finishing when the run was stopped, over 11 s a cycle, because the flat extraction with its coupling capacitors is a denser matrix than the schematic. CI therefore simulates int1's schematic in the modulator, and the budget of 4 s a cycle is missed and listed in signoff/pending.
+With the boosted amplifiers, the bootstrapped switches and the settings above, the whole run took 1828 s at tt (6.2 s a cycle) with int1 on its schematic (`signoff run signoff/lemcas.toml` on commit 0b48481). With int1 extracted by Magic, the modulator runs of a clean-clone CI run of commit 9b9bf2b had used 60, 56 and 55 minutes of CPU at tt, ss_cold and ff_hot without finishing when the run was stopped, over 11 s a cycle.
 
-With the extracted int1 the operating point failed at ss_cold under KLU alone, at a node between the two gate-limit devices of a bootstrapped switch. A 1 Tohm shunt from every node to ground let it converge, but started the switched-capacitor nodes at ground, so the outputs ran to the supply for the first cycles. The deck keeps KLU alone, as it runs on int1's schematic.
+### Where the time goes
+
+ngspice's own account of a 16-cycle run at tt on int1's schematic (`rusage all`): 87.5 s of analysis, of which 78.7 s is loading the matrix, that is evaluating the devices, 3.9 s factoring and 1.1 s solving. The run takes 22116 Newton iterations over 4908 accepted and 1406 rejected time points, about 3.5 ms an iteration for about 850 kit transistors. Most time points fall within 3 ns after each clock edge, where the phases, the latches and the switch logic change state. The run time therefore follows the number of device instances and the number of iterations, and little else.
+
+Magic extracts every finger of a multi-finger transistor as a device of its own: the flat netlist of the drawn int1 holds 784 transistor fingers where its schematic holds 130 instances. That is why the extracted run took twice as long. `make extract` now merges the fingers that lie in parallel (the same model, gate, bulk, length and width between the same two nets) into one kit device with m, with the mean of their junction areas and perimeters, so that the sum is kept (lemcas/merge_fingers.py, with tests). The merged netlist holds 130 devices and every capacitor of Magic's extraction, and signoff's LVS matches it against the schematic. The models configuration simulates it.
+
+### Integration method, on the extracted int1
+
+The same procedure as above, on the deck with the merged extraction of int1. The tight references use reltol=1e-4, vntol=1e-7, abstol=1e-13, chgtol=1e-15 and a 0.1 ns step limit at both corners, because at tt the operating point of the extracted netlist does not converge at reltol=1e-5. They took 312 s at tt and 329 s at ss_cold. Differences are the largest over the 32 phase ends of 16 cycles.
+
+| settings | corner | CPU s | s a cycle | v1 uV | v2 uV | v3 uV | codes differing |
+|---|---|---|---|---|---|---|---|
+| gear, 1 ns step limit (kept until now) | tt | 93.6 | 5.9 | 293 | 159 | 970 | 0 |
+| trapezoidal, 1 ns step limit (kept) | tt | 78.8 | 4.9 | 51 | 56 | 500 | 0 |
+| trapezoidal, 2 ns step limit | tt | 86.3 | 5.4 | 143 | 121 | 983 | 0 |
+| gear, 1 ns step limit | ss_cold | 88.0 | 5.5 | 857 | 1011 | 42262 | 1 |
+| trapezoidal, 1 ns step limit (kept) | ss_cold | 73.6 | 4.6 | 313 | 458 | 2372 | 0 |
+
+On int1's schematic at tt the same change took the run from 88.9 s to 67.7 s (5.6 to 4.2 s a cycle).
+
+The trapezoidal rule takes about a quarter fewer time points and iterations (17798 iterations against 22802 at tt) and stays nearer the tight run at both corners. At ss_cold, gear changed one flash decision in the last cycle, after v3 had drifted 5.9 mV from the tight run, so gear no longer meets the acceptance rule on the extracted netlist. With the trapezoidal rule the differences grow slowly from phase to phase, as an integrated charge error would, and stay within 0.5 mV for v1 and v2 and 2.4 mV for v3 at ss_cold, against flash thresholds 57 mV apart; every code is the same. The accepted bound at ss_cold is therefore 0.5 mV for v1 and v2 and 2.5 mV for v3 with no code changed, and at tt 0.1 mV for v1 and v2 and 0.5 mV for v3. A 2 ns step limit cost more rejected steps than it saved.
+
+Two more settings were tried and rejected, each faster by about a quarter: xtrtol=2 with the trapezoidal rule (56.6 s at tt and 57.1 s at ss_cold) and reltol=5e-4 (58.2 s and 57.5 s). Each changed two flash decisions against the tight run at tt, and reltol=5e-4 also two at ss_cold.
+
+### The whole run
+
+With the merged extraction of int1 and the trapezoidal rule, the whole 293-cycle run took 1312.5 s of CPU at tt (4.48 s a cycle) and read sndr_db 66.2 dB, and 1312.6 s at ss_cold, reading 67.6 dB (`signoff sim signoff/lemcas.toml modulator` at each corner, int1 extracted). Each record's SNDR is one 256-point spectrum with eight bins in band, whose scatter is listed as estimator_spread in signoff/pending: at tt its in-band noise sits in bins 7 and 8, near the band edge, where the third-order shaped quantization noise rises, and the second harmonic is 83 dB below the tone.
+
+## Budget
+
+The plan allows 4 s of CPU a cycle at tt. With about 850 transistors and the decisions of eight latches every cycle, the kept settings take 4.9 s a cycle on 16 cycles with the extracted int1, and the budget is missed. It stands in signoff/pending with the figure of the whole run. The bench prints the CPU time of every run as cpu_s.
