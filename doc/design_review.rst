@@ -41,7 +41,8 @@ datasheet.
      - A 16-cycle run at tt is timed first and must stay under 2 s a cycle. Only y1, t, v1 to v3
        and the supply and reference currents are saved. Planted faults sit on short benches.
      - The timing runs in doc/run_time.md and the cpu_s figure of every modulator run. Missed:
-       6.2 s a cycle at tt against the 4 s of the revised plan (R16), listed.
+       4.48 s a cycle at tt with int1 extracted (5.7 s in CI) against the 4 s of the revised
+       plan (R16), listed.
    * - R4
      - A 256-cycle SNDR reading varies from 61 to 80 dB with stimulus phase, and a symmetric
        window leaks the tone, so a 3 dB agreement goal would pass or fail by chance.
@@ -144,7 +145,7 @@ are R11 to R21.
        second bootstrapped switch. int2 samples v1 through bootstrapped switches, and its gates
        at vcm are sized for 3 ns at ss_cold.
      - switch bench at the three corners (own check), sndr_corners, crossings.
-       Met: int1's sampling error 0.0006 mV at ss_cold, -40 C, against 73.4 mV with gates; ss_cold reads 66.5 dB. Missed at one crossing (0.163 mV at ss, 1.08 V, -40 C, bcs), listed.
+       Met: int1's sampling error 0.0009 mV at ss_cold, -40 C, against 73.4 mV with gates, and 0.0018 mV at ss, 1.08 V, -40 C, bcs, once the bench read its errors after its own start had died away (doc/failures/switch_bench_start.md); ss_cold reads 67.6 dB with int1 extracted (CI run of 454b7dc).
    * - R12
      - The booster's level-shift diode put the booster in triode at ff, 85 C, and the gain fell
        to 51.4 dB, with stack saturation voltages of 0.14 to 0.17 V at ss, 85 C.
@@ -158,7 +159,7 @@ are R11 to R21.
      - serious
      - Small booster input devices, sinks at 1.28 times the tail, 1.2 pF int1 output loads for
        the sampling-phase margin.
-     - ota_stability and int1_settling at every corner. ota_stability met, 70.6 deg lowest on the schematic (ff_hot, -40 C) and 71.0 deg on the extraction where its operating point was found. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 43.0 ns, extracted) after the attempts in doc/failures/lemcas_ota.md, listed.
+     - ota_stability and int1_settling at every corner. ota_stability met at every corner on the extraction, 71.0 deg lowest at ff_hot, -40 C (CI run of 454b7dc); at ss_cold, -40 C the loop bench gives Newton a first guess, without which the extraction's operating point was not found. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 42.0 to 43.0 ns, extracted) after the attempts in doc/failures/lemcas_ota.md, listed.
    * - R14
      - Input noise read 91 to 124 uVrms: half of the OTA's white noise from loads, cascodes and
        boosters, floating summing nodes in the noise deck, and switch noise counted twice.
@@ -166,7 +167,7 @@ are R11 to R21.
      - The noise deck holds the summing nodes through noiseless 1 Gohm and sums each device's
        own white and flicker terms apart from kT/C. Cu1 is 0.8 pF, int2's capacitors 1.5 times
        larger, and int1 and int2 carry output loads.
-     - input_noise at 85 C, with each contribution printed; tests/test_noise.py. Met: 55.5 uVrms at ff_hot, 85 C, extracted, against 60. The plan's 50 uVrms is missed, because the white-noise factor is 8.4 to 9.3, listed.
+     - input_noise at 85 C, with each contribution printed; tests/test_noise.py. Met: 55.5 uVrms at ff_hot, 85 C, extracted, against 60. The plan's 50 uVrms is missed, because the white-noise factor is 8.4 to 9.7, listed.
    * - R15
      - int2's OTA kept 62 dB over +-0.4 V but 38.9 dB over +-0.5 V at ss, -40 C, and ota_dc tested
        int1's bias only.
@@ -179,7 +180,7 @@ are R11 to R21.
      - serious
      - One kit device a side with m for every wide gate, solver settings accepted against a
        tight-tolerance run, latches in a definite state at the start.
-     - cpu_s of every modulator run; doc/run_time.md. Missed: 6.2 s of CPU a cycle at tt against the plan's 4 s, listed. The first cut took 11.7 s.
+     - cpu_s of every modulator run; doc/run_time.md. The extraction's fingers are merged into kit devices with m, and the deck uses the trapezoidal rule, accepted against tight runs. Missed: 4.48 s of CPU a cycle at tt alone and 5.7 s in CI, against the plan's 4 s, listed. The first cut took 11.7 s.
    * - R17
      - The OTA rules did not fit 1.08 V for int2's swing, and a white-noise factor of 2 was out
        of reach.
@@ -198,18 +199,18 @@ are R11 to R21.
      - serious
      - lemcas_cancel stays co-simulated, every solver setting is accepted on v1 to v3 at every
        phase end at tt and ss_cold, and the timing is repeated on the final netlist.
-     - doc/run_time.md and cpu_s. xtrtol was tried and rejected. Timing repeated on the final netlist, 6.2 s a cycle at tt, listed as missed.
+     - doc/run_time.md and cpu_s. xtrtol and a looser reltol were tried and rejected, gear was replaced by the trapezoidal rule after both were compared with tight runs on the extracted netlist. Timing repeated on the final netlist with int1 extracted, 4.48 s a cycle at tt, listed as missed.
    * - R20
      - The drawn int1 could not enter the loop and noise benches, which opened the loop inside
        the schematic.
      - serious
      - lemcas_int1 brings sump, sumn, gatep, gaten, cmcfb and cmcota out as ports, joined by
        net name in the modulator and int1_step decks.
-     - ota_loop, noise, int1_step and modulator on the extraction. Partly met: ota_loop, noise and int1_step ran on the extraction in a clean-clone run of commit 9b9bf2b, and the analog configuration judges int1_settling on it. CI's models configuration keeps int1's schematic, because the modulator on the extraction takes over 11 s a cycle, listed.
+     - ota_loop, noise, int1_step and modulator on the extraction. Met: CI's models configuration simulates the extraction of int1, with its fingers merged, in ota_loop, noise, int1_step and the modulator (CI run of 454b7dc), and the analog configuration judges int1_settling on Magic's extraction.
    * - R21
      - A bootstrapped gate rising in a few hundred ps saw 1.5 to 1.6 V gate to drain at ff,
        1.32 V.
      - moderate
      - The gate rises through a weak pass device over about 2 ns, and the switch bench prints
        each device's peak voltages.
-     - switch bench at ff, -40 C and 85 C. The signal device stays within vdd. Helper devices peak at 1.37 V at ff_hot, -40 C, for tens of ps at clock edges, and the gate rises in 1.15 ns against 1.4 ns, both listed.
+     - switch bench at ff, -40 C and 85 C. The signal device stays within vdd. Helper devices see at most 1.38 V gate to source or drain at ff_hot, -40 C, and up to 1.71 V drain to source there, 1.58 V at ss_cold from the gate-clamp device (CI run of 454b7dc), and the gate rises in 1.15 ns against 1.4 ns, both listed.

@@ -69,8 +69,8 @@ Two more settings were tried and rejected, each faster by about a quarter: xtrto
 
 ### The whole run
 
-With the merged extraction of int1 and the trapezoidal rule, the whole 293-cycle run took 1312.5 s of CPU at tt (4.48 s a cycle) and read sndr_db 66.2 dB, and 1312.6 s at ss_cold, reading 67.6 dB (`signoff sim signoff/lemcas.toml modulator` at each corner, int1 extracted). Each record's SNDR is one 256-point spectrum with eight bins in band, whose scatter is listed as estimator_spread in signoff/pending: at tt its in-band noise sits in bins 7 and 8, near the band edge, where the third-order shaped quantization noise rises, and the second harmonic is 83 dB below the tone.
+With the merged extraction of int1 and the trapezoidal rule, the whole 293-cycle run took 1312.5 s of CPU at tt (4.48 s a cycle) and read sndr_db 66.2 dB, and 1312.6 s at ss_cold, reading 67.6 dB (`signoff sim signoff/lemcas.toml modulator` at each corner, int1 extracted). Each record's SNDR is one 256-point spectrum with eight bins in band, whose scatter is listed as estimator_spread in signoff/pending: at tt its in-band noise sits in bins 7 and 8, near the band edge, where the third-order shaped quantization noise rises, and the second harmonic is 83 dB below the tone. In the clean-clone CI run of commit 454b7dc, where the three corners ran beside the other benches, the two configurations and the own checks on eight cores, the same runs took 1674 s at tt (5.7 s a cycle), 1667 s at ss_cold and 1570 s at ff_hot, and read 66.2, 67.6 and 65.5 dB. CI took 30.4 minutes. CI now runs everything but the models configuration at a lower priority, so that the modulator runs keep their cores.
 
 ## Budget
 
-The plan allows 4 s of CPU a cycle at tt. With about 850 transistors and the decisions of eight latches every cycle, the kept settings take 4.9 s a cycle on 16 cycles with the extracted int1, and the budget is missed. It stands in signoff/pending with the figure of the whole run. The bench prints the CPU time of every run as cpu_s.
+The plan allows 4 s of CPU a cycle at tt. With about 850 transistors and the decisions of eight latches every cycle, the kept settings take 4.9 s a cycle on 16 cycles and 4.48 s a cycle on the whole run with the extracted int1 when the run has the machine to itself, and the budget is missed. It stands in signoff/pending with the figure of the whole run. The bench prints the CPU time of every run as cpu_s.
