@@ -97,9 +97,10 @@ xcfn15 sump outn cap_cmim w=23.04u l=23.04u
 xcfn16 sump outn cap_cmim w=23.04u l=23.04u
 
 * output load
-* 1.2 pF a side lowers the sampling-phase loop bandwidth, where the feedback factor is near 1
-* and the load is light, to hold 60 degrees at ss_cold, -40 C, where the flat bias current gives
-* the highest gm.
+* 1.2 pF a side was chosen to lower the sampling-phase loop bandwidth, where the feedback factor
+* is near 1, for 60 degrees at ss_cold, -40 C. The loop bench that holds int2's switches in their
+* phase state later read the same 74.8 degrees with 0.3 pF, and 0.3 pF settles 3 ns sooner but
+* still misses int1_settling (doc/failures/lemcas_ota.md, attempt 7); the drawn int1 keeps 1.2 pF.
 xcloadp outp vss cap_cmim w=28.2u l=28.2u
 xcloadn outn vss cap_cmim w=28.2u l=28.2u
 

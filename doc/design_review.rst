@@ -159,7 +159,7 @@ are R11 to R21.
      - serious
      - Small booster input devices, sinks at 1.28 times the tail, 1.2 pF int1 output loads for
        the sampling-phase margin.
-     - ota_stability and int1_settling at every corner. ota_stability met at every corner on the extraction, 71.0 deg lowest at ff_hot, -40 C (CI run of 454b7dc); at ss_cold, -40 C the loop bench gives Newton a first guess, without which the extraction's operating point was not found. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 42.0 to 43.0 ns, extracted) after the attempts in doc/failures/lemcas_ota.md, listed.
+     - ota_stability and int1_settling at every corner. ota_stability met at every corner on the extraction, 71.0 deg lowest at ff_hot, -40 C (CI run of 454b7dc); at ss_cold, -40 C the loop bench gives Newton a first guess, without which the extraction's operating point was not found. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 42.0 to 43.0 ns, extracted) after the seven attempts in doc/failures/lemcas_ota.md, listed; the seventh found that the 1.2 pF loads are not needed for the margin but that the row needs about 2.2 times int1's amplifier current, beyond the power limit.
    * - R14
      - Input noise read 91 to 124 uVrms: half of the OTA's white noise from loads, cascodes and
        boosters, floating summing nodes in the noise deck, and switch noise counted twice.

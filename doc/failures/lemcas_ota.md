@@ -56,9 +56,12 @@ int1_settling is still missed. These attempts are int1_step runs on the schemati
 | 4 | 1.2 pF int1 load for the sampling-phase margin | 24.6, 28.5 | 40.7, 43.4 | 16.5, 19.8 |
 | 5 | int1 reference and DAC gates doubled (mult 8) | not run | 36.1, 39.1 | not run |
 | 6 | as 5, with ib1 raised 1.4 times (int1 OTA near 1.26 mA) | 18.7, 22.0 | 30.4, 32.8 | not run |
+| 7 | as 4 and 5, int1 output load cut from 1.2 pF to 0.3 pF a side | 22.1, 26.2 | 35.9, 38.9 | not run |
 
 At tt the amplifier slews for about 8 ns, because half the tail current must move 1.37 pC a side, and then settles with a time constant near 2.5 ns. At 85 C gm/Id is lower and the linear part takes longer. Doubling the booster tails changed nothing (27.4 ns against 27.0 ns at tt, 85 C), so the boosters do not set it. At ss_cold, -40 C the bottom plates of Cs1 still settle through the reference switches with a time constant of about 4.4 ns and stand 5.5 mV from their final value at 24 ns, so the amplifier follows a moving input. That part belongs to the reference switches. A faster int1 within 0.95 mA needs either a larger tail with less overhead or a smaller charge step per cycle.
 
 Attempt 5 doubled the gates of int1's reference path. At ss_cold the bottom plates then stand 1.8 mV from their final value at 24 ns, against 5.5 mV, and settling gains about 4 ns, but the row is still missed by 12 to 15 ns. A probe of that run shows why (int1_step, schematic, ss_cold, -40 C): the summing nodes jump 0.28 V at the start of p2, Cf1 carries the kick to the outputs, which first move 0.21 V the wrong way, and the amplifier then slews about 0.4 V at 35 mV/ns before its linear settling starts near 12 ns.
 
 Attempt 6 kept attempt 5 and raised ib1 by 1.4 times. int1 then meets the row at tt (22.0 ns at 85 C) but still misses at ss_cold (32.8 ns at 85 C), and it costs two rows that are met without it: ota_gain falls to 54.7 dB at ss_cold, 85 C (ota_dc), and the int1 sampling-phase margin to 58.0 degrees at ss_cold, -40 C (ota_loop), because the stack's saturation voltages and the loop bandwidth both rise with the current. The design keeps the bias of attempt 4. Meeting 24 ns at ss_cold needs about 1.6 times the slew rate of attempt 4 without a wider loop bandwidth in p1. The next attempt would raise the tail current at a lower gm/Id of the input pair, with the sinks and the stack resized so that the gain at ss, 85 C holds, within the 0.3 mW left of the plan's power budget. It has not been made.
+
+Attempt 7 went back to a lighter int1 output load. The 1.2 pF of attempt 4 had been chosen for a sampling-phase margin that the loop bench later proved to be its own artefact: with int2's bootstrapped gates held in their phase state the margin at ss_cold, -40 C reads 74.8 degrees with 1.2 pF and 74.8 degrees with 0.3 pF (ota_loop, schematic). Settling gained 2.5 ns at tt and 3 ns at ss_cold, and the row is still missed by 15 ns at ss_cold. A probe of the run at ss_cold, 85 C (int1_step, schematic, 0.3 pF) shows where the time goes. The bottom plates swing 730 mV differentially within 3 ns, the summing nodes jump 310 mV, and the outputs run 240 mV the wrong way. The amplifier slews back until about 12 ns, and from there the error decays with a time constant of 4.2 ns. The bottom plates themselves settle through the reference gates with about the same time constant and stand 1.9 mV from their final value at 24 ns, which alone leaves 0.47 mV on v1 against the 0.2 mV of the row. To settle from the end of the slew in the 12 ns left, the linear time constant must fall to about 1.9 ns, so the amplifier needs about 2.2 times its transconductance at ss_cold, 85 C, with the output load that it drives, and the reference gates a faster path as well. In this folded cascode the sinks carry 1.3 times the tail, so that is about 2.2 times int1's amplifier current, 1 mA more at tt, and the power would pass the specification's 3 mW. The design keeps the 1.2 pF load of attempt 4, which the drawn int1 carries, since 0.3 pF does not meet the row either; the lighter load stays the first change for a faster amplifier topology, which this design does not have.
