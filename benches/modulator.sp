@@ -85,6 +85,13 @@ acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 
 .ic v(xdut.xflash.xcmp4.q_latch)=0 v(xdut.xflash.xcmp4.qb_latch)={vdd}
 .ic v(xdut.xflash.xcmp5.q_latch)=0 v(xdut.xflash.xcmp5.qb_latch)={vdd}
 .ic v(xdut.xflash.xcmp6.q_latch)=0 v(xdut.xflash.xcmp6.qb_latch)={vdd}
+* A first guess for the clock generator's held state: with clk low at the start, the p1 family
+* is on and the p2 family off. Without it the operating point with the wider line drivers was
+* not found at tt.
+.nodeset v(xdut.xclock.request1)={vdd} v(xdut.xclock.phase1)={vdd} v(xdut.xclock.late1)={vdd}
++ v(xdut.xclock.request2)=0 v(xdut.xclock.phase2)=0 v(xdut.xclock.late2)=0
++ v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0
++ v(xdut.p2)=0 v(xdut.p2b)={vdd} v(xdut.p2d)=0 v(xdut.p2db)={vdd}
 
 * solver settings
 * Each setting was accepted against a tight-tolerance run of 16 cycles at tt and ss_cold

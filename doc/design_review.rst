@@ -213,4 +213,4 @@ are R11 to R21.
      - moderate
      - The gate rises through a weak pass device over about 2 ns, and the switch bench prints
        each device's peak voltages.
-     - switch bench at ff, -40 C and 85 C. The signal device stays within vdd. Helper devices see at most 1.38 V gate to source or drain at ff_hot, -40 C, and up to 1.71 V drain to source there, 1.58 V at ss_cold from the gate-clamp device (CI run of 454b7dc), and the gate rises in 1.15 ns against 1.4 ns, both listed.
+     - switch bench at ff, -40 C and 85 C. The signal device stays within vdd. Helper devices see at most 1.38 V gate to source or drain at ff_hot, -40 C, and up to 1.71 V drain to source there, 1.58 V at ss_cold from the gate-clamp cascode for about 50 ps as the switch opens (CI run of 454b7dc), and the gate rises in 1.15 ns against 1.4 ns, both listed.

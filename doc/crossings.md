@@ -12,7 +12,7 @@ CI judges every row at tt, ss_cold and ff_hot. The specification's ranges also a
 
 ## Figures
 
-Every figure is from the schematic with estimated wire loads, on the netlist of commit 0b48481 with int1's reference and DAC gates at mult 8 as in the final design, int1 on its schematic. ota_loop and ota_bias were run again with the loop bench that holds int2's bootstrapped gates in their phase state, except ota_loop at ss_low_hot_bcs, whose rerun was stopped. The switch bench's figures at ss_cold_bcs were taken again, on int1's schematic, after its reading moved to later cycles (doc/failures/switch_bench_start.md); its other crossings were not run again. A figure that misses its limit is in bold.
+Every figure is from the schematic with estimated wire loads, on the netlist of commit 0b48481 with int1's reference and DAC gates at mult 8 as in the final design, int1 on its schematic. ota_loop and ota_bias were run again with the loop bench that holds int2's bootstrapped gates in their phase state, except ota_loop at ss_low_hot_bcs, whose rerun was stopped. The switch bench's figures at ss_cold_bcs were taken again, on int1's schematic, after its reading moved to later cycles (doc/failures/switch_bench_start.md); its other crossings were not run again. The clock generator's drivers were widened afterwards; its edges then read 0.48 ns at ss_low_hot_bcs (doc/failures/lemcas_clockgen.md), and its other crossings were not run again. A figure that misses its limit is in bold.
 
 | bench and figure | limit | ss_low_hot_bcs | ff_low_hot_bcs | ss_cold_bcs | ff_hot_wcs | ss_high_cold |
 |---|---|---|---|---|---|---|

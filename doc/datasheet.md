@@ -55,7 +55,7 @@ y needs 18 bits because the worst case of the formula is 93184 LSB.
 | lemcas_tg | CMOS transmission gate, sizes and multiplicity by instance, PMOS fingers of 8 um at most | none |
 | lemcas_latch | four-input StrongARM with an rppd and MIM filter on each input and a NOR latch | about 4 uA |
 | lemcas_flash | 14-segment rppd ladder and seven latches | 20 uA of reference current |
-| lemcas_clockgen | two cross-held NOR gates, long-channel gap and delay inverters, 4u/8u drivers | 90 uA |
+| lemcas_clockgen | two cross-held NOR gates, long-channel gap and delay inverters, 6u/12u drivers | 93 uA into the check bench's 0.5 pF lines (clockgen_check, schematic, tt) |
 
 The amplifier currents come from the ota_bias bench (schematic, tt, 27 C), the others from the first cut's block benches. doc/ota.md describes the amplifier and doc/layout.md the drawn first integrator.
 
