@@ -57,11 +57,13 @@ clt6 t6 0 5f
 * cancellation logic through d_cosim, nominal code 0, reset released after the first cycle
 * The logic clock rises 10 ns after clk, still half a period clear of the strobe. ngspice's Icarus
 * shim reports a time reversal when a rejected step backs over a digital event, and the clk edge
-* itself is where the analog solver rejects most steps.
-vclklogic clklogic 0 pulse(0 {vdd} {period/2+10n} 0.2n 0.2n {period/2-0.2n} {period})
+* itself is where the analog solver rejects most steps. Its pulse and the bridge outputs have 2 ns
+* edges with no flat top, because the solver restarts with small steps at every source corner and
+* the logic reads only the crossing of vdd/2.
+vclklogic clklogic 0 pulse(0 {vdd} {period/2+10n} 2n 2n 0 {period})
 vreset rst_n 0 pwl(0 0 62.5n 0 62.7n {vdd})
 .model cancel_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model cancel_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+.model cancel_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 .model cancel_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lemcas_cancel.vvp"] delay=10p
 * ivlng maps each vector port MSB first, so t and y are listed reversed
 acancel_in [clklogic rst_n y1 t0 t1 t2 t3 t4 t5 t6 0] [clk_d rst_n_d y1_d t0_d t1_d t2_d t3_d t4_d t5_d t6_d zero_d] cancel_in
@@ -92,6 +94,16 @@ acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 
 + v(xdut.xclock.request2)=0 v(xdut.xclock.phase2)=0 v(xdut.xclock.late2)=0
 + v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0
 + v(xdut.p2)=0 v(xdut.p2b)={vdd} v(xdut.p2d)=0 v(xdut.p2db)={vdd}
+
+* common-mode loops at their target for the operating point
+* The sense capacitors leave each loop's control node without a DC path, so the operating point
+* left it undefined, and every output ran into vdd within 10 ns and took eight cycles to come back.
+* A bench switch holds cmc at vbcm for the operating point only and opens at 0.2 ns.
+vstart start 0 pwl(0 1 0.1n 1 0.2n 0)
+.model start_switch sw vt=0.5 vh=0 ron=1k roff=1e15
+sstart1 xdut.cmc1 xdut.xint1.vbcm start 0 start_switch
+sstart2 xdut.cmc2 xdut.xint2.vbcm start 0 start_switch
+sstart3 xdut.cmc3 xdut.xint3.vbcm start 0 start_switch
 
 * solver settings
 * Each setting was accepted against a tight-tolerance run of 16 cycles at tt and ss_cold

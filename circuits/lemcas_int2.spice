@@ -19,10 +19,13 @@ xcsign topn sigbotn cap_cmim w=28.22u l=28.22u
 * y1 branch, g2' = 1/2
 xdcmp vcm dacbotp p1d p1db vdd vss lemcas_tg wn=4u wp=8u mult=4 ; 4.5 kohm at vcm, 2.7 ns with 0.6 pF
 xdcmn vcm dacbotn p1d p1db vdd vss lemcas_tg wn=4u wp=8u mult=4
-xrefap refp dacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=2
-xrefbp refn dacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=2
-xrefan refn dacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=2
-xrefbn refp dacn y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=2
+* Pass refp through a PMOS alone and refn through an NMOS alone, on one gate, so that every DAC
+* plate is the output of an inverter between the references. The device that a full gate would add
+* at each level has the least overdrive there.
+xrefap dacp y1b refp vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrefbp dacp y1b refn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefan dacn y1 refn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefbn dacn y1 refp vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xdacp dacp dacbotp p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=2
 xdacn dacn dacbotn p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=2
 xcdacp topp dacbotp cap_cmim w=19.94u l=19.94u ; 0.6 pF

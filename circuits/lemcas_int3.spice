@@ -5,13 +5,17 @@
 .subckt lemcas_int3 vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b t6 t5 t4 t3 t2 t1 t0 p1
 + p1b p1d p1db p2 p2b p2d p2db sump sumn gatep gaten cmcfb cmcota
 
+* Pass refp through a PMOS alone and refn through an NMOS alone, on one gate, so that every DAC
+* plate is the output of an inverter between the references. The device that a full gate would add
+* at each level has the least overdrive there.
+
 * y1 branch, 7 Cu3 for g3' = 1/2
 xyinp inp ybotp p1d p1db vdd vss lemcas_tg wn=4u wp=8u
 xyinn inn ybotn p1d p1db vdd vss lemcas_tg wn=4u wp=8u
-xyrefap refp ydacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u
-xyrefbp refn ydacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u
-xyrefan refn ydacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u
-xyrefbn refp ydacn y1b y1 vdd vss lemcas_tg wn=4u wp=8u
+xyrefap ydacp y1b refp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xyrefbp ydacp y1b refn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xyrefan ydacn y1 refn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xyrefbn ydacn y1 refp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xydacp ydacp ybotp p2d p2db vdd vss lemcas_tg wn=4u wp=8u
 xydacn ydacn ybotn p2d p2db vdd vss lemcas_tg wn=4u wp=8u
 xcyp topp ybotp cap_cmim w=15.22u l=15.22u
@@ -22,10 +26,10 @@ xtinv0p t0b t0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xtinv0n t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinp0 inp botp0 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
 xinn0 inn botn0 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
-xrefap0 refp dacp0 t0 t0b vdd vss lemcas_tg wn=1u wp=2u
-xrefbp0 refn dacp0 t0b t0 vdd vss lemcas_tg wn=1u wp=2u
-xrefan0 refn dacn0 t0 t0b vdd vss lemcas_tg wn=1u wp=2u
-xrefbn0 refp dacn0 t0b t0 vdd vss lemcas_tg wn=1u wp=2u
+xrefap0 dacp0 t0b refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefbp0 dacp0 t0b refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefan0 dacn0 t0 refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefbn0 dacn0 t0 refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdacp0 dacp0 botp0 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xdacn0 dacn0 botn0 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xcup0 topp botp0 cap_cmim w=5.72u l=5.72u
@@ -35,10 +39,10 @@ xtinv1p t1b t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xtinv1n t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinp1 inp botp1 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
 xinn1 inn botn1 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
-xrefap1 refp dacp1 t1 t1b vdd vss lemcas_tg wn=1u wp=2u
-xrefbp1 refn dacp1 t1b t1 vdd vss lemcas_tg wn=1u wp=2u
-xrefan1 refn dacn1 t1 t1b vdd vss lemcas_tg wn=1u wp=2u
-xrefbn1 refp dacn1 t1b t1 vdd vss lemcas_tg wn=1u wp=2u
+xrefap1 dacp1 t1b refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefbp1 dacp1 t1b refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefan1 dacn1 t1 refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefbn1 dacn1 t1 refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdacp1 dacp1 botp1 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xdacn1 dacn1 botn1 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xcup1 topp botp1 cap_cmim w=5.72u l=5.72u
@@ -48,10 +52,10 @@ xtinv2p t2b t2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xtinv2n t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinp2 inp botp2 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
 xinn2 inn botn2 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
-xrefap2 refp dacp2 t2 t2b vdd vss lemcas_tg wn=1u wp=2u
-xrefbp2 refn dacp2 t2b t2 vdd vss lemcas_tg wn=1u wp=2u
-xrefan2 refn dacn2 t2 t2b vdd vss lemcas_tg wn=1u wp=2u
-xrefbn2 refp dacn2 t2b t2 vdd vss lemcas_tg wn=1u wp=2u
+xrefap2 dacp2 t2b refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefbp2 dacp2 t2b refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefan2 dacn2 t2 refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefbn2 dacn2 t2 refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdacp2 dacp2 botp2 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xdacn2 dacn2 botn2 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xcup2 topp botp2 cap_cmim w=5.72u l=5.72u
@@ -61,10 +65,10 @@ xtinv3p t3b t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xtinv3n t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinp3 inp botp3 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
 xinn3 inn botn3 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
-xrefap3 refp dacp3 t3 t3b vdd vss lemcas_tg wn=1u wp=2u
-xrefbp3 refn dacp3 t3b t3 vdd vss lemcas_tg wn=1u wp=2u
-xrefan3 refn dacn3 t3 t3b vdd vss lemcas_tg wn=1u wp=2u
-xrefbn3 refp dacn3 t3b t3 vdd vss lemcas_tg wn=1u wp=2u
+xrefap3 dacp3 t3b refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefbp3 dacp3 t3b refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefan3 dacn3 t3 refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefbn3 dacn3 t3 refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdacp3 dacp3 botp3 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xdacn3 dacn3 botn3 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xcup3 topp botp3 cap_cmim w=5.72u l=5.72u
@@ -74,10 +78,10 @@ xtinv4p t4b t4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xtinv4n t4b t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinp4 inp botp4 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
 xinn4 inn botn4 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
-xrefap4 refp dacp4 t4 t4b vdd vss lemcas_tg wn=1u wp=2u
-xrefbp4 refn dacp4 t4b t4 vdd vss lemcas_tg wn=1u wp=2u
-xrefan4 refn dacn4 t4 t4b vdd vss lemcas_tg wn=1u wp=2u
-xrefbn4 refp dacn4 t4b t4 vdd vss lemcas_tg wn=1u wp=2u
+xrefap4 dacp4 t4b refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefbp4 dacp4 t4b refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefan4 dacn4 t4 refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefbn4 dacn4 t4 refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdacp4 dacp4 botp4 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xdacn4 dacn4 botn4 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xcup4 topp botp4 cap_cmim w=5.72u l=5.72u
@@ -87,10 +91,10 @@ xtinv5p t5b t5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xtinv5n t5b t5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinp5 inp botp5 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
 xinn5 inn botn5 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
-xrefap5 refp dacp5 t5 t5b vdd vss lemcas_tg wn=1u wp=2u
-xrefbp5 refn dacp5 t5b t5 vdd vss lemcas_tg wn=1u wp=2u
-xrefan5 refn dacn5 t5 t5b vdd vss lemcas_tg wn=1u wp=2u
-xrefbn5 refp dacn5 t5b t5 vdd vss lemcas_tg wn=1u wp=2u
+xrefap5 dacp5 t5b refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefbp5 dacp5 t5b refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefan5 dacn5 t5 refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefbn5 dacn5 t5 refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdacp5 dacp5 botp5 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xdacn5 dacn5 botn5 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xcup5 topp botp5 cap_cmim w=5.72u l=5.72u
@@ -100,10 +104,10 @@ xtinv6p t6b t6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xtinv6n t6b t6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinp6 inp botp6 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
 xinn6 inn botn6 p1d p1db vdd vss lemcas_tg wn=1u wp=2u
-xrefap6 refp dacp6 t6 t6b vdd vss lemcas_tg wn=1u wp=2u
-xrefbp6 refn dacp6 t6b t6 vdd vss lemcas_tg wn=1u wp=2u
-xrefan6 refn dacn6 t6 t6b vdd vss lemcas_tg wn=1u wp=2u
-xrefbn6 refp dacn6 t6b t6 vdd vss lemcas_tg wn=1u wp=2u
+xrefap6 dacp6 t6b refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrefbp6 dacp6 t6b refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefan6 dacn6 t6 refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefbn6 dacn6 t6 refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdacp6 dacp6 botp6 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xdacn6 dacn6 botn6 p2d p2db vdd vss lemcas_tg wn=1u wp=2u
 xcup6 topp botp6 cap_cmim w=5.72u l=5.72u

@@ -100,7 +100,6 @@ With the noise at tt (54.4 uVrms) added in power to the transistor run's in-band
 
 - int1 settles in 28.7 ns at tt, 85 C and 42.0 to 43.0 ns at ss_cold, against 24 ns (extracted). A full-scale step kicks the summing nodes by 0.28 V, the outputs first run 0.2 V the wrong way, and the amplifier slews for about 0.4 V within its 0.95 mA.
 - The amplifier's white-noise factor is 8.4 to 9.7, against the plan's 3 to 4, so the noise meets the specification's 60 uVrms but not the plan's 50 uVrms.
-- The whole-modulator run takes 4.48 s of CPU a cycle at tt with int1 extracted when run alone, and 5.7 s in CI where it shares the machine, against the plan's 4 s.
 - At the crossings of 1.08 V and 85 C with bcs passives the amplifier's gain falls to 54.0 to 54.3 dB, and the bootstrapped switches' helper devices see more than the supply at the cold crossings (doc/crossings.md).
 
 Every shortfall stands in signoff/pending with its figure.

@@ -71,6 +71,32 @@ Two more settings were tried and rejected, each faster by about a quarter: xtrto
 
 With the merged extraction of int1 and the trapezoidal rule, the whole 293-cycle run took 1312.5 s of CPU at tt (4.48 s a cycle) and read sndr_db 66.2 dB, and 1312.6 s at ss_cold, reading 67.6 dB (`signoff sim signoff/lemcas.toml modulator` at each corner, int1 extracted). Each record's SNDR is one 256-point spectrum with eight bins in band, whose scatter is listed as estimator_spread in signoff/pending: at tt its in-band noise sits in bins 7 and 8, near the band edge, where the third-order shaped quantization noise rises, and the second harmonic is 83 dB below the tone. In the clean-clone CI run of commit 454b7dc, where the three corners ran beside the other benches, the two configurations and the own checks on eight cores, the same runs took 1674 s at tt (5.7 s a cycle), 1667 s at ss_cold and 1570 s at ff_hot, and read 66.2, 67.6 and 65.5 dB. CI took 30.4 minutes. CI now runs everything but the models configuration at a lower priority, so that the modulator runs keep their cores.
 
+### A defined start, slower logic edges and fewer reference devices
+
+Three more changes brought the run within its budget.
+
+- The start state now includes the common-mode loops. Their sense capacitors leave cmc without a DC path, so the operating point left it undefined and every integrator output ran into vdd within 10 ns and took about eight cycles to come back. The 16-cycle comparisons above were therefore made on that start, and a reference whose operating point was found at other tolerances diverged from the first cycle. A bench switch now holds each cmc at its amplifier's vbcm for the operating point and opens at 0.2 ns, so the outputs start at vcm with their common mode within 15 mV of it.
+- The logic clock and the bridge outputs of the co-simulated logic have 2 ns edges, and the clock pulse has no flat top. The solver restarts with small steps at every corner of a source, and the logic reads only the crossing of vdd/2. This took 3.4 % of the Newton iterations.
+- int2 and int3 pass refp through a PMOS alone and refn through an NMOS alone, with the transmission gates' other halves left out. That removes 36 of 792 transistors.
+
+The tight references for this netlist use reltol=1e-4, vntol=1e-7, abstol=1e-13, chgtol=1e-15 and a 0.1 ns step limit with the trapezoidal rule, as before. CPU seconds are for 16 cycles with four runs sharing the machine.
+
+| netlist and settings | corner | CPU s | s a cycle | v1 uV | v2 uV | v3 uV | codes differing |
+|---|---|---|---|---|---|---|---|
+| before these changes | tt | 70.3 | 4.4 | | | | |
+| defined start and 2 ns logic edges | tt | 66.4 | 4.2 | 4 | 18 | 56093 | 2 |
+| the same, single reference devices (kept) | tt | 64.6 | 4.0 | 3 | 15 | 32 | 0 |
+| the same, xtrtol=2 | tt | 53.9 | 3.4 | 5 | 44 | 164 | 0 |
+| the same, xtrtol=3 | tt | 50.4 | 3.2 | 7 | 43 | 169 | 0 |
+| kept | ss_cold | 63.1 | 3.9 | 20 | 81 | 152 | 2 |
+| the same, xtrtol=2 | ss_cold | stopped, time step too small at 127 ns | | | | | |
+
+With the defined start the differences from the tight run are a few microvolts for v1 and v2, where the earlier comparisons read tens to hundreds. In the second row one flash decision in cycle 10 went the other way, with v3 within 12 uV of the tight run until then, and v3 stepped by a DAC unit after it. The kept netlist made every decision as its tight run did at tt. At ss_cold the two differing codes are both in the held state before the first strobe, where the tight run's operating point left t0 low and t6 high against the .ic of the flash latches. The thermometer count is the same, and every decision after it agrees. xtrtol stays out, because at ss_cold it stopped the run.
+
+Pinning a run to a single core with taskset hung three of four runs in the co-simulation's handshake between ngspice and the Icarus thread, so runs are never pinned.
+
+The whole 293-cycle run of this netlist at tt took 1140.3 s of CPU (3.89 s a cycle) and read sndr_db 67.8 dB, power 2.08 mW and an int1 peak of 0.302 V (`signoff sim` of the models configuration under another name, int1 extracted). Two 16-cycle runs shared the machine for its first four minutes.
+
 ## Budget
 
-The plan allows 4 s of CPU a cycle at tt. With about 850 transistors and the decisions of eight latches every cycle, the kept settings take 4.9 s a cycle on 16 cycles and 4.48 s a cycle on the whole run with the extracted int1 when the run has the machine to itself, and the budget is missed. It stands in signoff/pending with the figure of the whole run. The bench prints the CPU time of every run as cpu_s.
+The plan allows 4 s of CPU a cycle at tt. The whole run takes 3.89 s a cycle when it has most of the machine to itself, so the budget is met. In CI the three corners share the machine with every other bench, and CPU time then runs about a quarter higher. The bench prints the CPU time of every run as cpu_s.

@@ -12,4 +12,6 @@ With KLU and the relaxed reltol, ngspice printed "time reversal ... in Icarus Sh
 
 ## Slow common-mode start
 
-The integrators start at zero through .ic, but their switched-capacitor CMFB starts from an unsettled cmc. The output common mode of int1 starts near 0.85 V at tt and needs about 15 cycles to come within 5 mV of vcm. The 32 start-up cycles before the measured record cover it.
+The integrators start at zero through .ic, but their switched-capacitor CMFB starts from an unsettled cmc. The output common mode of int1 started near 0.85 V at tt and needed about 15 cycles to come within 5 mV of vcm. With the revised amplifiers it was worse: every output ran into vdd within 10 ns and took about eight cycles to come back, and a tight-tolerance reference, whose operating point came out differently, no longer followed the same path, so solver settings could not be compared on 16 cycles.
+
+The cause is that the sense capacitors leave cmc without a DC path, so the operating point sets it by leakage alone. The deck now holds each cmc at its amplifier's vbcm through a bench switch that is closed for the operating point and opens at 0.2 ns. The outputs start at vcm with their common mode within 15 mV of it, and the tight reference agrees within a few microvolts (doc/run_time.md).
