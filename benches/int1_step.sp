@@ -67,6 +67,15 @@ cstrobe strobe 0 40f
 .ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(v2p)={vdd/2} v(v2n)={vdd/2}
 + v(sum1p)=0.3 v(sum1n)=0.3 v(sum2p)=0.3 v(sum2n)=0.3
 
+* guess the held states
+* int2's DAC plates start at the references that y1 low selects, the clock generator with p1 on
+* as clk starts low, and each common-mode control near its target. On int1's extraction the
+* operating point was not found at tt and ss_cold, 85 C without them.
+.nodeset v(xint2.dacp)={vdd/2-0.2} v(xint2.dacn)={vdd/2+0.2} v(cmc1)=0.3 v(cmc2)=0.3
++ v(xclock.request1)={vdd} v(xclock.phase1)={vdd} v(xclock.late1)={vdd}
++ v(xclock.request2)=0 v(xclock.phase2)=0 v(xclock.late2)=0
++ v(p1)={vdd} v(p1b)=0 v(p1d)={vdd} v(p1db)=0 v(p2)=0 v(p2b)={vdd} v(p2d)=0 v(p2db)={vdd}
+
 .tran 0.05n {tp2+hold}
 
 .control
