@@ -145,7 +145,7 @@ are R11 to R21.
        second bootstrapped switch. int2 samples v1 through bootstrapped switches, and its gates
        at vcm are sized for 3 ns at ss_cold.
      - switch bench at the three corners (own check), sndr_corners, crossings.
-       Met: int1's sampling error 0.0009 mV at ss_cold, -40 C, against 73.4 mV with gates, and 0.0018 mV at ss, 1.08 V, -40 C, bcs, once the bench read its errors after its own start had died away (doc/failures/switch_bench_start.md); ss_cold reads 67.6 dB with int1 extracted (CI run of 454b7dc).
+       Met: int1's sampling error 0.0009 mV at ss_cold, -40 C, against 73.4 mV with gates, and 0.0019 mV at ss, 1.08 V, -40 C, bcs (commit c1c2f4d), once the bench read its errors after its own start had died away (doc/failures/switch_bench_start.md); ss_cold reads 67.6 dB with int1 extracted (CI run of 454b7dc).
    * - R12
      - The booster's level-shift diode put the booster in triode at ff, 85 C, and the gain fell
        to 51.4 dB, with stack saturation voltages of 0.14 to 0.17 V at ss, 85 C.
@@ -159,7 +159,7 @@ are R11 to R21.
      - serious
      - Small booster input devices, sinks at 1.28 times the tail, 1.2 pF int1 output loads for
        the sampling-phase margin.
-     - ota_stability and int1_settling at every corner. ota_stability met at every corner on the extraction, 71.0 deg lowest at ff_hot, -40 C (CI run of 454b7dc); at ss_cold, -40 C the loop bench gives Newton a first guess, without which the extraction's operating point was not found. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 42.0 to 43.0 ns, extracted) after the seven attempts in doc/failures/lemcas_ota.md, listed; the seventh found that the 1.2 pF loads are not needed for the margin but that the row needs about 2.2 times int1's amplifier current, beyond the power limit.
+     - ota_stability and int1_settling at every corner. ota_stability met at every corner on the extraction, 71.0 deg lowest at ff_hot, -40 C (CI run of c1c2f4d); at ss_cold, -40 C the loop bench gives Newton a first guess, without which the extraction's operating point was not found. int1_settling missed at tt, 85 C and at ss_cold (28.7 and 42.0 to 43.0 ns, extracted) after the seven attempts in doc/failures/lemcas_ota.md, listed; the seventh found that the 1.2 pF loads are not needed for the margin but that the row needs about 2.2 times int1's amplifier current, beyond the power limit.
    * - R14
      - Input noise read 91 to 124 uVrms: half of the OTA's white noise from loads, cascodes and
        boosters, floating summing nodes in the noise deck, and switch noise counted twice.
@@ -206,11 +206,11 @@ are R11 to R21.
      - serious
      - lemcas_int1 brings sump, sumn, gatep, gaten, cmcfb and cmcota out as ports, joined by
        net name in the modulator and int1_step decks.
-     - ota_loop, noise, int1_step and modulator on the extraction. Met: CI's models configuration simulates the extraction of int1, with its fingers merged, in ota_loop, noise, int1_step and the modulator (CI run of 454b7dc), and the analog configuration judges int1_settling on Magic's extraction.
+     - ota_loop, noise, int1_step and modulator on the extraction. Met: CI's models configuration simulates the extraction of int1, with its fingers merged, in ota_loop, noise, int1_step and the modulator (CI run of c1c2f4d), and the analog configuration judges int1_settling on Magic's extraction.
    * - R21
      - A bootstrapped gate rising in a few hundred ps saw 1.5 to 1.6 V gate to drain at ff,
        1.32 V.
      - moderate
      - The gate rises through a weak pass device over about 2 ns, and the switch bench prints
        each device's peak voltages.
-     - switch bench at ff, -40 C and 85 C. The signal device stays within vdd. Helper devices see at most 1.38 V gate to source or drain at ff_hot, -40 C, and up to 1.71 V drain to source there, 1.58 V at ss_cold from the gate-clamp cascode for about 50 ps as the switch opens (CI run of 454b7dc), and the gate rises in 1.15 ns against 1.4 ns, both listed.
+     - switch bench at ff, -40 C and 85 C. The signal device stays within vdd. Helper devices see at most 1.38 V gate to source or drain at ff_hot, -40 C, and up to 1.73 V drain to source there, 1.59 V at ss_cold from the gate-clamp cascode for about 50 ps as the switch opens (CI run of c1c2f4d), and the gate rises in 1.15 ns against 1.4 ns, both listed.

@@ -61,20 +61,20 @@ The amplifier currents come from the ota_bias bench (schematic, tt, 27 C), the o
 
 ## Results
 
-The figures come from the same run as the README's: a clean-clone `bash .ci/run` of commit 454b7dc, with the drawn int1 extracted in every bench that holds it (its fingers merged into kit devices with m in the models configuration, Magic's netlist as it comes in the analog configuration). Noise is an estimate from .noise plus kT/C, because ngspice's devices are silent in transient and it has no periodic noise analysis, so the transistor SNDR holds quantization and circuit errors only.
+The figures come from the same run as the README's: a clean-clone `bash .ci/run` of commit c1c2f4d, with the drawn int1 extracted in every bench that holds it (its fingers merged into kit devices with m in the models configuration, Magic's netlist as it comes in the analog configuration). Noise is an estimate from .noise plus kT/C, because ngspice's devices are silent in transient and it has no periodic noise analysis, so the transistor SNDR holds quantization and circuit errors only.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench | status |
 |---|---|---|---|---|---|---|---|
-| sndr_typical | at least 55 dB | 66.2 dB | | | int1 extracted | modulator | met |
-| sndr_corners | at least 55 dB | 66.2 dB | 67.6 dB | 65.5 dB | int1 extracted | modulator | met |
+| sndr_typical | at least 55 dB | 67.8 dB | | | int1 extracted | modulator | met |
+| sndr_corners | at least 55 dB | 67.8 dB | 63.1 dB | 71.7 dB | int1 extracted | modulator | met |
 | power | at most 3 mW | 2.08 mW | | | int1 extracted | modulator | met |
-| int1_swing | at most 0.4 V | 0.276 V | 0.275 V | 0.281 V | int1 extracted | modulator | met |
-| int1_settling, -40 C and 85 C | at most 24 ns | 28.7 ns | 42.0 ns | 20.6 ns | int1 extracted, merged | int1_step | missed at tt and ss_cold |
-| int1_settling (analog configuration) | at most 24 ns | 28.7 ns | 43.0 ns | 20.6 ns | Magic's extraction | int1_step | missed at tt and ss_cold |
+| int1_swing | at most 0.4 V | 0.302 V | 0.293 V | 0.278 V | int1 extracted | modulator | met |
+| int1_settling, -40 C and 85 C | at most 24 ns | 28.8 ns | 42.0 ns | 20.6 ns | int1 extracted, merged | int1_step | missed at tt and ss_cold |
+| int1_settling (analog configuration) | at most 24 ns | 28.8 ns | 43.0 ns | 20.6 ns | Magic's extraction | int1_step | missed at tt and ss_cold |
 | ota_gain, -40 C and 85 C | at least 55 dB | 58.2 dB | 56.4 dB | 59.5 dB | schematic | ota_dc | met |
 | ota_stability, -40 C and 85 C | at least 60 deg | 73.1 deg | 74.8 deg | 71.0 deg | int1 extracted | ota_loop | met |
 | cmfb_stability, -40 C and 85 C | at least 45 deg | 76.0 deg | 71.2 deg | 78.5 deg | int1 extracted | ota_loop | met |
-| input_noise, 85 C | at most 60 uVrms | 54.4 uVrms | 54.2 uVrms | 55.5 uVrms | int1 extracted | noise | met |
+| input_noise, 85 C | at most 60 uVrms | 54.3 uVrms | 54.2 uVrms | 55.5 uVrms | int1 extracted | noise | met |
 | bias_startup, -40 C and 85 C | at most 5 us | 0 us | 0 us | 0 us | schematic | bias_startup | met |
 | flash_offset (stretch), 30 samples | sigma at most 8 mV | 6.0 mV | | | schematic | flash_offset | met |
 | model_sndr, cal_gain, logic and flow rows | | | | | | | not built |
@@ -82,7 +82,7 @@ The figures come from the same run as the README's: a clean-clone `bash .ci/run`
 
 ## Noise by contributor
 
-Input-referred in-band noise at ff_hot, 85 C, from the noise bench on the extracted int1 (clean-clone CI run of commit 454b7dc; the run of commit 9b9bf2b on Magic's extraction read the same to 0.1 uVrms).
+Input-referred in-band noise at ff_hot, 85 C, from the noise bench on the extracted int1 (clean-clone CI run of commit c1c2f4d; the run of commit 9b9bf2b on Magic's extraction read the same to 0.1 uVrms).
 
 | contributor | uVrms |
 |---|---|
@@ -94,11 +94,11 @@ Input-referred in-band noise at ff_hot, 85 C, from the noise bench on the extrac
 | int2 amplifier, flicker | 5.4 |
 | total | 55.5 |
 
-With the noise at tt (54.4 uVrms) added in power to the transistor run's in-band error, the SNDR at tt would read about 64.1 dB (66.2 dB from the transistor run), an estimate and not a simulation.
+With the noise at tt (54.3 uVrms) added in power to the transistor run's in-band error, the SNDR at tt would read about 65.0 dB (67.8 dB from the transistor run), an estimate and not a simulation.
 
 ## Known shortfalls
 
-- int1 settles in 28.7 ns at tt, 85 C and 42.0 to 43.0 ns at ss_cold, against 24 ns (extracted). A full-scale step kicks the summing nodes by 0.28 V, the outputs first run 0.2 V the wrong way, and the amplifier slews for about 0.4 V within its 0.95 mA.
+- int1 settles in 28.8 ns at tt, 85 C and 42.0 to 43.0 ns at ss_cold, against 24 ns (extracted). A full-scale step kicks the summing nodes by 0.28 V, the outputs first run 0.2 V the wrong way, and the amplifier slews for about 0.4 V within its 0.95 mA.
 - The amplifier's white-noise factor is 8.4 to 9.7, against the plan's 3 to 4, so the noise meets the specification's 60 uVrms but not the plan's 50 uVrms.
 - At the crossings of 1.08 V and 85 C with bcs passives the amplifier's gain falls to 54.0 to 54.3 dB, and the bootstrapped switches' helper devices see more than the supply at the cold crossings (doc/crossings.md).
 

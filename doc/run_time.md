@@ -99,4 +99,4 @@ The whole 293-cycle run of this netlist at tt took 1140.3 s of CPU (3.89 s a cyc
 
 ## Budget
 
-The plan allows 4 s of CPU a cycle at tt. The whole run takes 3.89 s a cycle when it has most of the machine to itself, so the budget is met. In CI the three corners share the machine with every other bench, and CPU time then runs about a quarter higher. The bench prints the CPU time of every run as cpu_s.
+The plan allows 4 s of CPU a cycle at tt. The whole run takes 3.89 s a cycle when it has most of the machine to itself, so the budget is met. In CI the three corners share the machine with every other bench, and CPU time runs higher. In the clean-clone CI run of commit c1c2f4d they took 1294 s at tt (4.42 s a cycle), 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. The bench prints the CPU time of every run as cpu_s.
