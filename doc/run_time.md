@@ -79,7 +79,7 @@ Three more changes brought the run within its budget.
 - The logic clock and the bridge outputs of the co-simulated logic have 2 ns edges, and the clock pulse has no flat top. The solver restarts with small steps at every corner of a source, and the logic reads only the crossing of vdd/2. This took 3.4 % of the Newton iterations.
 - int2 and int3 pass refp through a PMOS alone and refn through an NMOS alone, with the transmission gates' other halves left out. That removes 36 of 792 transistors.
 
-The tight references for this netlist use reltol=1e-4, vntol=1e-7, abstol=1e-13, chgtol=1e-15 and a 0.1 ns step limit with the trapezoidal rule, as before. CPU seconds are for 16 cycles with four runs sharing the machine.
+The tight references for this netlist use reltol=1e-4, vntol=1e-7, abstol=1e-13, chgtol=1e-15 and a 0.1 ns step limit with the trapezoidal rule, as before. CPU seconds are for 16 cycles with three to five runs sharing the machine, so they compare only roughly.
 
 | netlist and settings | corner | CPU s | s a cycle | v1 uV | v2 uV | v3 uV | codes differing |
 |---|---|---|---|---|---|---|---|
