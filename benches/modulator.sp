@@ -19,6 +19,8 @@
 .param fin=187.5k
 * fixed stimulus phase, the one that lemcas.ideal.source_phase_degrees gives
 .param phase=147.890625
+* start state of each integrator, differential, in units of the 0.4 V reference
+.param v1_start=0 v2_start=0 v3_start=0
 
 * supply through its source resistance
 vvdd vsup 0 {vdd}
@@ -72,11 +74,12 @@ acancel [clk_d rst_n_d y1_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d zero_d zero_d zer
 acancel_out [ybit0 ybit1 ybit2 ybit3 ybit4 ybit5 ybit6 ybit7 ybit8 ybit9 ybit10 ybit11 ybit12 ybit13 ybit14 ybit15 ybit16 ybit17]
 + [yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 yd15 yd16 yd17] cancel_out
 
-* integrators start at zero, latches in a definite state
+* integrators at their start state, latches in a definite state
 * A decision taken at the operating point with the set-reset latches balanced would follow
 * the solver's rounding, so y1 starts low and the flash holds a count of three.
-.ic v(xdut.v1p)={vdd/2} v(xdut.v1n)={vdd/2} v(xdut.v2p)={vdd/2} v(xdut.v2n)={vdd/2}
-+ v(xdut.v3p)={vdd/2} v(xdut.v3n)={vdd/2}
+.ic v(xdut.v1p)={vdd/2+0.2*v1_start} v(xdut.v1n)={vdd/2-0.2*v1_start}
++ v(xdut.v2p)={vdd/2+0.2*v2_start} v(xdut.v2n)={vdd/2-0.2*v2_start}
++ v(xdut.v3p)={vdd/2+0.2*v3_start} v(xdut.v3n)={vdd/2-0.2*v3_start}
 + v(xdut.sum1p)=0.3 v(xdut.sum1n)=0.3 v(xdut.sum2p)=0.3 v(xdut.sum2n)=0.3
 + v(xdut.sum3p)=0.3 v(xdut.sum3n)=0.3
 .ic v(xdut.xquant.q_latch)=0 v(xdut.xquant.qb_latch)={vdd}

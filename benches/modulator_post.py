@@ -83,6 +83,11 @@ def window_average(time, values, start, stop):
 
 
 def analyse(table, vdd=None):
+    return analyse_record(table, vdd)[0]
+
+
+def analyse_record(table, vdd=None):
+    """Figures of one run, and its cancelled output over the start-up and measured cycles."""
     time = table["time"]
     last = STARTUP_CYCLES + MEASURED_CYCLES
     needed = (last + 1 + max(LATENCIES)) * PERIOD + PERIOD / 4
@@ -116,8 +121,8 @@ def analyse(table, vdd=None):
     latency = matches[0]
     print(f"y matches the reference exactly at a latency of {latency} cycles", flush=True)
 
-    measured = output[STARTUP_CYCLES + latency:last + latency] / cancel.SCALE
-    figures = {"sndr_db": sndr.sndr_db(measured)}
+    record = output[latency:last + latency] / cancel.SCALE
+    figures = {"sndr_db": sndr.sndr_db(record[STARTUP_CYCLES:])}
 
     # Take the first integrator's swing and the power over the measured cycles
     start, stop = STARTUP_CYCLES * PERIOD, last * PERIOD
@@ -125,7 +130,7 @@ def analyse(table, vdd=None):
     figures["int1_peak_v"] = float(np.max(np.abs(table["v1p"][inside] - table["v1n"][inside])))
     power = table["vsup"] * table["ivdd"] + table["vrefp"] * table["irefp"] + table["vrefn"] * table["irefn"]
     figures["power_mw"] = 1e3 * window_average(time, power, start, stop)
-    return figures
+    return figures, record
 
 
 def cpu_seconds(path):

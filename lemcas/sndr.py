@@ -76,6 +76,52 @@ def sndr_db(record, sample_rate=SAMPLE_RATE, tone=TONE, bandwidth=BANDWIDTH, win
     return 10 * np.log10(signal / noise)
 
 
+def band_powers(record, sample_rate=SAMPLE_RATE, tone=TONE, bandwidth=BANDWIDTH):
+    """Signal and in-band noise power of one record under the periodic Hann window."""
+    values = np.asarray(record, dtype=float)
+    if values.ndim != 1 or values.size < 16:
+        raise MeasurementError(f"a record needs at least 16 samples in one dimension, not shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("the record holds a value that is not finite")
+    signal_weights, noise_weights = spectrum_weights(values.size, sample_rate, tone, bandwidth)
+    power = np.abs(np.fft.rfft(values * periodic_hann(values.size))) ** 2
+    return float(power @ signal_weights), float(power @ noise_weights)
+
+
+def record_sndr_db(output, startup=32):
+    """SNDR of one modulator record, its first startup samples dropped."""
+    values = np.asarray(output, dtype=float)
+    if values.ndim != 1 or values.size <= startup:
+        raise MeasurementError(f"a record of shape {values.shape} holds nothing after {startup} start-up samples")
+    return sndr_db(values[startup:])
+
+
+def pooled_sndr_db(outputs, startup=32):
+    """SNDR of several records of equal length, signal and in-band noise powers summed over them.
+
+    Each record keeps its own window, so pooling K records averages the noise over K times the
+    in-band bins of one, and the reading scatters less (doc/estimator.md).
+    """
+    if len(outputs) == 0:
+        raise MeasurementError("no records to pool")
+    lengths = {np.asarray(output).size for output in outputs}
+    if len(lengths) != 1:
+        raise MeasurementError(f"the records differ in length: {sorted(lengths)}")
+    signal = noise = 0.0
+    for output in outputs:
+        values = np.asarray(output, dtype=float)
+        if values.ndim != 1 or values.size <= startup:
+            raise MeasurementError(f"a record of shape {values.shape} holds nothing after {startup} start-up samples")
+        part_signal, part_noise = band_powers(values[startup:])
+        signal += part_signal
+        noise += part_noise
+    if signal <= 0:
+        raise MeasurementError("the records hold no tone")
+    if noise <= 0:
+        return float("inf")
+    return 10 * np.log10(signal / noise)
+
+
 def read_record(path):
     """Numbers of a text file, whitespace separated."""
     try:

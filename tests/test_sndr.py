@@ -121,3 +121,35 @@ def test_command_rejects_bad_input(tmp_path, content, message):
     print(done.stderr.strip())
     assert done.returncode != 0
     assert message in done.stderr
+
+
+def harmonic_record(level_db, length=288):
+    samples = np.arange(length)
+    return 0.5 * np.sin(OMEGA * samples + 0.3) + 0.5 * 10 ** (level_db / 20) * np.sin(2 * OMEGA * samples + 1.1)
+
+
+def test_pooled_records_sum_their_powers():
+    # Harmonics 60 and 50 dB down pool to 2 / (1e-6 + 1e-5) in power
+    quiet, loud = harmonic_record(-60), harmonic_record(-50)
+    expected = 10 * np.log10(2 / 1.1e-5)
+    assert sndr.pooled_sndr_db([quiet, loud]) == pytest.approx(expected, abs=0.05)
+    assert sndr.pooled_sndr_db([loud, quiet]) == pytest.approx(expected, abs=0.05)
+    assert sndr.pooled_sndr_db([quiet]) == pytest.approx(60.0, abs=0.01)
+
+
+def test_pooling_drops_the_start_up_samples():
+    record = harmonic_record(-60)
+    record[:32] = 5.0
+    assert sndr.pooled_sndr_db([record], startup=32) == pytest.approx(60.0, abs=0.01)
+    assert sndr.record_sndr_db(record, startup=32) == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("records, message", [
+    ([], "no records"),
+    ([np.zeros(288), np.zeros(288)], "no tone"),
+    ([harmonic_record(-60), harmonic_record(-60, 300)], "differ in length"),
+    ([harmonic_record(-60, 20)], "nothing after"),
+])
+def test_bad_pools_raise(records, message):
+    with pytest.raises(sndr.MeasurementError, match=message):
+        sndr.pooled_sndr_db(records)

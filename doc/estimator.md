@@ -1,0 +1,43 @@
+# SNDR estimator and pooled records
+
+Every in-band SNDR of the project, transistor or model, comes from lemcas/sndr.py. One record is 32 start-up cycles and 256 measured cycles at -6 dBFS and 187.5 kHz, so the tone falls exactly on bin 3 and the band holds eight bins. The measured cycles get a periodic Hann window. The tone takes bins 2 to 4 and DC bins 0 and 1, which leaves about three and a half bins of in-band noise. Harmonics in band count as noise.
+
+A single record therefore scatters. At typical the modulator bench runs four records side by side, each its own one-thread ngspice run, and pools them: the signal and in-band noise powers of the four windows are summed before the ratio is taken (`pooled_sndr_db`). The ss_cold and ff_hot runs keep one record. The model runs exactly the same four records for the comparison with the transistors.
+
+## Records
+
+| record | stimulus phase at cycle 0 | bench source phase | start state v1, v2, v3 |
+|---|---|---|---|
+| record0 | 5π/6 | 147.89 deg | 0 |
+| record1 | 5π/6 + π/2 | 237.89 deg | 0 |
+| record2 | 5π/6 + π | 327.89 deg | 0 |
+| record3 | 5π/6 + 3π/2 | 57.89 deg | 0 |
+
+lemcas/records.py defines them. Record 0 is the stimulus of the single-record corners.
+
+## Spread
+
+The figures below come from the ideal difference-equation loop (lemcas/ideal.py), printed by `python3 -m lemcas.spread`. They are model figures, not transistor figures.
+
+| reading | median | standard deviation |
+|---|---|---|
+| long record, 65536 cycles, Hann | 69.2 dB | |
+| one record, 64 start states 0.1 mV apart, Hann | 69.6 dB | 3.08 dB |
+| one record, causal 33-tap lowpass and sine fit | 54.3 dB | 1.27 dB |
+| one record, causal 17-tap lowpass and sine fit | 39.5 dB | 0.86 dB |
+
+A lowpass and sine fit over all in-band bins would use every noise bin, but the filter can only be warmed up on the 32 start-up cycles. A lowpass that short passes the third-order shaped noise of its transition band, which is tens of dB above the in-band noise, so its reading sits 15 to 30 dB below the true figure. Its lower spread measures that transition-band noise, not the in-band noise. The Hann window is kept, and the spread is reduced by pooling instead. A sine fit weighted by the Hann window was also tried and gave 2.90 dB against 3.08 dB, which does not pay for a second estimator.
+
+Two faithful readings of the same records, such as the model and the transistors, part within a few cycles, as two runs of one loop do whose start states differ by a fraction of 0.1 mV. The share of 200 trials in which two such readings of K pooled records differ by more than 3 dB is:
+
+| pooled records | readings more than 3 dB apart |
+|---|---|
+| 1 | 48.0 % |
+| 2 | 32.5 % |
+| 3 | 23.5 % |
+| 4 | 18.5 % |
+| 6 | 9.5 % |
+| 8 | 3.0 % |
+| 10 | 5.0 % |
+
+The plan asks for at most 2 % false failure of the 3 dB agreement, which needs about ten records. Each record costs about 20 minutes of one core at typical, and four is what fits beside the rest of CI within 30 minutes on 8 cores. The modulator bench prints the share for its own records as `agreement_false_failure_pct`, and the shortfall stands in signoff/pending.
