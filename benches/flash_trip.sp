@@ -113,7 +113,8 @@ let trip_p1 = trip[4]
 let trip_p2 = trip[5]
 let trip_p3 = trip[6]
 let trip_error_mv = vecmax(abs(1e3*offset))
-print trip_m3 trip_m2 trip_m1 trip_0 trip_p1 trip_p2 trip_p3 trip_error_mv
+let trip_bracket_mv = 1e3*vecmax(high - low)
+print trip_m3 trip_m2 trip_m1 trip_0 trip_p1 trip_p2 trip_p3 trip_error_mv trip_bracket_mv
 .endc
 
 .end
