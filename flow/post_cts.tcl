@@ -1,0 +1,11 @@
+# Timing repair after the clock tree
+
+# Read the constraints again so that the port delays count from the built tree
+set ::clock_tree_built 1
+source $::env(LEMCAS_SDC)
+estimate_parasitics -placement
+
+# Repair setup and hold at both corners
+repair_timing_helper
+detailed_placement
+check_placement -verbose
