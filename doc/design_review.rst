@@ -49,7 +49,10 @@ datasheet.
      - serious
      - The estimator is tested product code with a periodic window, a fixed stimulus phase,
        integrators at zero at the start, and a known-answer test against a long record.
-     - tests/test_sndr.py. The model-side median over 32 start states is not built yet.
+     - tests/test_sndr.py, tests/test_modulator_records.py. The model bench prints the median
+       over 32 start states beside its pooled figure (sndr_nonoise_median_db, 68.7 dB at tt), and
+       doc/estimator.md records how often nearby start states part by over 3 dB (46 %), so the
+       typical transistor row pools two records (R18).
    * - R5
      - The noise budget counted int1 only. int2 noise reaches the input through (1 - z^-1)/g1,
        and with Cs2 = 0.4 pF the total reached 64 to 66 uVrms.
@@ -70,8 +73,11 @@ datasheet.
        period-2 idle pattern and the calibration search drifts to low codes.
      - serious
      - While cal_en is high, an LFSR bit dithers the stage-1 threshold between taps 8/6 and 6/8.
-     - The threshold switch is built in lemcas_modulator. The calibration logic and model_cal
-       are not built yet and are listed in signoff/pending.
+     - The threshold switch is built in lemcas_modulator and the LFSR in lemcas_logic.
+       model_cal (row cal_gain) prints the code that the search ends on beside the sine-driven
+       best code and repeats the search with the noise halved and doubled: met, 6.34 dB at
+       code 16 against a best code of 18. The search ends 2 to 5 codes low and the gain falls to
+       4.87 dB with doubled noise, listed as calibration_code_bias.
    * - R8
      - Stability was shown for int1 in p2 only, while p1 has a feedback factor of 0.95 into
        1.5 pF and int2 and int3 were not checked.
@@ -192,7 +198,12 @@ are R11 to R21.
        chance.
      - serious
      - A lower-spread estimator and pooled transistor records at tt.
-     - Belongs to the behavioural model, which is not built yet (signoff/pending).
+     - model_agreement_db. A lowpass and sine fit warmed up on the 32 start-up cycles reads 15
+       to 30 dB low, so the Hann estimator stays and two transistor records at tt run side by
+       side and pool in band. The model runs the same two. Two faithful readings of two
+       records part by over 3 dB in 32.5 % of trials against the plan's 2 %, which needs about
+       ten records. Four took CI to 39 minutes, so two are run, listed as estimator_spread
+       (doc/estimator.md).
    * - R19
      - Running lemcas_cancel outside ngspice would leave logic that acts every cycle out of the
        transistor run, and the timing was taken on a netlist without the new devices.

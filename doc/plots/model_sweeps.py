@@ -33,6 +33,7 @@ def main():
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold"])
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "model")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--run", required=True, help="name of the run that made the sweeps, printed on each plot")
     options = parser.parse_args()
     sweeps = {corner: read_sweep(options.folder / f"sweep_{corner}.txt") for corner in options.corners}
 
@@ -42,7 +43,7 @@ def main():
         axes.plot([level for level, _ in levels], [reading for _, reading in levels], marker="o", markersize=3, label=corner)
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("in-band SNDR (dB)")
-    axes.set_title("Model after calibration, made by doc/plots/model_sweeps.py", fontsize=8)
+    axes.set_title(f"Model after calibration, {options.run}", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -57,7 +58,7 @@ def main():
         axes.plot(numbers, [best for _, _, best, _ in seeds], "x", markersize=4, label=f"{corner} sine best")
     axes.set_xlabel("noise seed")
     axes.set_ylabel("code")
-    axes.set_title("Calibration case, made by doc/plots/model_sweeps.py", fontsize=8)
+    axes.set_title(f"Calibration case, {options.run}", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -2,16 +2,14 @@
 
 Every in-band SNDR of the project, transistor or model, comes from lemcas/sndr.py. One record is 32 start-up cycles and 256 measured cycles at -6 dBFS and 187.5 kHz, so the tone falls exactly on bin 3 and the band holds eight bins. The measured cycles get a periodic Hann window. The tone takes bins 2 to 4 and DC bins 0 and 1, which leaves about three and a half bins of in-band noise. Harmonics in band count as noise.
 
-A single record therefore scatters. At typical the modulator bench runs four records side by side, each its own one-thread ngspice run, and pools them: the signal and in-band noise powers of the four windows are summed before the ratio is taken (`pooled_sndr_db`). The ss_cold and ff_hot runs keep one record. The model runs exactly the same four records for the comparison with the transistors.
+A single record therefore scatters. At typical the modulator bench runs two records side by side, each its own one-thread ngspice run, and pools them: the signal and in-band noise powers of the two windows are summed before the ratio is taken (`pooled_sndr_db`). The ss_cold and ff_hot runs keep one record. The model runs exactly the same two records for the comparison with the transistors.
 
 ## Records
 
 | record | stimulus phase at cycle 0 | bench source phase | start state v1, v2, v3 |
 |---|---|---|---|
 | record0 | 5π/6 | 147.89 deg | 0 |
-| record1 | 5π/6 + π/2 | 237.89 deg | 0 |
-| record2 | 5π/6 + π | 327.89 deg | 0 |
-| record3 | 5π/6 + 3π/2 | 57.89 deg | 0 |
+| record1 | 5π/6 + π | 327.89 deg | 0 |
 
 lemcas/records.py defines them. Record 0 is the stimulus of the single-record corners.
 
@@ -40,4 +38,6 @@ Two faithful readings of the same records, such as the model and the transistors
 | 8 | 3.0 % |
 | 10 | 5.0 % |
 
-The plan asks for at most 2 % false failure of the 3 dB agreement, which needs about ten records. Each record costs about 20 minutes of one core at typical, and four is what fits beside the rest of CI within 30 minutes on 8 cores. The modulator bench prints the share for its own records as `agreement_false_failure_pct`, and the shortfall stands in signoff/pending.
+The plan asks for at most 2 % false failure of the 3 dB agreement, which needs about ten records. Each record costs 20 to 30 minutes of one core at typical, and CI has 30 minutes on 8 cores for everything. In the clean-clone CI run of commit 5e6f77c four records at tt, beside one at each other corner and the rest of CI, slowed every modulator run to about 1790 s of CPU (6.1 s a cycle) and CI to 39 minutes, and the drawn int1's settling runs in the analog configuration did not finish within signoff's 30 minutes. Two records is what fits, and two faithful readings of them part by over 3 dB in 32.5 % of trials. The modulator bench prints that share for its own records as `agreement_false_failure_pct`, and the shortfall stands in signoff/pending.
+
+The four records of that run read 67.8, 72.7, 70.3 and 64.7 dB alone and 67.9 dB pooled. Records 0 and 2 of those four are the two records kept, and pool to 68.9 dB.

@@ -97,6 +97,10 @@ Pinning a run to a single core with taskset hung three of four runs in the co-si
 
 The whole 293-cycle run of this netlist at tt took 1140.3 s of CPU (3.89 s a cycle) and read sndr_db 67.8 dB, power 2.08 mW and an int1 peak of 0.302 V (`signoff sim` of the models configuration under another name, int1 extracted). Two 16-cycle runs shared the machine for its first four minutes.
 
+### Pooled records at tt
+
+At tt the modulator bench runs two records of the same deck side by side, one ngspice thread each, and pools them in band (doc/estimator.md). The other corners keep one record. The records differ only in the stimulus phase. Four records were tried first. In a `signoff sim` at tt of the working tree after commit 5d68368, with int1 extracted and the machine shared by other simulations (load about nine on eight cores), each of the four took 1396 to 1408 s of CPU (4.8 s a cycle) and the bench about 26 minutes. In the clean-clone CI run of commit 5e6f77c the four, with one record at each other corner and the rest of CI beside them, took 1772 to 1795 s each (6.1 s a cycle), ss_cold 1794 s and ff_hot 1747 s, and CI took 39 minutes. The drawn int1's settling runs of the analog configuration, at the lowest priority, did not finish within signoff's 30 minutes. The bench now runs two records at tt, and the analog configuration runs at a priority between the models configuration and the own checks.
+
 ## Budget
 
-The plan allows 4 s of CPU a cycle at tt. The whole run takes 3.89 s a cycle when it has most of the machine to itself, so the budget is met. In CI the three corners share the machine with every other bench, and CPU time runs higher. In the clean-clone CI run of commit c1c2f4d they took 1294 s at tt (4.42 s a cycle), 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. The bench prints the CPU time of every run as cpu_s.
+The plan allows 4 s of CPU a cycle at tt. The whole run takes 3.89 s a cycle when it has most of the machine to itself, so the budget is met. In CI the three corners share the machine with every other bench, and CPU time runs higher. In the clean-clone CI run of commit c1c2f4d they took 1294 s at tt (4.42 s a cycle), 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. The bench prints the CPU time of its longest record as cpu_s and of all its records as cpu_total_s. The project's own budget of 3 s a cycle is missed and stands in signoff/pending.
