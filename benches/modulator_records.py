@@ -116,13 +116,14 @@ def main():
         print("modulator_records: SIGNOFF_VDD is not a number", file=sys.stderr)
         return 2
 
-    # Pool several records at the typical corner, one elsewhere
-    chosen = records.RECORDS if corner in POOLED_CORNERS else records.RECORDS[:1]
+    # Pool the records at the typical corner, and run the first alone elsewhere
+    pooled = corner in POOLED_CORNERS
+    chosen = records.RECORDS if pooled else records.RECORDS[:1]
     print(f"running {len(chosen)} modulator records at {corner}", flush=True)
     try:
         results = run_records(chosen, folder, header, netlist, vdd)
         false_failure = None
-        if len(chosen) > 1:
+        if pooled:
             false_failure = spread.false_failure(chosen)
             print(f"two faithful readings of these records part by over 3 dB in {100 * false_failure:.1f} % of trials "
                   "(ideal loop)", flush=True)

@@ -7,7 +7,7 @@ import numpy as np
 from lemcas import ideal
 
 # Number of pooled records at tt (doc/estimator.md gives the spread behind it)
-RECORD_COUNT = 2
+RECORD_COUNT = 1
 
 
 @dataclass(frozen=True)
