@@ -52,7 +52,7 @@ datasheet.
      - tests/test_sndr.py, tests/test_modulator_records.py. The model bench prints the median
        over 32 start states beside its pooled figure (sndr_nonoise_median_db, 68.7 dB at tt), and
        doc/estimator.md records how often nearby start states part by over 3 dB (46 %), so the
-       typical transistor row pools two records (R18).
+       typical transistor row should pool records (R18).
    * - R5
      - The noise budget counted int1 only. int2 noise reaches the input through (1 - z^-1)/g1,
        and with Cs2 = 0.4 pF the total reached 64 to 66 uVrms.
@@ -199,11 +199,11 @@ are R11 to R21.
      - serious
      - A lower-spread estimator and pooled transistor records at tt.
      - model_agreement_db. A lowpass and sine fit warmed up on the 32 start-up cycles reads 15
-       to 30 dB low, so the Hann estimator stays and two transistor records at tt run side by
-       side and pool in band. The model runs the same two. Two faithful readings of two
-       records part by over 3 dB in 32.5 % of trials against the plan's 2 %, which needs about
-       ten records. Four took CI to 39 minutes, so two are run, listed as estimator_spread
-       (doc/estimator.md).
+       to 30 dB low, so the Hann estimator stays. The modulator bench can pool records run side by
+       side at tt and the model runs the same ones, but four records took CI to 39 minutes and
+       two to 46, so one is run. Two faithful readings of one record part by over 3 dB in 48 %
+       of trials against the plan's 2 %, which needs about ten records, listed as
+       estimator_spread (doc/estimator.md).
    * - R19
      - Running lemcas_cancel outside ngspice would leave logic that acts every cycle out of the
        transistor run, and the timing was taken on a netlist without the new devices.

@@ -318,16 +318,14 @@ def corner_parameters(settings, root=ROOT):
     model_blocks.write_spiceinit(folder)
     notes = [f"corner {settings['SIGNOFF_CORNER']}, from this folder's block runs"]
 
-    # amplifiers at each integrator's bias
-    text = model_blocks.run_ngspice(model_blocks.render("ota.sp", folder, header, netlist, root), folder)
-    amplifiers = model_blocks.read_amplifiers(text)
-
-    # flash trip points
-    text = model_blocks.run_ngspice(model_blocks.bench_deck("flash_trip", folder, header, netlist, root), folder)
-    trips = model_blocks.read_trips(text)
-
-    # noise of int1 and int2
-    model_blocks.run_ngspice(model_blocks.bench_deck("noise", folder, header, netlist, root), folder)
+    # Simulate the amplifiers at each integrator's bias, the flash trip points and the noise of
+    # int1 and int2 side by side
+    decks = [model_blocks.render("ota.sp", folder, header, netlist, root),
+             model_blocks.bench_deck("flash_trip", folder, header, netlist, root),
+             model_blocks.bench_deck("noise", folder, header, netlist, root)]
+    amplifier_text, flash_text, _ = model_blocks.run_decks(decks, folder)
+    amplifiers = model_blocks.read_amplifiers(amplifier_text)
+    trips = model_blocks.read_trips(flash_text)
     terms = model_blocks.noise_terms(folder, netlist, float(settings["SIGNOFF_TEMP"]))
 
     # capacitors: int1 as extracted, the others from their schematics

@@ -79,22 +79,31 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(deck, folder):
-    """Run one deck in batch mode in the run folder and return its output."""
-    deck = Path(deck)
-    log = Path(folder, deck.stem + ".log")
-    print(f"model: simulating {deck.name}", flush=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BlockError(f"cannot start ngspice: {error.strerror}") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BlockError(f"ngspice stopped with status {result.returncode} on {deck.name} (see {log})")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "simulation(s) aborted" in line:
-            raise BlockError(f"{deck.name}: {line.strip()} (see {log})")
-    return result.stdout
+def run_decks(decks, folder):
+    """Run decks side by side in batch mode, one ngspice thread each, and return their outputs."""
+    started = []
+    for deck in map(Path, decks):
+        print(f"model: simulating {deck.name}", flush=True)
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            raise BlockError(f"cannot start ngspice: {error.strerror}") from None
+        started.append((deck, process))
+
+    # Wait for every run before judging any, so that none is left behind
+    finished = [(deck, process.communicate()[0], process.returncode) for deck, process in started]
+    outputs = []
+    for deck, text, code in finished:
+        log = Path(folder, deck.stem + ".log")
+        log.write_text(text)
+        if code != 0:
+            raise BlockError(f"ngspice stopped with status {code} on {deck.name} (see {log})")
+        for line in text.splitlines():
+            if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "simulation(s) aborted" in line:
+                raise BlockError(f"{deck.name}: {line.strip()} (see {log})")
+        outputs.append(text)
+    return outputs
 
 
 def _numbers(words, count, line):

@@ -56,7 +56,8 @@ def main():
     axes.set_ylim(-140, 5)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower right")
-    axes.set_title(f"LEMCAS output on transistors, tt, pooled in-band SNDR {pooled:.1f} dB", fontsize=9)
+    records_read = "one record" if len(records) == 1 else f"{len(records)} records pooled"
+    axes.set_title(f"LEMCAS output on transistors, tt, in-band SNDR {pooled:.1f} dB, {records_read}", fontsize=9)
     figure.text(0.01, 0.01, arguments.run, fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(arguments.output)

@@ -2,14 +2,15 @@
 
 Every in-band SNDR of the project, transistor or model, comes from lemcas/sndr.py. One record is 32 start-up cycles and 256 measured cycles at -6 dBFS and 187.5 kHz, so the tone falls exactly on bin 3 and the band holds eight bins. The measured cycles get a periodic Hann window. The tone takes bins 2 to 4 and DC bins 0 and 1, which leaves about three and a half bins of in-band noise. Harmonics in band count as noise.
 
-A single record therefore scatters. At typical the modulator bench runs two records side by side, each its own one-thread ngspice run, and pools them: the signal and in-band noise powers of the two windows are summed before the ratio is taken (`pooled_sndr_db`). The ss_cold and ff_hot runs keep one record. The model runs exactly the same two records for the comparison with the transistors.
+A single record therefore scatters. The modulator bench can run several records side by side at typical, each its own one-thread ngspice run, and pool them: the signal and in-band noise powers of their windows are summed before the ratio is taken (`pooled_sndr_db`). RECORD_COUNT in lemcas/records.py sets how many, and the model runs exactly the same records for the comparison with the transistors. The CI budget allows one record at typical, as at the other corners, for the reasons below.
 
 ## Records
 
 | record | stimulus phase at cycle 0 | bench source phase | start state v1, v2, v3 |
 |---|---|---|---|
 | record0 | 5π/6 | 147.89 deg | 0 |
-| record1 | 5π/6 + π | 327.89 deg | 0 |
+
+With RECORD_COUNT = K the phases are 5π/6 + 2πk/K for k = 0 to K - 1, so two records add 5π/6 + π (327.89 deg) and four add the quarter turns as well.
 
 lemcas/records.py defines them. Record 0 is the stimulus of the single-record corners.
 
@@ -38,6 +39,14 @@ Two faithful readings of the same records, such as the model and the transistors
 | 8 | 3.0 % |
 | 10 | 5.0 % |
 
-The plan asks for at most 2 % false failure of the 3 dB agreement, which needs about ten records. Each record costs 20 to 30 minutes of one core at typical, and CI has 30 minutes on 8 cores for everything. In the clean-clone CI run of commit 5e6f77c four records at tt, beside one at each other corner and the rest of CI, slowed every modulator run to about 1790 s of CPU (6.1 s a cycle) and CI to 39 minutes, and the drawn int1's settling runs in the analog configuration did not finish within signoff's 30 minutes. Two records is what fits, and two faithful readings of them part by over 3 dB in 32.5 % of trials. The modulator bench prints that share for its own records as `agreement_false_failure_pct`, and the shortfall stands in signoff/pending.
+The plan asks for at most 2 % false failure of the 3 dB agreement, which needs about ten records. Each record costs 20 to 40 minutes of one core at typical, depending on what runs beside it, and CI has 30 minutes on 8 cores for everything. Pooled records did not fit:
 
-The four records of that run read 67.8, 72.7, 70.3 and 64.7 dB alone and 67.9 dB pooled. Records 0 and 2 of those four are the two records kept, and pool to 68.9 dB.
+| records at tt | clean-clone CI run | CPU of one modulator record | CI |
+|---|---|---|---|
+| 4 | commit 5e6f77c | 1772 to 1795 s | 39 minutes, the analog configuration's settling runs timed out |
+| 2 | commit 4e67a6a | 2185 to 2225 s | 46 minutes |
+| 1 | commit 4004860 | 1630 to 1676 s | 36.5 minutes |
+
+Every extra record slowed all the others, because the simulations share the machine's caches and memory, and the modulator runs set the length of CI. Even one record leaves CI over 30 minutes (signoff/pending). So the bench runs one record at typical, and two faithful readings of it part by over 3 dB in 48 % of trials. The modulator bench prints that share as `agreement_false_failure_pct`, and the shortfall stands in signoff/pending.
+
+The four records of the run of commit 5e6f77c read 67.8, 72.7, 70.3 and 64.7 dB alone and 67.9 dB pooled. The first and third, the two-record set, pooled to 68.9 dB in the run of commit 4e67a6a, where the model read 69.6 dB on the same two records without noise. In the run of commit 4004860 the one record read 67.8 dB and the model 68.3 dB on it, 0.5 dB apart.

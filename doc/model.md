@@ -62,15 +62,15 @@ Each dump row holds y1, the flash count, y, code and v1 to v3 of one sample. The
 
 Every SNDR uses the estimator of lemcas/sndr.py: each record's first 32 cycles are start-up, and pooled figures sum signal and in-band noise powers over the records. Single records are read under the periodic Hann window (doc/estimator.md).
 
-These figures come from `signoff sim` of the model bench on this tree, one corner at a time:
+These figures come from the model bench in the clean-clone CI run of commit 4004860, with one transistor record at tt:
 
 | corner | sndr_cal_db | sndr_nonoise_db | sndr_nonoise_median_db | dr_db | CPU |
 |---|---|---|---|---|---|
-| tt | 67.4 dB | 69.6 dB | 68.7 dB | 73.4 dB | 203 s |
-| ss_cold | 67.0 dB | 66.2 dB | 71.0 dB | 73.7 dB | 140 s |
-| ff_hot | 66.8 dB | 69.3 dB | 68.9 dB | 73.6 dB | 144 s |
+| tt | 67.4 dB | 68.3 dB | 68.7 dB | 73.4 dB | 212 s |
+| ss_cold | 67.0 dB | 65.8 dB | 71.0 dB | 73.7 dB | 140 s |
+| ff_hot | 66.8 dB | 70.7 dB | 68.9 dB | 73.6 dB | 140 s |
 
-model_sndr (at least 63 dB) and model_dr (stretch, at least 72 dB) are met at every corner. The block runs take most of the CPU time, and the noise deck most of that. The block figures behind them:
+model_sndr (at least 63 dB) and model_dr (stretch, at least 72 dB) are met at every corner. At tt the transistor record read 67.8 dB, so model_agreement_db is 0.5 dB. The block runs take most of the CPU time, the flash trip search (about 80 s at tt) and the noise deck (about 70 s) most of that, and they run side by side. The block figures behind them:
 
 | corner | int1 gain | int1 gm | int1 slew current | int1 Cs1/Cf1 | in-band noise |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ model_cal holds the case of the specification at tt: the gain of int1 and int2 s
 | halved | 58.9 dB | 65.4 dB | 6.47 dB | 13 to 16 | 15 | |
 | doubled | 58.6 dB | 63.4 dB | 4.87 dB | 13 to 16 | 16 | |
 
-The bench took 183 s of CPU. cal_gain (at least 6 dB) is met, with only 0.34 dB of margin. The search ends two to five codes below the sine-driven best code (median 15 against 18), and with doubled noise the gain falls below 6 dB. Cancelled again, the code-0 records read 65.6 dB at code 16 against 65.9 dB at code 18, so the offset itself costs little. Most of the shortfall from the 65.9 dB of the best code comes from the records after calibration, which start from the state that the calibration leaves. The figure also moves with the offset draws of the quantizers: another fixed seed for the draws gave 6.98 dB with the search at 16 and the best code at 20.
+In the clean-clone CI run of commit 4004860 the bench took 195 s of CPU. cal_gain (at least 6 dB) is met, with only 0.34 dB of margin. The search ends two to five codes below the sine-driven best code (median 15 against 18), and with doubled noise the gain falls below 6 dB. Cancelled again, the code-0 records read 65.6 dB at code 16 against 65.9 dB at code 18, so the offset itself costs little. Most of the shortfall from the 65.9 dB of the best code comes from the records after calibration, which start from the state that the calibration leaves. The figure also moves with the offset draws of the quantizers: another fixed seed for the draws gave 6.98 dB with the search at 16 and the best code at 20.
 
 ## Planted circuit fault
 
@@ -96,7 +96,7 @@ tests/faults/int3_y1_branch_six_units.patch draws int3's y1 branch capacitors at
 
 ## Long sweeps
 
-`make model-sweeps` runs the model bench at tt and ss_cold, then lemcas/model_sweeps.py on each corner's parameters: the SNDR after calibration from -90 to 0 dBFS in 5 dB steps (16 pooled records a level), one record of 65536 cycles at -6 dBFS, and the calibration case with 16 noise seeds, each read on one record of 4096 cycles. Its output stays in build/model/sweep_CORNER.txt, and `python3 doc/plots/model_sweeps.py` draws doc/plots/model_sndr_level.png and doc/plots/model_cal_codes.png from it. The figures below come from one `make model-sweeps` on this tree, which took 353 s of CPU.
+`make model-sweeps` runs the model bench at tt and ss_cold, then lemcas/model_sweeps.py on each corner's parameters: the SNDR after calibration from -90 to 0 dBFS in 5 dB steps (16 pooled records a level), one record of 65536 cycles at -6 dBFS, and the calibration case with 16 noise seeds, each read on one record of 4096 cycles. Its output stays in build/model/sweep_CORNER.txt, and `python3 doc/plots/model_sweeps.py --run NAME` draws doc/plots/model_sndr_level.png and doc/plots/model_cal_codes.png from it. The figures below come from one `make model-sweeps` after commit 4004860, whose model benches read the same parameters and figures as that commit's CI run.
 
 | figure | tt | ss_cold |
 |---|---|---|

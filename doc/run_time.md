@@ -99,8 +99,8 @@ The whole 293-cycle run of this netlist at tt took 1140.3 s of CPU (3.89 s a cyc
 
 ### Pooled records at tt
 
-At tt the modulator bench runs two records of the same deck side by side, one ngspice thread each, and pools them in band (doc/estimator.md). The other corners keep one record. The records differ only in the stimulus phase. Four records were tried first. In a `signoff sim` at tt of the working tree after commit 5d68368, with int1 extracted and the machine shared by other simulations (load about nine on eight cores), each of the four took 1396 to 1408 s of CPU (4.8 s a cycle) and the bench about 26 minutes. In the clean-clone CI run of commit 5e6f77c the four, with one record at each other corner and the rest of CI beside them, took 1772 to 1795 s each (6.1 s a cycle), ss_cold 1794 s and ff_hot 1747 s, and CI took 39 minutes. The drawn int1's settling runs of the analog configuration, at the lowest priority, did not finish within signoff's 30 minutes. The bench now runs two records at tt, and the analog configuration runs at a priority between the models configuration and the own checks.
+The modulator bench can run several records of the same deck at tt side by side, one ngspice thread each, and pool them in band (doc/estimator.md). In a `signoff sim` at tt of the working tree after commit 5d68368, with int1 extracted and the machine shared by other simulations (load about nine on eight cores), each of four records took 1396 to 1408 s of CPU (4.8 s a cycle). In CI they slowed each other and everything beside them: with four records at tt every modulator run took about 1790 s (commit 5e6f77c, CI 39 minutes), and with two records, the analog configuration at a higher priority, about 2200 s (commit 4e67a6a, CI 46 minutes). The CPU time of one run nearly doubles when the machine is full, because the simulations share its caches and memory. The bench therefore runs one record at tt, and CI runs the analog configuration and then the own checks beside the models configuration instead of all three at once.
 
 ## Budget
 
-The plan allows 4 s of CPU a cycle at tt. The whole run takes 3.89 s a cycle when it has most of the machine to itself, so the budget is met. In CI the three corners share the machine with every other bench, and CPU time runs higher. In the clean-clone CI run of commit c1c2f4d they took 1294 s at tt (4.42 s a cycle), 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. The bench prints the CPU time of its longest record as cpu_s and of all its records as cpu_total_s. The project's own budget of 3 s a cycle is missed and stands in signoff/pending.
+The plan allows 4 s of CPU a cycle at tt. The whole run takes 3.89 s a cycle when it has most of the machine to itself, so the budget is met. In CI the three corners share the machine with every other bench, and CPU time runs higher. In the clean-clone CI run of commit c1c2f4d they took 1294 s at tt (4.42 s a cycle), 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. With the behavioural model, the calibration logic and the OpenROAD flow added to CI, the run of commit 4004860 took 1676 s at tt (5.7 s a cycle), 1664 s at ss_cold and 1630 s at ff_hot, and CI took 36.5 minutes, over its budget of 30 (signoff/pending). The bench prints the CPU time of its longest record as cpu_s and of all its records as cpu_total_s. The project's own budget of 3 s a cycle is missed and stands in signoff/pending.
