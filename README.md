@@ -38,7 +38,7 @@ Every figure below comes from a clean-clone `bash .ci/run` of commit 4004860, wh
 | flow_routing | 0 violations | 0 | | | OpenROAD flow | flow | met |
 | flow setup and hold slack, slow and fast | at least 0 ns | 20.67, 0.55, 20.89, 0.20 ns | | | OpenROAD flow | flow | met |
 
-The whole modulator converts at every corner with every analog block on transistors, the drawn int1 extracted, and the cancellation logic co-simulated in Icarus through d_cosim; the post script checks the co-simulated output bit for bit against a reference of the formula. One 256-cycle record with eight bins in band scatters by about 3 dB, so the spread from 63.1 to 71.7 dB over the corners says little about the corners themselves, and a faithful model would miss the 3 dB agreement with one record at tt in 48 % of trials, against the plan's 2 %. The bench can pool records run side by side, but even one record a corner leaves CI over its 30 minutes (doc/estimator.md). The behavioural model runs the same loop in real-number SystemVerilog with the logic in Verilator, calibrates, and reads 67.4 dB at tt with noise. Its calibration search ends 2 to 5 codes below the best code, so cal_gain is met with 0.34 dB to spare (doc/model.md). The logic passes its self-checking bench and its reset test, and the kit's stock OpenROAD flow routes it with no violation and positive slack at both Liberty corners. The drawn first integrator has no DRC error, matches its schematic in LVS and catches its planted layout fault, but it still settles too slowly at tt, 85 C and at ss_cold (doc/failures/lemcas_ota.md). The four planted faults (amplifier cascode bias, int3 branch size, int1 layout, calibration comparison) are each caught. CI took 36.5 minutes on eight cores, against the budget of 30. Every open row and every missed budget of the plan stands in signoff/pending with its figure.
+The whole modulator converts at every corner with every analog block on transistors, the drawn int1 extracted, and the cancellation logic co-simulated in Icarus through d_cosim; the post script checks the co-simulated output bit for bit against a reference of the formula. One 256-cycle record with eight bins in band scatters by about 3 dB, so the spread from 63.1 to 71.7 dB over the corners says little about the corners themselves, and a faithful model would miss the 3 dB agreement with one record at tt in 48 % of trials, against the plan's 2 %. The bench can pool records run side by side, but even one record a corner leaves CI over its 30 minutes (doc/estimator.md). The behavioural model runs the same loop in real-number SystemVerilog with the logic in Verilator, calibrates, and reads 67.4 dB at tt with noise. Its calibration search ends 2 to 5 codes below the best code, so cal_gain is met with 0.34 dB to spare (doc/model.md). The logic passes its self-checking bench and its reset test, and the kit's stock OpenROAD flow routes it with no violation and positive slack at both Liberty corners. The drawn first integrator has no DRC error, matches its schematic in LVS and catches its planted layout fault, but it still settles too slowly at tt, 85 C and at ss_cold (doc/failures/lemcas_ota.md). The four planted faults (amplifier cascode bias, int3 branch size, int1 layout, calibration comparison) are each caught. CI took 36.5 minutes on eight cores, and 40.7 minutes in the clean-clone run of commit 2228744 with the same figures, against the budget of 30. Every open row and every missed budget of the plan stands in signoff/pending with its figure.
 
 ## Running it
 
