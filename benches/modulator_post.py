@@ -163,9 +163,14 @@ def main():
         print(f"modulator_post: {error}", file=sys.stderr)
         return 1
 
+    return print_figures(figures, "modulator_post")
+
+
+def print_figures(figures, tool):
+    """Print each figure as 'name = value', or fail if any is not finite."""
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
     if bad:
-        print(f"modulator_post: {', '.join(bad)} is not finite", file=sys.stderr)
+        print(f"{tool}: {', '.join(bad)} is not finite", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

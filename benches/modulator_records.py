@@ -132,13 +132,7 @@ def main():
         print(f"modulator_records: {error}", file=sys.stderr)
         return 1
 
-    bad = [name for name, value in figures.items() if not np.isfinite(value)]
-    if bad:
-        print(f"modulator_records: {', '.join(bad)} is not finite", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return modulator_post.print_figures(figures, "modulator_records")
 
 
 if __name__ == "__main__":
