@@ -88,6 +88,10 @@ def run_decks(decks, folder):
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                                        stderr=subprocess.STDOUT, text=True)
         except OSError as error:
+            # Stop the runs already started, so that a failed start leaves none behind
+            for _, running in started:
+                running.kill()
+                running.wait()
             raise BlockError(f"cannot start ngspice: {error.strerror}") from None
         started.append((deck, process))
 

@@ -21,6 +21,34 @@ def built():
     return model.BINARY
 
 
+# Block runs
+
+def test_failed_start_stops_the_runs_already_started(monkeypatch, tmp_path):
+    started = []
+
+    class Run:
+        def __init__(self):
+            self.killed = False
+
+        def kill(self):
+            self.killed = True
+
+        def wait(self):
+            return -9
+
+    def start(command, **options):
+        if started:
+            raise OSError(2, "No such file or directory")
+        started.append(Run())
+        return started[-1]
+
+    monkeypatch.setattr(model_blocks.subprocess, "Popen", start)
+    with pytest.raises(model_blocks.BlockError, match="cannot start ngspice"):
+        model_blocks.run_decks(["first.sp", "second.sp"], tmp_path)
+    print("runs started before the failure:", len(started))
+    assert len(started) == 1 and started[0].killed
+
+
 # Amplifier figures
 
 @pytest.mark.parametrize("name", ["model_ota_rising.log", "model_ota_falling.log"])
