@@ -76,7 +76,10 @@ cstrobe strobe 0 40f
 + v(xclock.request2)=0 v(xclock.phase2)=0 v(xclock.late2)=0
 + v(p1)={vdd} v(p1b)=0 v(p1d)={vdd} v(p1db)=0 v(p2)=0 v(p2b)={vdd} v(p2d)=0 v(p2db)={vdd}
 
-.tran 0.05n {tp2+hold}
+* step limit
+* Limit the step to 0.2 ns rather than the print step. It halves the Newton iterations and moves
+* settle_ns by at most 0.012 ns (doc/run_time.md).
+.tran 0.05n {tp2+hold} 0 0.2n
 
 .control
 save v1p v1n p2 vsup

@@ -101,6 +101,22 @@ The whole 293-cycle run of this netlist at tt took 1140.3 s of CPU (3.89 s a cyc
 
 The modulator bench can run several records of the same deck at tt side by side, one ngspice thread each, and pool them in band (doc/estimator.md). In a `signoff sim` at tt of the working tree after commit 5d68368, with int1 extracted and the machine shared by other simulations (load about nine on eight cores), each of four records took 1396 to 1408 s of CPU (4.8 s a cycle). In CI they slowed each other and everything beside them: with four records at tt every modulator run took about 1790 s (commit 5e6f77c, CI 39 minutes), and with two records, the analog configuration at a higher priority, about 2200 s (commit 4e67a6a, CI 46 minutes). The CPU time of one run nearly doubles when the machine is full, because the simulations share its caches and memory. The bench therefore runs one record at tt, and CI runs the analog configuration and then the own checks beside the models configuration instead of all three at once.
 
+## The int1_step bench
+
+int1_step is the second-longest bench in CI. The analog configuration runs it at six points on Magic's extraction of int1 with every finger a device of its own, and the models configuration at the same six points on the merged extraction. Its `.tran` line gave no step limit, so ngspice took the 0.05 ns print step as the limit and spent 22000 time points on a run of 931 ns, most of them in the 400 ns hold after the step, where nothing moves. The deck now limits the step to 0.2 ns.
+
+The table compares settle_ns and ngspice's count of Newton iterations on the merged extraction (`signoff sim` of the models configuration, deck copies that change only the `.tran` and `.option` lines). The reference keeps the operating point of the bench and takes a 0.01 ns limit with trtol=1. A reference with reltol=1e-5 found another operating point, which left v1 1.9 mV from zero before the step instead of 0.2 mV, and read 29.12 ns at tt, 85 C, so it compares the start and not the step control.
+
+| step limit | tt, 85 C | ss_cold, -40 C | ss_cold, 85 C | ff_hot, -40 C | ff_hot, 85 C | iterations at tt, 85 C |
+|---|---|---|---|---|---|---|
+| 0.01 ns, trtol=1 (reference) | 28.753 ns | | | | | |
+| 0.05 ns (before) | 28.754 ns | 38.705 ns | 42.005 ns | 16.630 ns | 20.647 ns | 55964 |
+| 0.2 ns (kept) | 28.745 ns | 38.695 ns | 41.993 ns | 16.632 ns | 20.651 ns | 27714 |
+| 0.5 ns | 28.706 ns | 38.625 ns | 41.896 ns | | | 22499 |
+| 1 ns | 28.447 ns | | | | | 21128 |
+
+The 0.2 ns limit moves every figure by at most 0.012 ns and halves the iterations at every corner. Larger limits save little more and read up to 0.3 ns short. On the unmerged extraction of the analog configuration at tt, 85 C, the run with the 0.05 ns limit took 520 s of CPU and read 28.754 ns, with another 3 to 6 runs sharing the machine. With the 0.2 ns limit the runs at tt, 85 C and ss_cold, 85 C read 28.745 ns and 43.029 ns and took 534 s of CPU together.
+
 ## Budget
 
 The plan allows 4 s of CPU a cycle at tt. The whole run takes 3.89 s a cycle when it has most of the machine to itself, so the budget is met. In CI the three corners share the machine with every other bench, and CPU time runs higher. In the clean-clone CI run of commit c1c2f4d they took 1294 s at tt (4.42 s a cycle), 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. With the behavioural model, the calibration logic and the OpenROAD flow added to CI, the run of commit 4004860 took 1676 s at tt (5.7 s a cycle), 1664 s at ss_cold and 1630 s at ff_hot, and CI took 36.5 minutes, over its budget of 30 (signoff/pending). The bench prints the CPU time of its longest record as cpu_s and of all its records as cpu_total_s. The project's own budget of 3 s a cycle is missed and stands in signoff/pending.
