@@ -1,6 +1,7 @@
 """Model driver and the parameters it takes from block runs."""
 
 import math
+import re
 import subprocess
 
 import numpy as np
@@ -399,3 +400,16 @@ def test_bench_without_its_environment_fails(monkeypatch):
 def test_estimator_is_the_projects(tmp_path):
     output = 0.5 * np.sin(2 * np.pi * 187.5e3 * np.arange(288) / 16e6) + 1e-4 * np.random.default_rng(1).normal(size=288)
     assert model.record_sndr_db(output) == sndr.record_sndr_db(output, startup=32)
+
+
+def test_parameter_names_match_the_loop():
+    text = (ROOT / "model" / "lemcas_loop.sv").read_text()
+    listed = text[text.index("string names[NAMES]"):text.index("};", text.index("string names[NAMES]"))]
+    stored = text[text.index("function automatic void store"):text.index("endfunction", text.index("function automatic void store"))]
+    names = re.findall(r'"(\w+)"', listed)
+    labels = re.findall(r'^\s*"(\w+)":', stored, flags=re.MULTILINE)
+    count = int(re.search(r"localparam int NAMES = (\d+);", text).group(1))
+    print(f"{len(names)} names listed, {len(labels)} stored, NAMES = {count}")
+    assert tuple(names) == model.PARAMETERS
+    assert tuple(labels) == model.PARAMETERS
+    assert count == len(model.PARAMETERS)
