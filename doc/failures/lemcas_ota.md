@@ -46,7 +46,7 @@ Cutting the int1 output load from 0.8 pF to 0.3 pF a side sped settling by about
 
 ## int1 settling at tt and ss_cold
 
-int1_settling is still missed. These attempts are int1_step runs on the schematic, in ns at -40 C and 85 C.
+The drawn int1 still misses int1_settling. These attempts are int1_step runs on the schematic, in ns at -40 C and 85 C.
 
 | attempt | change | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -57,6 +57,8 @@ int1_settling is still missed. These attempts are int1_step runs on the schemati
 | 5 | int1 reference and DAC gates doubled (mult 8) | not run | 36.1, 39.1 | not run |
 | 6 | as 5, with ib1 raised 1.4 times (int1 OTA near 1.26 mA) | 18.7, 22.0 | 30.4, 32.8 | not run |
 | 7 | as 4 and 5, int1 output load cut from 1.2 pF to 0.3 pF a side | 22.1, 26.2 | 35.9, 38.9 | not run |
+| 8 | tail twice the output branch, 480 um pair, 0.35 um sinks, 0.3 pF int1 load, gates at mult 16 | 13.2, 16.5 | 19.8, 22.1 | 10.2, 13.3 |
+| 9 | as 8 with the pair kept at 320 um | not run, 16.6 | 21.3, 22.6 | not run |
 
 At tt the amplifier slews for about 8 ns, because half the tail current must move 1.37 pC a side, and then settles with a time constant near 2.5 ns. At 85 C gm/Id is lower and the linear part takes longer. Doubling the booster tails changed nothing (27.4 ns against 27.0 ns at tt, 85 C), so the boosters do not set it. At ss_cold, -40 C the bottom plates of Cs1 still settle through the reference switches with a time constant of about 4.4 ns and stand 5.5 mV from their final value at 24 ns, so the amplifier follows a moving input. That part belongs to the reference switches. A faster int1 within 0.95 mA needs either a larger tail with less overhead or a smaller charge step per cycle.
 
@@ -65,3 +67,24 @@ Attempt 5 doubled the gates of int1's reference path. At ss_cold the bottom plat
 Attempt 6 kept attempt 5 and raised ib1 by 1.4 times. int1 then meets the row at tt (22.0 ns at 85 C) but still misses at ss_cold (32.8 ns at 85 C), and it costs two rows that are met without it: ota_gain falls to 54.7 dB at ss_cold, 85 C (ota_dc), and the int1 sampling-phase margin to 58.0 degrees at ss_cold, -40 C (ota_loop), because the stack's saturation voltages and the loop bandwidth both rise with the current. The design keeps the bias of attempt 4. Meeting 24 ns at ss_cold needs about 1.6 times the slew rate of attempt 4 without a wider loop bandwidth in p1. The next attempt would raise the tail current at a lower gm/Id of the input pair, with the sinks and the stack resized so that the gain at ss, 85 C holds, within the 0.3 mW left of the plan's power budget. It has not been made.
 
 Attempt 7 went back to a lighter int1 output load. The 1.2 pF of attempt 4 had been chosen for a sampling-phase margin that the loop bench later proved to be its own artefact: with int2's bootstrapped gates held in their phase state the margin at ss_cold, -40 C reads 74.8 degrees with 1.2 pF and 74.8 degrees with 0.3 pF (ota_loop, schematic). Settling gained 2.5 ns at tt and 3 ns at ss_cold, and the row is still missed by 15 ns at ss_cold. A probe of the run at ss_cold, 85 C (int1_step, schematic, 0.3 pF) shows where the time goes. The bottom plates swing 730 mV differentially within 3 ns, the summing nodes jump 310 mV, and the outputs run 240 mV the wrong way. The amplifier slews back until about 12 ns, and from there the error decays with a time constant of 4.2 ns. The bottom plates themselves settle through the reference gates with about the same time constant and stand 1.9 mV from their final value at 24 ns, which alone leaves 0.47 mV on v1 against the 0.2 mV of the row. To settle from the end of the slew in the 12 ns left, the linear time constant must fall to about 1.9 ns, so the amplifier needs about 2.2 times its transconductance at ss_cold, 85 C, with the output load that it drives, and the reference gates a faster path as well. In this folded cascode the sinks carry 1.3 times the tail, so that is about 2.2 times int1's amplifier current, 1 mA more at tt, and the power would pass the specification's 3 mW. The design keeps the 1.2 pF load of attempt 4, which the drawn int1 carries, since 0.3 pF does not meet the row either; the lighter load stays the first change for a faster amplifier topology, which this design does not have.
+
+Attempts 8 and 9 meet the row on the schematic, but neither is adopted. In both the tail carries 600 uA at int1 and each output branch 300 uA, so the slew current a side doubles for about 0.4 mA more at tt, and int2 and int3 run at 0.6 times their former bias. The sinks carry as much as the tail, which leaves the cascode of the side that takes the whole tail just cut off at the start of p2. Its booster then pulls the cascode gate down by about 0.16 V, and the fold node dips to 0.086 V while the gate recovers, which makes the tail of the settling from about 15 ns.
+
+Attempt 8 holds ota_gain at every corner (lowest 58.0 dB at ss_cold, 85 C), but the loop bench found no operating point at -40 C at ss_cold and tt. Gmin and source stepping failed there, and the transient fallback left no loop crossing unity. Attempt 9 converges at both. Over the four loop runs made (ss_cold and tt at -40 C, ff_hot at -40 C and 85 C) its lowest phase margin is 65.7 degrees and its lowest CMFB margin 51.6 degrees, both at ss_cold, -40 C. It raises the input noise to 64.1 uVrms at ff_hot, 85 C, against 58.7 uVrms for the committed design in the same run (noise, schematic). The int1 white noise rises from 42.5 uVrms to 48.7 uVrms, because each sink now carries twice the current of its pair device, and the int2 white noise from 24.9 uVrms to 26.6 uVrms at its lower bias. Attempt 8 reads 62.1 uVrms, and the 320 um pair with 0.5 um sinks 63.4 uVrms, so the noise follows the new current split and not the sink length. With 1.3 uVrms of margin in the committed design, a faster int1 amplifier must not add noise beyond its input pair.
+
+The variants below are int1_step runs on the schematic at ss_cold, 85 C, and ota_loop runs at ff_hot, -40 C.
+
+| variant | settle_ns | lowest phase margin |
+|---|---|---|
+| input pair widened with the tail (640 um), 1.2 pF load, mult 8 | 24.9 | not run |
+| as above with 0.3 pF | 23.1 | not run |
+| as above with mult 16 | 21.6 | 55.3 deg (int3), 56.7 deg (int1) |
+| as above, booster tails and level-shift followers at twice the current | 21.7 | not run |
+| as above, sinks at 1.15 times the tail and 390 uA loads | 22.3 | 62.0 deg at ss_cold, -40 C |
+| pair kept at 320 um, 0.5 um sinks | 22.5 | 61.1 deg |
+| 320 um pair, 0.35 um sinks (attempt 9) | 22.6 | 65.9 deg |
+| 480 um pair, 0.35 um sinks (attempt 8) | 22.1 | 62.5 deg |
+
+A wider input pair adds capacitance to the fold nodes and the summing nodes, so it buys settling time for phase margin. Shorter sinks remove fold-node capacitance and gained 4.8 degrees for 0.7 uVrms of noise. Faster boosters changed nothing. The sinks at 1.15 times the tail shrank the booster excursion, but at ss_cold, -40 C the outputs still stood near 1 V when the step came, because the switched-capacitor CMFB pulls a railed output back by only 10 mV to 40 mV of cmc a cycle.
+
+The extraction has added 2 ns to 5 ns to the schematic figures so far, so even attempt 8 would miss the row on the drawn int1 at ss_cold, 85 C. A faster amplifier needs the settling tail shortened as well as the slew. The tail comes from the booster recovery after the cascode cuts off, so a clamp that holds each cascode gate near its operating value is the next change to try.
