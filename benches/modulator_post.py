@@ -1,6 +1,5 @@
 """Figures of the modulator transient with the co-simulated cancellation."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -82,10 +81,6 @@ def window_average(time, values, start, stop):
     return np.trapezoid(points, grid) / (stop - start)
 
 
-def analyse(table, vdd=None):
-    return analyse_record(table, vdd)[0]
-
-
 def analyse_record(table, vdd=None):
     """Figures of one run, and its cancelled output over the start-up and measured cycles."""
     time = table["time"]
@@ -133,39 +128,6 @@ def analyse_record(table, vdd=None):
     return figures, record
 
 
-def cpu_seconds(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise PostError(f"cannot read {path}: {error.strerror}") from None
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
-    if not found:
-        raise PostError(f"{path} holds no line 'Total analysis time (seconds) = X'")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise PostError(f"{path} gives the analysis time as '{found[-1]}'") from None
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("modulator_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
-        print(f"reading the modulator record of corner {corner}", flush=True)
-        table = read_table(Path(folder) / "modulator.txt")
-        figures = analyse(table, vdd)
-        figures["cpu_s"] = cpu_seconds(Path(folder) / "run.log")
-    except (PostError, sndr.MeasurementError, ValueError) as error:
-        print(f"modulator_post: {error}", file=sys.stderr)
-        return 1
-
-    return print_figures(figures, "modulator_post")
-
-
 def print_figures(figures, tool):
     """Print each figure as 'name = value', or fail if any is not finite."""
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
@@ -175,7 +137,3 @@ def print_figures(figures, tool):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

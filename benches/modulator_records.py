@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,7 @@ from lemcas import decks, records, sndr, spread  # noqa: E402
 DECK = ROOT / "benches" / "modulator.sp"
 POOLED_CORNERS = ("tt",)
 COMMON_MODE = ("int1_cm_error_mv", "int2_cm_error_mv", "int3_cm_error_mv")
+PRIORITY_STEPS = 5
 
 
 class RecordError(Exception):
@@ -47,11 +49,29 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
+def raise_priority(steps=PRIORITY_STEPS):
+    """Lower this process's nice value, which the records inherit, where the system permits it."""
+    before = os.getpriority(os.PRIO_PROCESS, 0)
+    try:
+        os.setpriority(os.PRIO_PROCESS, 0, before - steps)
+    except PermissionError:
+        return f"records run at nice {before}, as raising their priority is not permitted"
+    return f"records run at nice {before - steps}"
+
+
+def finish(process):
+    """Exit code and CPU seconds of a started child, from the kernel's account of it."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_records(chosen, folder, header, netlist, vdd):
     deck_text = DECK.read_text()
 
     # Start every record, one thread each
     runs = []
+    start = time.monotonic()
     for record in chosen:
         place = Path(folder) / record.name
         place.mkdir(parents=True, exist_ok=True)
@@ -63,8 +83,10 @@ def run_records(chosen, folder, header, netlist, vdd):
 
     # Wait for all, then read each
     failed = []
+    usage = {}
     for record, place, process, log in runs:
-        code = process.wait()
+        code, cpu = finish(process)
+        usage[record.name] = (cpu, time.monotonic() - start)
         log.close()
         if code != 0:
             failed.append(f"{record.name} (ngspice exit {code}, {place / 'run.log'})")
@@ -76,7 +98,7 @@ def run_records(chosen, folder, header, netlist, vdd):
         table = modulator_post.read_table(place / "modulator.txt")
         figures, output = modulator_post.analyse_record(table, vdd)
         log_text = (place / "run.log").read_text()
-        figures["cpu_s"] = modulator_post.cpu_seconds(place / "run.log")
+        figures["cpu_s"], figures["wall_s"] = usage[record.name]
         for name in COMMON_MODE:
             figures[name] = printed_value(log_text, name)
         results.append((record, figures, output))
@@ -97,6 +119,7 @@ def summary(results, false_failure=None):
         figures[name] = worst_magnitude(record_figures[name] for _, record_figures, _ in results)
     figures["cpu_s"] = max(record_figures["cpu_s"] for _, record_figures, _ in results)
     figures["cpu_total_s"] = sum(record_figures["cpu_s"] for _, record_figures, _ in results)
+    figures["wall_s"] = max(record_figures["wall_s"] for _, record_figures, _ in results)
     if false_failure is not None:
         figures["agreement_false_failure_pct"] = 100 * false_failure
     return figures
@@ -120,6 +143,7 @@ def main():
     pooled = corner in POOLED_CORNERS
     chosen = records.RECORDS if pooled else records.RECORDS[:1]
     print(f"running {len(chosen)} modulator records at {corner}", flush=True)
+    print(raise_priority(), flush=True)
     try:
         results = run_records(chosen, folder, header, netlist, vdd)
         false_failure = None

@@ -1,7 +1,5 @@
-"""Post script of the modulator bench on synthetic records."""
+"""Figures of one modulator record, read from synthetic runs."""
 
-import os
-import subprocess
 import sys
 
 import numpy as np
@@ -9,6 +7,11 @@ import pytest
 
 from conftest import ROOT
 from lemcas import cancel, ideal, sndr
+
+sys.path.insert(0, str(ROOT / "benches"))
+import modulator_post  # noqa: E402
+
+FAILURES = (modulator_post.PostError, sndr.MeasurementError)
 
 PERIOD = 62.5e-9
 CYCLES = 294
@@ -74,53 +77,42 @@ def synthetic_table(record, latency=2, spikes=((100, 0.35), (200, -0.30), (10, 0
     return table
 
 
-def write_run(folder, table, header=HEADER, log="Total analysis time (seconds) = 412.5\n"):
+def write_run(folder, table, header=HEADER):
     names = [word[2:-1] if word.startswith("v(") else word for word in header]
     data = np.column_stack([table[name] for name in names])
     np.savetxt(folder / "modulator.txt", data, fmt="%.9e", header=" ".join(header), comments="")
-    if log is not None:
-        (folder / "run.log").write_text("No. of Data Rows : 4000\n" + log)
 
 
-def run_post(folder, vdd=VDD):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER="tt")
-    done = subprocess.run([sys.executable, "benches/modulator_post.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-    print(done.stdout + done.stderr)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return done, figures
+def read_figures(folder, vdd=VDD):
+    print(f"reading {folder / 'modulator.txt'}")
+    table = modulator_post.read_table(folder / "modulator.txt")
+    figures, _ = modulator_post.analyse_record(table, vdd)
+    print(figures)
+    return figures
 
 
 def test_known_figures(loop, tmp_path):
     write_run(tmp_path, synthetic_table(loop))
-    done, figures = run_post(tmp_path)
-    assert done.returncode == 0
-    assert set(figures) == {"sndr_db", "int1_peak_v", "power_mw", "cpu_s"}
+    figures = read_figures(tmp_path)
+    assert set(figures) == {"sndr_db", "int1_peak_v", "power_mw"}
 
     expected_sndr = sndr.sndr_db(ideal.output(loop)[32:288])
     assert figures["sndr_db"] == pytest.approx(expected_sndr, abs=1e-4)
     assert 60 < figures["sndr_db"] < 80
     assert figures["int1_peak_v"] == pytest.approx(0.35, abs=1e-6)
     assert figures["power_mw"] == pytest.approx(EXPECTED_POWER_MW, rel=1e-6)
-    assert figures["cpu_s"] == 412.5
 
 
 def test_negative_peak_is_worst(loop, tmp_path):
     write_run(tmp_path, synthetic_table(loop, spikes=((100, -0.35), (200, 0.30), (10, -0.5))))
-    done, figures = run_post(tmp_path)
-    assert done.returncode == 0
+    figures = read_figures(tmp_path)
     assert figures["int1_peak_v"] == pytest.approx(0.35, abs=1e-6)
 
 
-def test_other_latency_is_found(loop, tmp_path):
+def test_other_latency_is_found(loop, tmp_path, capsys):
     write_run(tmp_path, synthetic_table(loop, latency=3))
-    done, figures = run_post(tmp_path)
-    assert done.returncode == 0
-    assert "latency of 3 cycles" in done.stdout
+    figures = read_figures(tmp_path)
+    assert "latency of 3 cycles" in capsys.readouterr().out
     assert figures["sndr_db"] == pytest.approx(sndr.sndr_db(ideal.output(loop)[32:288]), abs=1e-4)
 
 
@@ -129,9 +121,8 @@ def test_wrong_output_bit_fails(loop, tmp_path):
     flipped = (table["time"] > 150.1 * PERIOD) & (table["time"] < 151.1 * PERIOD)
     table["yd11"] = np.where(flipped, VDD - table["yd11"], table["yd11"])
     write_run(tmp_path, table)
-    done, _ = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "disagrees with the reference" in done.stderr
+    with pytest.raises(FAILURES, match="disagrees with the reference"):
+        read_figures(tmp_path)
 
 
 def test_garbled_quantizer_bit_fails(loop, tmp_path):
@@ -139,9 +130,8 @@ def test_garbled_quantizer_bit_fails(loop, tmp_path):
     flipped = (table["time"] > 120.1 * PERIOD) & (table["time"] < 121.1 * PERIOD)
     table["t3"] = np.where(flipped, VDD - table["t3"], table["t3"])
     write_run(tmp_path, table)
-    done, _ = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "disagrees with the reference" in done.stderr
+    with pytest.raises(FAILURES, match="disagrees with the reference"):
+        read_figures(tmp_path)
 
 
 def break_text(folder, change):
@@ -152,8 +142,6 @@ def break_text(folder, change):
 
 @pytest.mark.parametrize("case, message", [
     ("no record", "cannot read"),
-    ("no log", "cannot read"),
-    ("no cpu line", "Total analysis time"),
     ("missing column", "lacks the columns ivdd"),
     ("header only", "no data"),
     ("empty", "is empty"),
@@ -166,8 +154,7 @@ def break_text(folder, change):
 def test_broken_inputs_fail(loop, tmp_path, case, message):
     table = synthetic_table(loop)
     header = [word for word in HEADER if word != "ivdd"] if case == "missing column" else HEADER
-    write_run(tmp_path, table, header=header, log=None if case == "no log" else "No timing\n" if case == "no cpu line" else
-              "Total analysis time (seconds) = 1.0\n")
+    write_run(tmp_path, table, header=header)
 
     if case == "no record":
         (tmp_path / "modulator.txt").unlink()
@@ -184,7 +171,5 @@ def test_broken_inputs_fail(loop, tmp_path, case, message):
     elif case == "too few cycles":
         break_text(tmp_path, lambda lines: lines[:1 + 250 * OFFSETS.size])
 
-    done, figures = run_post(tmp_path, vdd=1.08 if case == "wrong supply" else VDD)
-    assert done.returncode != 0
-    assert message in done.stderr
-    assert not figures
+    with pytest.raises(FAILURES, match=message):
+        read_figures(tmp_path, vdd=1.08 if case == "wrong supply" else VDD)

@@ -63,7 +63,7 @@ def loop_output(phase):
 
 
 def result(name, peak, power, common_mode, cpu, phase):
-    figures = {"sndr_db": 0.0, "int1_peak_v": peak, "power_mw": power, "cpu_s": cpu,
+    figures = {"sndr_db": 0.0, "int1_peak_v": peak, "power_mw": power, "cpu_s": cpu, "wall_s": 2 * cpu,
                "int1_cm_error_mv": common_mode, "int2_cm_error_mv": 0.0, "int3_cm_error_mv": 0.0}
     return records.Record(name, phase, 0, 0, 0), figures, loop_output(phase)
 
@@ -76,6 +76,7 @@ def test_summary_picks_worst_and_pools(order):
     assert figures["power_mw"] == pytest.approx(2.1)
     assert figures["int1_cm_error_mv"] == -4.0
     assert figures["cpu_s"] == 120.0 and figures["cpu_total_s"] == 220.0
+    assert figures["wall_s"] == 240.0
     assert figures["records"] == 2
     assert figures["agreement_false_failure_pct"] == pytest.approx(18.5)
     expected = sndr.pooled_sndr_db([loop_output(1.0), loop_output(2.0)])
@@ -111,3 +112,30 @@ def test_one_record_parts_more_often_than_four():
     four = spread.false_failure(records.records(4), trials=100)
     assert 0.3 < one < 0.7
     assert four < one
+
+
+def test_child_cpu_counts_work_and_not_waiting():
+    # The child computes for about 0.4 s of CPU and then sleeps 0.6 s
+    script = ("import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4:\n    pass\n"
+              "time.sleep(0.6)\n")
+    process = subprocess.Popen([sys.executable, "-c", script])
+    code, cpu = modulator_records.finish(process)
+    print(f"child exit {code}, {cpu:.3f} s of CPU")
+    assert code == 0
+    assert 0.35 < cpu < 0.7
+
+
+def test_child_exit_code_is_kept():
+    process = subprocess.Popen([sys.executable, "-c", "raise SystemExit(3)"])
+    code, _ = modulator_records.finish(process)
+    assert code == 3 and process.returncode == 3
+
+
+def test_priority_left_alone_where_not_permitted(monkeypatch):
+    def refuse(which, who, value):
+        raise PermissionError(1, "Operation not permitted")
+
+    monkeypatch.setattr(modulator_records.os, "setpriority", refuse)
+    message = modulator_records.raise_priority()
+    print(message)
+    assert "not permitted" in message

@@ -99,7 +99,11 @@ The whole 293-cycle run of this netlist at tt took 1140.3 s of CPU (3.89 s a cyc
 
 ### Pooled records at tt
 
-The modulator bench can run several records of the same deck at tt side by side, one ngspice thread each, and pool them in band (doc/estimator.md). In a `signoff sim` at tt of the working tree after commit 5d68368, with int1 extracted and the machine shared by other simulations (load about nine on eight cores), each of four records took 1396 to 1408 s of CPU (4.8 s a cycle). In CI they slowed each other and everything beside them: with four records at tt every modulator run took about 1790 s (commit 5e6f77c, CI 39 minutes), and with two records, the analog configuration at a higher priority, about 2200 s (commit 4e67a6a, CI 46 minutes). The CPU time of one run nearly doubles when the machine is full, because the simulations share its caches and memory. The bench therefore runs one record at tt, and CI runs the analog configuration and then the own checks beside the models configuration instead of all three at once.
+The modulator bench can run several records of the same deck at tt side by side, one ngspice thread each, and pool them in band (doc/estimator.md). In a `signoff sim` at tt of the working tree after commit 5d68368, with int1 extracted and the machine shared by other simulations (load about nine on eight cores), each of four records took 1396 to 1408 s of CPU (4.8 s a cycle). In CI they slowed each other and everything beside them: with four records at tt every modulator run took about 1790 s (commit 5e6f77c, CI 39 minutes), and with two records, the analog configuration at a higher priority, about 2200 s (commit 4e67a6a, CI 46 minutes). These times are ngspice's 'Total analysis time', which is elapsed time and not CPU time (see below), so they show runs that waited for a core. The bench therefore runs one record at tt.
+
+### CPU and elapsed time
+
+ngspice's 'Total analysis time' line counts elapsed time. A 24-cycle copy of the tt deck took 144 s alone, with two other simulations on the machine. With twelve int1_step runs of the analog configuration beside it at the same priority, its analysis time was 350 s while the kernel counted 161 s of CPU. Started five nice steps higher with the same twelve runs beside it, it took 178 s with 163 s of CPU. A modulator run therefore costs about the same CPU in CI as alone, and it only took longer because the other benches of equal priority held the cores. The bench now reads each record's CPU time from the kernel (cpu_s) and prints the elapsed time of the slowest record as wall_s, and it raises the records' priority by five steps where that is permitted. The earlier figures on this page that came from the analysis-time line are elapsed times, which match CPU time only where the run had a core to itself.
 
 ## The int1_step bench
 
@@ -119,4 +123,4 @@ The 0.2 ns limit moves every figure by at most 0.012 ns and halves the iteration
 
 ## Budget
 
-The plan allows 4 s of CPU a cycle at tt. The whole run takes 3.89 s a cycle when it has most of the machine to itself, so the budget is met. In CI the three corners share the machine with every other bench, and CPU time runs higher. In the clean-clone CI run of commit c1c2f4d they took 1294 s at tt (4.42 s a cycle), 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. With the behavioural model, the calibration logic and the OpenROAD flow added to CI, the run of commit 4004860 took 1676 s at tt (5.7 s a cycle), 1664 s at ss_cold and 1630 s at ff_hot, and CI took 36.5 minutes, over its budget of 30 (signoff/pending). The bench prints the CPU time of its longest record as cpu_s and of all its records as cpu_total_s. The project's own budget of 3 s a cycle is missed and stands in signoff/pending.
+The plan allows 4 s of CPU a cycle at tt. The whole run took 3.89 s a cycle of elapsed time when it had most of the machine to itself, so the budget is met. In the clean-clone CI run of commit c1c2f4d the three corners took 1294 s at tt, 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. With the behavioural model, the calibration logic and the OpenROAD flow added to CI, the run of commit 4004860 took 1676 s at tt, 1664 s at ss_cold and 1630 s at ff_hot, and CI took 36.5 minutes. All of these are elapsed times, longer than the CPU time wherever other benches of the same priority held the cores. The bench prints the CPU time of its longest record as cpu_s, of all its records as cpu_total_s, and the elapsed time of the slowest as wall_s. The project's own budget of 3 s a cycle stands in signoff/pending.

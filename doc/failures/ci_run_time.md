@@ -2,6 +2,12 @@
 
 ## Pooled modulator records
 
-Four modulator records at tt, run side by side and pooled to lower the scatter of the SNDR reading, took the clean-clone CI run of commit 5e6f77c to 39 minutes. Every modulator run took about 1790 s of CPU against 1140 s alone, because the simulations share the machine's caches and memory, and the analog configuration's settling runs, at the lowest priority, were starved past signoff's 30-minute limit. With two records and the analog configuration at a higher priority, CI took 46 minutes (commit 4e67a6a) and each modulator run about 2200 s.
+Four modulator records at tt, run side by side and pooled to lower the scatter of the SNDR reading, took the clean-clone CI run of commit 5e6f77c to 39 minutes. Every modulator run took about 1790 s against 1140 s alone, and the analog configuration's settling runs, at the lowest priority, were starved past signoff's 30-minute limit. With two records and the analog configuration at a higher priority, CI took 46 minutes (commit 4e67a6a) and each modulator run about 2200 s.
 
 The fix was one record at each corner, with the analog configuration and then the own checks run one after the other beside the models configuration (.ci/run). CI then took 36.5 minutes (commit 4004860) and 40.7 minutes (commit 2228744). The model bench now runs its three block decks side by side, which took its fault reruns from 256 s to 208 s. CI is still over 30 minutes, and the miss stands in signoff/pending as ci_run_time.
+
+## Starved modulator runs
+
+The times above came from ngspice's analysis-time line, which counts elapsed time. A 24-cycle copy of the tt deck beside twelve other simulations of equal priority took 350 s with only 161 s of CPU, against 144 s alone, and 178 s when it ran five nice steps higher. The modulator runs did not cost more CPU in CI. They waited for cores held by the other benches, which signoff and the two other jobs of CI started at the same or nearly the same priority.
+
+The modulator bench now raises its records' priority by five steps where that is permitted and reads their CPU time from the kernel. CI runs the models configuration at nice 5 with twelve jobs, so that every modulator run starts at once, and the analog configuration and the own checks beside it at nice 10. int1_step, the longest bench after the modulator, now limits its step to 0.2 ns, which halves its iterations (doc/run_time.md).
