@@ -105,6 +105,8 @@ The modulator bench can run several records of the same deck at tt side by side,
 
 ngspice's 'Total analysis time' line counts elapsed time. A 24-cycle copy of the tt deck took 144 s alone, with two other simulations on the machine. With twelve int1_step runs of the analog configuration beside it at the same priority, its analysis time was 350 s while the kernel counted 161 s of CPU. Started five nice steps higher with the same twelve runs beside it, it took 178 s with 163 s of CPU. A modulator run therefore costs about the same CPU in CI as alone, and it only took longer because the other benches of equal priority held the cores. The bench now reads each record's CPU time from the kernel (cpu_s) and prints the elapsed time of the slowest record as wall_s, and it raises the records' priority by five steps where that is permitted. The earlier figures on this page that came from the analysis-time line are elapsed times, which match CPU time only where the run had a core to itself.
 
+The whole 293-cycle run at tt, with the kernel's count, took 1592 s of CPU (5.43 s a cycle) and 1595 s elapsed, with int1 extracted and most of the machine free, and read sndr_db 67.8 dB, power 2.08 mW and an int1 peak of 0.302 V as before (`signoff sim` of the models configuration under another name, on the commit that added the kernel's count). The run of the same netlist that read 1140 s could not have taken more CPU than that, so the machine ran this deck about 1.4 times slower on the later day. A 16-cycle run that took 64.6 s then (4.0 s a cycle) matches the 144 s that a 24-cycle copy took now (6.0 s a cycle, start-up included).
+
 ## The int1_step bench
 
 int1_step is the second-longest bench in CI. The analog configuration runs it at six points on Magic's extraction of int1 with every finger a device of its own, and the models configuration at the same six points on the merged extraction. Its `.tran` line gave no step limit, so ngspice took the 0.05 ns print step as the limit and spent 22000 time points on a run of 931 ns, most of them in the 400 ns hold after the step, where nothing moves. The deck now limits the step to 0.2 ns.
@@ -123,4 +125,4 @@ The 0.2 ns limit moves every figure by at most 0.012 ns and halves the iteration
 
 ## Budget
 
-The plan allows 4 s of CPU a cycle at tt. The whole run took 3.89 s a cycle of elapsed time when it had most of the machine to itself, so the budget is met. In the clean-clone CI run of commit c1c2f4d the three corners took 1294 s at tt, 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. With the behavioural model, the calibration logic and the OpenROAD flow added to CI, the run of commit 4004860 took 1676 s at tt, 1664 s at ss_cold and 1630 s at ff_hot, and CI took 36.5 minutes. All of these are elapsed times, longer than the CPU time wherever other benches of the same priority held the cores. The bench prints the CPU time of its longest record as cpu_s, of all its records as cpu_total_s, and the elapsed time of the slowest as wall_s. The project's own budget of 3 s a cycle stands in signoff/pending.
+The plan allows 4 s of CPU a cycle at tt. The whole run took 3.89 s a cycle of elapsed time when it had most of the machine to itself, and 5.43 s a cycle of CPU on a later day when the same machine ran the deck about 1.4 times slower, so the budget is met or missed with the speed of the machine. In the clean-clone CI run of commit c1c2f4d the three corners took 1294 s at tt, 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. With the behavioural model, the calibration logic and the OpenROAD flow added to CI, the run of commit 4004860 took 1676 s at tt, 1664 s at ss_cold and 1630 s at ff_hot, and CI took 36.5 minutes. All of these are elapsed times, longer than the CPU time wherever other benches of the same priority held the cores. The bench prints the CPU time of its longest record as cpu_s, of all its records as cpu_total_s, and the elapsed time of the slowest as wall_s. The project's own budget of 3 s a cycle stands in signoff/pending.
