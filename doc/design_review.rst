@@ -40,9 +40,11 @@ datasheet.
      - serious
      - A 16-cycle run at tt is timed first and must stay under 2 s a cycle. Only y1, t, v1 to v3
        and the supply and reference currents are saved. Planted faults sit on short benches.
-     - The timing runs in doc/run_time.md and the cpu_s figure of every modulator run. Met
-       against the 4 s of the revised plan (R16): 3.89 s a cycle at tt with int1 extracted, with
-       most of the machine to itself. The 2 s of the first plan is not met.
+     - The timing runs in doc/run_time.md and the cpu_s figure of every modulator run. Against
+       the 4 s of the revised plan (R16) the run at tt with int1 extracted took 3.89 s a cycle of
+       elapsed time on one day and 5.43 s a cycle of CPU on another, when the machine ran the same
+       deck about 1.4 times slower, so the 4 s is not held (signoff/pending). The 2 s of the first
+       plan is not met.
    * - R4
      - A 256-cycle SNDR reading varies from 61 to 80 dB with stimulus phase, and a symmetric
        window leaks the tone, so a 3 dB agreement goal would pass or fail by chance.

@@ -41,12 +41,12 @@ Two faithful readings of the same records, such as the model and the transistors
 
 The plan asks for at most 2 % false failure of the 3 dB agreement, which needs about ten records. Each record costs 20 to 40 minutes of one core at typical, depending on what runs beside it, and CI has 30 minutes on 8 cores for everything. Pooled records did not fit:
 
-| records at tt | clean-clone CI run | CPU of one modulator record | CI |
+| records at tt | clean-clone CI run | elapsed time of one modulator record | CI |
 |---|---|---|---|
 | 4 | commit 5e6f77c | 1772 to 1795 s | 39 minutes, the analog configuration's settling runs timed out |
 | 2 | commit 4e67a6a | 2185 to 2225 s | 46 minutes |
 | 1 | commit 4004860 | 1630 to 1676 s | 36.5 minutes |
 
-Every extra record slowed all the others, because the simulations share the machine's caches and memory, and the modulator runs set the length of CI. Even one record leaves CI over 30 minutes (signoff/pending). So the bench runs one record at typical, and two faithful readings of it part by over 3 dB in 48 % of trials. The modulator bench prints that share as `agreement_false_failure_pct`, and the shortfall stands in signoff/pending.
+Every extra record slowed all the others, because every bench ran at about the same priority and the modulator runs waited for cores, and the modulator runs set the length of CI (doc/run_time.md). Even one record leaves CI over 30 minutes (signoff/pending). So the bench runs one record at typical, and two faithful readings of it part by over 3 dB in 48 % of trials. The modulator bench prints that share as `agreement_false_failure_pct`, and the shortfall stands in signoff/pending.
 
 The four records of the run of commit 5e6f77c read 67.8, 72.7, 70.3 and 64.7 dB alone and 67.9 dB pooled. The first and third, the two-record set, pooled to 68.9 dB in the run of commit 4e67a6a, where the model read 69.6 dB on the same two records without noise. In the run of commit 4004860 the one record read 67.8 dB and the model 68.3 dB on it, 0.5 dB apart.
