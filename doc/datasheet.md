@@ -76,7 +76,7 @@ The input is a -6 dBFS sine at 187.5 kHz through 50 ohm a line, the reference 0.
 
 ## Results
 
-Every figure comes from the clean-clone `bash .ci/run` of commit 4004860, with the drawn int1 extracted in every bench that holds it (its fingers merged into kit devices with m in the models configuration, Magic's netlist as it comes in the analog configuration). A row marked -40 C and 85 C gives the worse of the two temperatures. The source column says whether a figure comes from transistors (with int1 extracted or on schematics alone), from the behavioural model, whose parameters come from block runs at the same corner, or from the logic. Noise is an estimate from .noise plus kT/C, because ngspice's devices are silent in transient and it has no periodic noise analysis, so the transistor SNDR holds quantization and circuit errors only.
+Every figure comes from the clean-clone `bash .ci/run` of commit 2041bf4, with the drawn int1 extracted in every bench that holds it (its fingers merged into kit devices with m in the models configuration, Magic's netlist as it comes in the analog configuration). A row marked -40 C and 85 C gives the worse of the two temperatures. The source column says whether a figure comes from transistors (with int1 extracted or on schematics alone), from the behavioural model, whose parameters come from block runs at the same corner, or from the logic. Noise is an estimate from .noise plus kT/C, because ngspice's devices are silent in transient and it has no periodic noise analysis, so the transistor SNDR holds quantization and circuit errors only.
 
 | row | limit | tt | ss_cold | ff_hot | source | bench | status |
 |---|---|---|---|---|---|---|---|
@@ -84,8 +84,8 @@ Every figure comes from the clean-clone `bash .ci/run` of commit 4004860, with t
 | sndr_corners | at least 55 dB | 67.8 dB | 63.1 dB | 71.7 dB | transistors, int1 extracted | modulator | met |
 | power | at most 3 mW | 2.08 mW | | | transistors, int1 extracted | modulator | met |
 | int1_swing | at most 0.4 V | 0.302 V | 0.293 V | 0.278 V | transistors, int1 extracted | modulator | met |
-| int1_settling, -40 C and 85 C | at most 24 ns | 28.8 ns | 42.0 ns | 20.6 ns | transistors, int1 extracted and merged | int1_step | missed at tt and ss_cold |
-| int1_settling (analog configuration) | at most 24 ns | 28.8 ns | 43.0 ns | 20.6 ns | transistors, Magic's extraction | int1_step | missed at tt and ss_cold |
+| int1_settling, -40 C and 85 C | at most 24 ns | 28.7 ns | 42.0 ns | 20.7 ns | transistors, int1 extracted and merged | int1_step | missed at tt and ss_cold |
+| int1_settling (analog configuration) | at most 24 ns | 28.7 ns | 43.0 ns | 20.7 ns | transistors, Magic's extraction | int1_step | missed at tt and ss_cold |
 | ota_gain, -40 C and 85 C | at least 55 dB | 58.2 dB | 56.4 dB | 59.5 dB | transistors, schematic | ota_dc | met |
 | ota_stability, -40 C and 85 C | at least 60 deg | 73.1 deg | 74.8 deg | 71.0 deg | transistors, int1 extracted | ota_loop | met |
 | cmfb_stability, -40 C and 85 C | at least 45 deg | 76.0 deg | 71.2 deg | 78.5 deg | transistors, int1 extracted | ota_loop | met |
@@ -128,7 +128,7 @@ Power at tt from the supply, at 1.20 V. The amplifier and bias currents come fro
 
 ## Noise by contributor
 
-Input-referred in-band noise at ff_hot, 85 C, from the noise bench on the extracted int1 (clean-clone CI run of commit 4004860, which read the same as that of commit c1c2f4d).
+Input-referred in-band noise at ff_hot, 85 C, from the noise bench on the extracted int1 (clean-clone CI run of commit 2041bf4, which read the same as those of commits 4004860 and c1c2f4d).
 
 | contributor | uVrms |
 |---|---|
@@ -144,10 +144,12 @@ With the noise at tt (54.3 uVrms, 68.3 dB below the -6 dBFS tone) added in power
 
 ## Known shortfalls
 
-- int1 settles in 28.8 ns at tt, 85 C and 42.0 to 43.0 ns at ss_cold, against 24 ns (extracted). A full-scale step kicks the summing nodes by 0.28 V, the outputs first run 0.2 V the wrong way, and the amplifier slews for about 0.4 V within its 0.95 mA.
+- int1 settles in 28.7 ns at tt, 85 C and 42.0 to 43.0 ns at ss_cold, against 24 ns (extracted). A full-scale step kicks the summing nodes by 0.28 V, the outputs first run 0.2 V the wrong way, and the amplifier slews for about 0.4 V within its 0.95 mA.
 - The amplifier's white-noise factor is 8.4 to 9.7, against the plan's 3 to 4, so the noise meets the specification's 60 uVrms but not the plan's 50 uVrms.
 - The calibration search ends 2 to 5 codes below the sine-driven best code, so cal_gain is met by only 0.34 dB, and it reads 4.87 dB with the noise doubled (doc/model.md).
-- One record at tt leaves a 48 % chance that a faithful model misses the 3 dB agreement, against the plan's 2 %, and CI takes 36.5 minutes against 30 (doc/estimator.md).
+- One record at tt leaves a 48 % chance that a faithful model misses the 3 dB agreement, against the plan's 2 % (doc/estimator.md).
+- On the extraction, int1's sampling error at the end of p1 reads 0.305 mV at ss_cold against the switch check's 0.1 mV, where the schematic reads 0.001 mV (doc/crossings.md). The cause has not been found.
+- The modulator run takes 1360 to 1395 s of CPU a corner in CI, 4.7 s a cycle against the plan's 4 s (doc/run_time.md).
 - At the crossings of 1.08 V and 85 C with bcs passives the amplifier's gain falls to 54.0 to 54.3 dB, and the bootstrapped switches' helper devices see more than the supply at the cold crossings (doc/crossings.md).
 
 Every shortfall stands in signoff/pending with its figure.

@@ -125,4 +125,4 @@ The 0.2 ns limit moves every figure by at most 0.012 ns and halves the iteration
 
 ## Budget
 
-The plan allows 4 s of CPU a cycle at tt. The whole run took 3.89 s a cycle of elapsed time when it had most of the machine to itself, and 5.43 s a cycle of CPU on a later day when the same machine ran the deck about 1.4 times slower, so the budget is met or missed with the speed of the machine. In the clean-clone CI run of commit c1c2f4d the three corners took 1294 s at tt, 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. With the behavioural model, the calibration logic and the OpenROAD flow added to CI, the run of commit 4004860 took 1676 s at tt, 1664 s at ss_cold and 1630 s at ff_hot, and CI took 36.5 minutes. All of these are elapsed times, longer than the CPU time wherever other benches of the same priority held the cores. The bench prints the CPU time of its longest record as cpu_s, of all its records as cpu_total_s, and the elapsed time of the slowest as wall_s. The project's own budget of 3 s a cycle stands in signoff/pending.
+The plan allows 4 s of CPU a cycle at tt. The whole run took 3.89 s a cycle of elapsed time when it had most of the machine to itself, and 5.43 s a cycle of CPU on a later day when the same machine ran the deck about 1.4 times slower, so the budget is met or missed with the speed of the machine. In the clean-clone CI run of commit c1c2f4d the three corners took 1294 s at tt, 1284 s at ss_cold and 1273 s at ff_hot, and the whole of CI took 23 minutes on eight cores. With the behavioural model, the calibration logic and the OpenROAD flow added to CI, the run of commit 4004860 took 1676 s at tt, 1664 s at ss_cold and 1630 s at ff_hot, and CI took 36.5 minutes. All of these are elapsed times, longer than the CPU time wherever other benches of the same priority held the cores. In the clean-clone CI run of commit 2041bf4, with the records at the highest priority, the three corners took 1385 s, 1360 s and 1395 s of CPU and 1446 s, 1424 s and 1456 s elapsed, and the whole of CI took 27.2 minutes. The bench prints the CPU time of its longest record as cpu_s, of all its records as cpu_total_s, and the elapsed time of the slowest as wall_s. The project's own budget of 3 s a cycle stands in signoff/pending.

@@ -11,3 +11,5 @@ The fix was one record at each corner, with the analog configuration and then th
 The times above came from ngspice's analysis-time line, which counts elapsed time. A 24-cycle copy of the tt deck beside twelve other simulations of equal priority took 350 s with only 161 s of CPU, against 144 s alone, and 178 s when it ran five nice steps higher. The modulator runs did not cost more CPU in CI. They waited for cores held by the other benches, which signoff and the two other jobs of CI started at the same or nearly the same priority.
 
 The modulator bench now raises its records' priority by five steps where that is permitted and reads their CPU time from the kernel. CI runs the models configuration at nice 5 with twelve jobs, so that every modulator run starts at once, and the analog configuration and the own checks beside it at nice 10. int1_step, the longest bench after the modulator, now limits its step to 0.2 ns, which halves its iterations (doc/run_time.md).
+
+The clean-clone CI run of commit 2041bf4 took 27.2 minutes. Every modulator run started within a minute of the sign-off and ran at nice 0 beside a load of up to 21, with 1360 to 1395 s of CPU and 1424 to 1456 s elapsed. The analog configuration ended after 17 minutes and the own checks before the models configuration, whose fault reruns took 133 s.
