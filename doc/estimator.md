@@ -46,7 +46,8 @@ The plan asks for at most 2 % false failure of the 3 dB agreement, which needs a
 | 4 | commit 5e6f77c | 1772 to 1795 s | 39 minutes, the analog configuration's settling runs timed out |
 | 2 | commit 4e67a6a | 2185 to 2225 s | 46 minutes |
 | 1 | commit 4004860 | 1630 to 1676 s | 36.5 minutes |
+| 1, records at raised priority | commit 2041bf4 | 1424 to 1456 s | 27.2 minutes |
 
-Every extra record slowed all the others, because every bench ran at about the same priority and the modulator runs waited for cores, and the modulator runs set the length of CI (doc/run_time.md). Even one record leaves CI over 30 minutes (signoff/pending). So the bench runs one record at typical, and two faithful readings of it part by over 3 dB in 48 % of trials. The modulator bench prints that share as `agreement_false_failure_pct`, and the shortfall stands in signoff/pending.
+Every extra record slowed all the others, because every bench ran at about the same priority and the modulator runs waited for cores, and the modulator runs set the length of CI (doc/run_time.md). With the records at a raised priority one record took CI to 27.2 minutes. More records were not tried at that priority. Each adds about 1400 s of CPU on a core of its own, which the other benches of CI need. So the bench runs one record at typical, and two faithful readings of it part by over 3 dB in 48 % of trials. The modulator bench prints that share as `agreement_false_failure_pct`, and the shortfall stands in signoff/pending.
 
 The four records of the run of commit 5e6f77c read 67.8, 72.7, 70.3 and 64.7 dB alone and 67.9 dB pooled. The first and third, the two-record set, pooled to 68.9 dB in the run of commit 4e67a6a, where the model read 69.6 dB on the same two records without noise. In the run of commit 4004860 the one record read 67.8 dB and the model 68.3 dB on it, 0.5 dB apart.
