@@ -39,5 +39,5 @@ Every figure is from `make crossings` on the commit that limited int1_step's ste
 
 - The amplifier loses gain at the low supply and 85 C with bcs passives: 54.3 dB at ss and 54.0 dB at ff, at int1's bias and at int2's. bcs passives lower the bias block's rsil resistance, so the currents and with them the saturation voltages rise, and at 1.08 V the stack runs out of headroom. It is listed in signoff/pending as crossing_ota_gain. The mend is a bias that follows the supply headroom, which touches every integrator and was not made.
 - int1 misses its settling time at four of the five crossings, as it does at tt and ss_cold. At ff, 1.08 V, 85 C it meets it by 0.2 ns. It is the same miss as the locked row and is listed as crossing_int1_settling.
-- At ss, 1.08 V, -40 C with bcs passives, int1's sampling error first read 0.163 mV against the switch check's 0.1 mV. It came from the bench's own start (doc/failures/switch_bench_start.md); with the errors read from the eighth p1 on it reads 0.0019 mV on the schematic. On the extraction it reads 0.24 mV there and 0.29 mV at ss, 1.08 V, 85 C with bcs passives, and 0.305 mV at ss_cold in CI's own corner. The cause has not been found, and the miss is listed as switch_int1_extracted. The bootstrapped switches' helper devices see more than the supply: up to 1.60 V drain to source there and 1.87 V at ss, 1.32 V, -40 C. That is listed as crossing_switch.
+- At ss, 1.08 V, -40 C with bcs passives, int1's sampling error first read 0.163 mV against the switch check's 0.1 mV. It came from the bench's own start (doc/failures/switch_bench_start.md); with the errors read from the eighth p1 on it reads 0.0019 mV on the schematic. On the extraction it reads 0.24 mV there and 0.29 mV at ss, 1.08 V, 85 C with bcs passives, and 0.305 mV at ss_cold in CI's own corner. On the extraction the input switch's boosted gate rises over about 20 ns instead of 2.5 ns, because the drawing loads its pass control with about 75 fF of channel wiring (doc/failures/lemcas_bootsw.md). The miss is listed as switch_int1_extracted. The bootstrapped switches' helper devices see more than the supply: up to 1.60 V drain to source there and 1.87 V at ss, 1.32 V, -40 C. That is listed as crossing_switch.
 - Every other block holds its rows at every crossing.

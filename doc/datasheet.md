@@ -148,7 +148,7 @@ With the noise at tt (54.3 uVrms, 68.3 dB below the -6 dBFS tone) added in power
 - The amplifier's white-noise factor is 8.4 to 9.7, against the plan's 3 to 4, so the noise meets the specification's 60 uVrms but not the plan's 50 uVrms.
 - The calibration search ends 2 to 5 codes below the sine-driven best code, so cal_gain is met by only 0.34 dB, and it reads 4.87 dB with the noise doubled (doc/model.md).
 - One record at tt leaves a 48 % chance that a faithful model misses the 3 dB agreement, against the plan's 2 % (doc/estimator.md).
-- On the extraction, int1's sampling error at the end of p1 reads 0.305 mV at ss_cold against the switch check's 0.1 mV, where the schematic reads 0.001 mV (doc/crossings.md). The cause has not been found.
+- On the extraction, int1's sampling error at the end of p1 reads 0.305 mV at ss_cold against the switch check's 0.1 mV, where the schematic reads 0.001 mV, because the drawing loads the bootstrapped switches' pass control with about 75 fF of channel wiring, so the boosted gate rises over about 20 ns (doc/failures/lemcas_bootsw.md).
 - The modulator run takes 1360 to 1395 s of CPU a corner in CI, 4.7 s a cycle against the plan's 4 s (doc/run_time.md).
 - At the crossings of 1.08 V and 85 C with bcs passives the amplifier's gain falls to 54.0 to 54.3 dB, and the bootstrapped switches' helper devices see more than the supply at the cold crossings (doc/crossings.md).
 

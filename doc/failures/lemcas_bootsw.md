@@ -30,3 +30,9 @@ Figures are from the switch bench on the schematic at commit 508d8c8, with the f
 | ff_hot | -40 C | 1.32 | 0.00051 | 0.00069 | 1.15 | 1.37 | 1.27, 1.26 |
 
 At ss_cold the worst device is the gate-reset cascode of the int1 input switch at full scale, 1.28 V drain-source for a few tens of ps as the switch opens, because the reset pulls the cascode source down faster than the cascode can discharge the gate. The gate rise is read from 10 % to 90 % of the gate's swing. A holder now lifts the gate to about vdd less a threshold quickly, so the 1.15 ns at ff, -40 C is shorter than three time constants of the 6 um switch with Cs1 and 50 ohm (about 1.4 ns), while the slow part above the threshold keeps the switch's own gate-drain voltage at 1.26 V.
+
+## Slow gate on the extraction
+
+On the extraction of the drawn int1 the switch bench reads int1's sampling error at the end of p1 as 0.305 mV at ss_cold, where the schematic reads 0.001 mV. A probe of that run (switch bench on the merged extraction, ss_cold, -40 C) shows the input switch's boosted gate at 0.94 V 8 ns into p1, 1.30 V at 13 ns and 1.42 V at 23 ns, so it rises over about 20 ns instead of the 2.5 ns of the schematic. The sampled error decays with a time constant near 2.2 ns in the last 5 ns of p1, and 15 ns before the end it still stands at 0.25 V.
+
+The pass device's control node carries about 75 fF of wiring against its own 10 fF load, 12 to 16 fF of it to the gate itself and 11 fF to inclk. The drawing routes every net of the switch through the shared channels and trunks, so the control node runs the length of the switch rows. When the gate rises, the coupling lifts the control and turns the weak pass device off, and the gate creeps up. Reordering the channel tracks so that the control lies beside its bottom plate, away from the gate, took the gate coupling from 15.9 to 12.1 fF and the error only to 0.249 mV, because most of the load is in the trunks and pin wires. That change was not kept. The mend is a local layout of each bootstrapped switch, with its gate, control and top plate wired within the switch, which the row-and-channel drawing does not do yet. The miss stands in signoff/pending as switch_int1_extracted.
