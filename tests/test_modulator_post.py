@@ -173,3 +173,17 @@ def test_broken_inputs_fail(loop, tmp_path, case, message):
 
     with pytest.raises(FAILURES, match=message):
         read_figures(tmp_path, vdd=1.08 if case == "wrong supply" else VDD)
+
+
+def test_figures_print_as_name_and_value(capsys):
+    assert modulator_post.print_figures({"sndr_db": 67.79512, "cpu_s": 1385.0}, "modulator_records") == 0
+    printed = capsys.readouterr().out.splitlines()
+    print(printed)
+    assert printed == ["sndr_db = 67.7951", "cpu_s = 1385"]
+
+
+def test_figure_that_is_not_finite_is_refused(capsys):
+    assert modulator_post.print_figures({"sndr_db": 67.8, "power_mw": float("nan")}, "modulator_records") == 1
+    captured = capsys.readouterr()
+    assert "power_mw is not finite" in captured.err
+    assert captured.out == ""
