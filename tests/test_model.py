@@ -404,8 +404,8 @@ def test_estimator_is_the_projects(tmp_path):
 
 def test_parameter_names_match_the_loop():
     text = (ROOT / "model" / "lemcas_loop.sv").read_text()
-    listed = text[text.index("string names[NAMES]"):text.index("};", text.index("string names[NAMES]"))]
-    stored = text[text.index("function automatic void store"):text.index("endfunction", text.index("function automatic void store"))]
+    listed = re.search(r"string names\[NAMES\] = '\{(.*?)\};", text, flags=re.DOTALL).group(1)
+    stored = re.search(r"function automatic void store(.*?)endfunction", text, flags=re.DOTALL).group(1)
     names = re.findall(r'"(\w+)"', listed)
     labels = re.findall(r'^\s*"(\w+)":', stored, flags=re.MULTILINE)
     count = int(re.search(r"localparam int NAMES = (\d+);", text).group(1))
