@@ -12,7 +12,7 @@ CI judges every row at tt, ss_cold and ff_hot. The specification's ranges also a
 
 ## Figures
 
-Every figure is from `make crossings` on the commit that limited int1_step's step to 0.2 ns, with int1 from its merged extraction and the other blocks from their schematics with estimated wire loads, except the switch bench. That bench was run on int1's schematic on commit c1c2f4d, whose switches are unchanged since, and one rerun at ss_low_hot_bcs on the later commit read the same figures. Run on the extraction, where its bootstrapped-gate probes do not apply, it reads int1's sampling error as 0.286, 0.005, 0.244, 0.005 and 0.006 mV at the five crossings, so the drawn int1 misses the switch check's 0.1 mV at the two slow corners at 1.08 V. A figure that misses its limit is in bold.
+Every figure is from `make crossings` on commit 4db7184, with int1 from its merged extraction and the other blocks from their schematics with estimated wire loads, except the switch bench. That bench was run on int1's schematic on commit c1c2f4d, whose switches are unchanged since, and one rerun at ss_low_hot_bcs on the later commit read the same figures. Run on the extraction, where its bootstrapped-gate probes do not apply, it reads int1's sampling error as 0.286, 0.005, 0.244, 0.005 and 0.006 mV at the five crossings, so the drawn int1 misses the switch check's 0.1 mV at the two slow corners at 1.08 V. A figure that misses its limit is in bold.
 
 | bench and figure | limit | ss_low_hot_bcs | ff_low_hot_bcs | ss_cold_bcs | ff_hot_wcs | ss_high_cold |
 |---|---|---|---|---|---|---|

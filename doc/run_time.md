@@ -103,9 +103,9 @@ The modulator bench can run several records of the same deck at tt side by side,
 
 ### CPU and elapsed time
 
-ngspice's 'Total analysis time' line counts elapsed time. A 24-cycle copy of the tt deck took 144 s alone, with two other simulations on the machine. With twelve int1_step runs of the analog configuration beside it at the same priority, its analysis time was 350 s while the kernel counted 161 s of CPU. Started five nice steps higher with the same twelve runs beside it, it took 178 s with 163 s of CPU. A modulator run therefore costs about the same CPU in CI as alone, and it only took longer because the other benches of equal priority held the cores. The bench now reads each record's CPU time from the kernel (cpu_s) and prints the elapsed time of the slowest record as wall_s, and it raises the records' priority by five steps where that is permitted. The earlier figures on this page that came from the analysis-time line are elapsed times, which match CPU time only where the run had a core to itself.
+ngspice's 'Total analysis time' line counts elapsed time. In hand runs of a 24-cycle copy of the deck that `signoff sim` wrote at tt (int1 extracted), the copy took 144 s alone, with two other simulations on the machine. With twelve int1_step runs of the analog configuration beside it at the same priority, its analysis time was 350 s while the kernel counted 161 s of CPU. Started five nice steps higher with the same twelve runs beside it, it took 178 s with 163 s of CPU. A modulator run therefore costs about the same CPU in CI as alone, and it only took longer because the other benches of equal priority held the cores. The bench now reads each record's CPU time from the kernel (cpu_s) and prints the elapsed time of the slowest record as wall_s, and it raises the records' priority by five steps where that is permitted. The earlier figures on this page that came from the analysis-time line are elapsed times, which match CPU time only where the run had a core to itself.
 
-The whole 293-cycle run at tt, with the kernel's count, took 1592 s of CPU (5.43 s a cycle) and 1595 s elapsed, with int1 extracted and most of the machine free, and read sndr_db 67.8 dB, power 2.08 mW and an int1 peak of 0.302 V as before (`signoff sim` of the models configuration under another name, on the commit that added the kernel's count). The run of the same netlist that read 1140 s could not have taken more CPU than that, so the machine ran this deck about 1.4 times slower on the later day. A 16-cycle run that took 64.6 s then (4.0 s a cycle) matches the 144 s that a 24-cycle copy took now (6.0 s a cycle, start-up included).
+The whole 293-cycle run at tt, with the kernel's count, took 1592 s of CPU (5.43 s a cycle) and 1595 s elapsed, with int1 extracted and most of the machine free, and read sndr_db 67.8 dB, power 2.08 mW and an int1 peak of 0.302 V as before (`signoff sim` of the models configuration under another name, on the tree committed as e4ab8aa). The run of the same netlist that read 1140 s could not have taken more CPU than that, so the machine ran this deck about 1.4 times slower on the later day. A 16-cycle run that took 64.6 s then (4.0 s a cycle) matches the 144 s that a 24-cycle copy took now (6.0 s a cycle, start-up included).
 
 ## The int1_step bench
 
