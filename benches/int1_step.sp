@@ -82,7 +82,7 @@ cstrobe strobe 0 40f
 .tran 0.05n {tp2+hold} 0 0.2n
 
 .control
-save v1p v1n p2 vsup
+save v1p v1n p2 vsup vcm
 run
 
 * find the p2 edge of the step cycle and the end value of the long p2
@@ -101,4 +101,11 @@ let settle_ns = (t_settled - t_p2) * 1e9
 let step_v = v_final - v_start
 print settle_ns
 print step_v
+
+* output common mode against vcm where the row's 24 ns end
+let t_end = t_p2 + 24n
+let cm = (v(v1p) + v(v1n)) / 2 - v(vcm)
+meas tran cm_end find cm at=$&t_end
+let out_cm_mv = cm_end * 1000
+print out_cm_mv
 .endc
