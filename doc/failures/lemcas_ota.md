@@ -88,3 +88,68 @@ The variants below are int1_step runs on the schematic at ss_cold, 85 C, and ota
 A wider input pair adds capacitance to the fold nodes and the summing nodes, so it buys settling time for phase margin. Shorter sinks remove fold-node capacitance and gained 4.8 degrees for 0.7 uVrms of noise. Faster boosters changed nothing. The sinks at 1.15 times the tail shrank the booster excursion, but at ss_cold, -40 C the outputs still stood near 1 V when the step came, because the switched-capacitor CMFB pulls a railed output back by only 10 mV to 40 mV of cmc a cycle.
 
 The extraction has added 2 ns to 5 ns to the schematic figures so far, so even attempt 8 would miss the row on the drawn int1 at ss_cold, 85 C. A faster amplifier needs the settling tail shortened as well as the slew. The tail comes from the booster recovery after the cascode cuts off, so a clamp that holds each cascode gate near its operating value is the next change to try.
+
+## Folded cascode at up to 1.3 mA
+
+This first cut keeps the boosted folded cascode and gives int1's amplifier up to 1.3 mA at tt, against the settling budget of at most 20 ns on the schematic at ss_cold, 85 C. The amplifier's ratios change for all three integrators, so ib2 and ib3 are cut in the bias block to hold int2 at 0.5 mA and int3 at 0.2 mA. The int1 output load of 1.2 pF a side is removed in both phases. The table lists each attempt. Settling is int1_step on the schematic at ss_cold, 85 C, noise is the noise bench on the schematic at ff_hot, 85 C, and the current is int1's amplifier at tt, 27 C (ota_bias, or an operating point of the same amplifier for attempts 10 to 15).
+
+| attempt | change | settle_ns | inband_uvrms | int1 white, factor | int1 OTA |
+|---|---|---|---|---|---|
+| 10 | tail 560 uA (52 fingers), each output branch 280 uA, sinks 560u/0.35u at the tail, no int1 output load, ib2 and ib3 at 0.375 and 0.15 of ib1, reference gates at mult 8 | 25.4 | 65.8 | 51.3 uVrms, 8.36 | 1.24 mA |
+| 11 | as 10, a 0.1 pF MIM capacitor on each booster output | not run | 61.0 | 46.5 uVrms, 6.46 | 1.24 mA |
+| 12 | as 11, fold reference raised from 0.147 V to 0.204 V at tt (xmrb 2 um long) | 25.2 | 59.6 | 45.4 uVrms, 6.05 | 1.25 mA |
+| 13 | sinks at 1.25 times the tail: tail 470 uA, output branches 350 uA, reference gates at mult 16 | 25.2 | 61.9 | 47.1 uVrms, 7.08 | 1.30 mA |
+| 14 | as 12, boosters and followers at twice the current without a capacitor, tail 514 uA, mult 16 | 24.7 | 63.0 | 50.0 uVrms, 7.34 | 1.23 mA |
+| 15 | as 14 with 40 fF booster capacitors and the tail at 557 uA, mult 32 | 21.9 | not run | not run | 1.31 mA |
+| 16 | as 12 with 40 fF booster capacitors, tail 610 uA (57 fingers), reference gates at mult 32 | 18.7 | 59.6 | 45.0 uVrms, 6.53 | 1.30 mA |
+
+Attempt 10 moves the current split of attempts 8 and 9 into the new budget: the tail carries twice each output branch, so the sinks carry about the tail. Dropping the output load sped settling but raised int1's white noise from 42.5 uVrms to 51.3 uVrms. The device table of that run shows the boosters' noise peaking between 100 MHz and 300 MHz, where it was eight times the input pair's in the same band. A 0.1 pF capacitor on each booster output cut that peak by 2.5 times (attempt 11), and raising the fold nodes by 57 mV, to 82 mV above the sinks' Vdsat at tt, lowered the fold node's conductance and the boosters' low-frequency share (attempt 12).
+
+Attempt 13 follows the sink rule instead. With the sinks at 1.25 times the tail, 1.3 mA leaves a 470 uA tail, and the larger output branches add capacitance at the outputs. It settled 3 ns slower than attempt 12 with the same mult 16 (22.2 ns) and was noisier, so the sinks went back to about the tail. Attempt 14 doubled the boosters for a unity-gain frequency above the crossovers (182 MHz to 340 MHz against 80 MHz to 160 MHz). Their noise moved up to 300 MHz to 1 GHz and the white noise rose, and the smaller tail settled more slowly.
+
+The variants below are hand runs of the int1_step deck of attempt 12 at ss_cold, 85 C, with one change each to its netlist.
+
+| variant | settle_ns |
+|---|---|
+| booster capacitors removed (mult 8) | 25.7 |
+| reference gates at mult 16 | 22.2 |
+| mult 16, tail at 1.3 times (724 uA, over budget) | 20.5 |
+| mult 32 | 21.3 |
+| mult 32, tail 610 uA | 20.6 |
+| mult 32, tail 663 uA, output branches 250 uA | 24.4 |
+| mult 32, tail 610 uA, input pair 240 um | 21.0 |
+| mult 32, tail 610 uA, pmos cascodes 360 um | 20.5 |
+| mult 32, tail 610 uA, booster capacitors 0, 40, 60, 100 and 300 fF | 22.0, 18.7, 19.4, 20.6, 25.5 |
+| mult 16, tail 610 uA, 40 fF | 23.2 |
+| mult 8, tail 610 uA, 40 fF | 24.6 |
+
+The reference gates set the last nanoseconds. With eight gates the bottom plates still stand 9.4 mV from their final value at 12 ns, which Cs1/Cf1 carries to the outputs as 2.3 mV. The probe of attempt 12 with mult 16 shows the rest: the cascode of the side that takes the whole tail cuts off, its booster pulls the gate down by 0.12 V (0.2 V in attempt 16), the fold node then drops to 0.15 V (0.10 V) with the sink in triode, and the error stalls between 10 ns and 18 ns while the gate recovers. Shorter output branches make the cut deeper, which is why 250 uA branches lost 4 ns. The booster capacitor trades the depth of that dip against the speed of its recovery, so settling has an optimum near 40 fF, and the residual error sits within 0.1 mV to 0.2 mV of the 0.2 mV band from 18 ns on, so one netlist change can move settle_ns by several nanoseconds.
+
+Attempt 16 is the first cut of this candidate. It meets the settling budget on the schematic and holds the gain and the loop margins, and it needs no load in either phase, so int1 has no output capacitor. It misses three of the amplifier's rules. The sinks carry 0.96 times the tail with no clamp on the cascode gates, the white-noise factor is 6.5 against at most 5, and the boosters' unity-gain frequency (100 MHz at ss_cold, 85 C to 198 MHz at ff_hot, -40 C, from an ac run of the booster loop opened at its follower) lies below int1's p1 crossover at every corner and below its p2 crossover at most. Its figures, all on the schematic:
+
+| bench | corner, temperature | figure |
+|---|---|---|
+| int1_step | ss_cold 85 C, ss_cold -40 C | 18.7 ns, 21.4 ns |
+| int1_step | tt 85 C, tt -40 C | 15.5 ns, 14.5 ns |
+| int1_step | ff_hot 85 C, ff_hot -40 C | 12.6 ns, 11.2 ns |
+| int1_step out_cm_mv | ss_cold, tt, ff_hot at 85 C | 8.1 mV, 18.7 mV, 24.6 mV |
+| int1_step out_cm_mv | ss_cold, tt, ff_hot at -40 C | 55.9 mV, 59.8 mV, 56.6 mV |
+| ota_loop margin_sample1 | ff_hot -40 C, ss_cold -40 C | 83.1 deg, 86.2 deg |
+| ota_loop lowest margin, lowest CMFB margin | ff_hot -40 C | 70.5 deg, 59.5 deg |
+| ota_loop lowest margin, lowest CMFB margin | ss_cold -40 C | 73.4 deg, 53.3 deg |
+| ota_loop lowest margin, lowest CMFB margin | tt -40 C, tt 85 C | 73.4 deg, 56.9 deg; 74.1 deg, 64.7 deg |
+| ota_loop lowest margin, lowest CMFB margin | ss_cold 85 C, ff_hot 85 C | 75.7 deg, 60.1 deg; 72.5 deg, 65.4 deg |
+| ota_loop int1 crossover, p1 and p2 | ss_cold 85 C, ff_hot -40 C | 217 and 117 MHz, 403 and 242 MHz |
+| ota_dc gain_min_db | tt, ss_cold, ff_hot at -40 C | 63.8 dB, 63.6 dB, 64.1 dB |
+| ota_dc gain_min_db | tt, ss_cold, ff_hot at 85 C | 58.3 dB, 57.0 dB, 59.3 dB |
+| noise | ff_hot 85 C | 59.6 uVrms in band, int1 white 45.0 uVrms, int1 factor 6.53, int2 white 22.8 uVrms |
+| ota_bias supply current | tt 27 C | int1 1.298 mA, int2 0.492 mA, int3 0.194 mA |
+| ota_bias int2, int3 gain | tt 27 C, ss_cold 85 C | 63.0, 63.8 dB; 58.4, 59.9 dB |
+
+The common mode at -40 C is the bench's start: the outputs leave the initial condition about 0.3 V above vcm and the switched-capacitor CMFB is still pulling them in when the step comes. The committed amplifier reads 66.8 mV there in the same deck (int1_step, tt, -40 C, with 22.1 ns).
+
+ota_bias finds stack devices below their Vdsat at the lower biases, as it does for the committed amplifier. At tt, int3's sinks read -5 mV and its loads -14 mV. At ss_cold, 85 C int2's loads read -5 mV and int3's sinks and loads -17 mV and -25 mV, against -28 mV and -18 mV for int3 in the committed amplifier. The fold reference and the load cascode bias scale with the bias current, while the sinks' Vdsat in weak inversion does not, so int3 would need a fold reference of its own.
+
+The noise factor stays above 5 because, with no load at the outputs, every device's current noise reaches the outputs up to several GHz. Above 1 GHz the output branch (loads and pmos cascodes) makes a fifth of int1's white noise. Below 300 MHz the boosters still make about four times the input pair's share. A larger booster capacitor lowers that share but slows settling beyond the budget (25.5 ns with 300 fF). A passive clamp on the cascode gates was not tried. By estimate, a MOS clamp in weak inversion that holds a gate within 50 mV against the booster's 20 uA conducts a few microamperes at the operating point, which loads the booster output about as much as its own output conductance and would cost several dB of gain.
+
+The reference gates at mult 32 give y1, y1b, p2d and p2db four times the gate load that the latch and the clock generator drive today, and the modulator bench has not been run with them. The modulator's power at tt, from the amplifier currents above, rises from 2.08 mW to about 2.56 mW.
