@@ -61,7 +61,7 @@ xcb2 gp vss cap_cmim w=5u l=5u ; matches cb1
 * pmos cascodes and long loads
 xmpc1 outn vbpc ldn vdd sg13_lv_pmos w=480u l=0.3u ng=60 as=72.72p ad=69.6p ps=50.18u pd=17.4u ; 0.58 uA/um for a low Vdsat at the top of the swing
 xmpc2 outp vbpc ldp vdd sg13_lv_pmos w=480u l=0.3u ng=60 as=72.72p ad=69.6p ps=50.18u pd=17.4u ; matches mpc1
-xmpl1 ldn vbpl vdd vdd sg13_lv_pmos w=640u l=1u ng=80 as=95.92p ad=92.8p ps=55.98u pd=23.2u ; 280 uA at int1, half the tail, 1 um long for output resistance in place of a pmos booster
+xmpl1 ldn vbpl vdd vdd sg13_lv_pmos w=640u l=1u ng=80 as=95.92p ad=92.8p ps=55.98u pd=23.2u ; 278 uA at int1, about half the tail, 1 um long for output resistance in place of a pmos booster
 xmpl2 ldp vbpl vdd vdd sg13_lv_pmos w=640u l=1u ng=80 as=95.92p ad=92.8p ps=55.98u pd=23.2u ; matches mpl1
 
 * vbcm replica of one half
