@@ -18,8 +18,8 @@ xmp1 foldn inp tail tail sg13_lv_pmos w=320u l=0.3u ng=40 as=49.52p ad=46.4p ps=
 xmp2 foldp inn tail tail sg13_lv_pmos w=320u l=0.3u ng=40 as=49.52p ad=46.4p ps=44.38u pd=11.6u ; matches mp1
 
 * folding sinks steered by cmc
-xmn1 foldn cmc vss vss sg13_lv_nmos w=560u l=0.35u ng=70 as=84.32p ad=81.2p ps=53.08u pd=20.3u ; about the tail (583 uA), short for a small fold-node capacitance
-xmn2 foldp cmc vss vss sg13_lv_nmos w=560u l=0.35u ng=70 as=84.32p ad=81.2p ps=53.08u pd=20.3u ; matches mn1
+xmn1 foldn cmc vss vss sg13_lv_nmos w=360u l=0.35u ng=45 as=53.76p ad=53.76p ps=29.44u pd=29.44u ; about the tail (583 uA), narrow and short for a small fold-node capacitance, through which the boosters reach the outputs
+xmn2 foldp cmc vss vss sg13_lv_nmos w=360u l=0.35u ng=45 as=53.76p ad=53.76p ps=29.44u pd=29.44u ; matches mn1
 
 * nmos cascodes, gates driven by the boosters
 xmnc1 outn gn foldn vss sg13_lv_nmos w=96u l=0.2u ng=12 as=17.04p ad=13.92p ps=36.26u pd=3.48u ; short and dense, a small gate for the booster to drive
@@ -67,7 +67,7 @@ xmpl2 ldp vbpl vdd vdd sg13_lv_pmos w=640u l=1u ng=80 as=95.92p ad=92.8p ps=55.9
 * vbcm replica of one half
 xmrht vbcm vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; half the tail, scaled by about 1/28
 xmrhl vbcm vbpl vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.04p ad=5.04p ps=17.26u pd=17.26u ; one load, scaled by about 1/27
-xmrn vbcm vbcm vss vss sg13_lv_nmos w=21.5u l=0.35u ng=4 as=5.214p ad=3.118p ps=23.44u pd=1.16u ; sink copy at the sink density
+xmrn vbcm vbcm vss vss sg13_lv_nmos w=13.8u l=0.35u ng=4 as=3.346p ad=2.001p ps=15.74u pd=1.16u ; sink copy at the sink density
 
 * wire estimates
 cw1 foldn vss 5f

@@ -102,6 +102,10 @@ This first cut keeps the boosted folded cascode and gives int1's amplifier up to
 | 14 | as 12, boosters and followers at twice the current without a capacitor, tail 514 uA, mult 16 | 24.7 | 63.0 | 50.0 uVrms, 7.34 | 1.23 mA |
 | 15 | as 14 with 40 fF booster capacitors and the tail at 557 uA, mult 32 | 21.9 | not run | not run | 1.31 mA |
 | 16 | as 12 with 40 fF booster capacitors, tail 610 uA (57 fingers), reference gates at mult 32 | 18.7 | 59.6 | 45.0 uVrms, 6.53 | 1.30 mA |
+| 17 | as 16, sinks 420u/0.35u | 18.5 | 58.8 | 43.9 uVrms, 6.09 | 1.30 mA |
+| 18 | as 16, sinks 320u/0.35u | 18.3 | no operating point | not run | 1.30 mA |
+| 19 | as 16, sinks 360u/0.35u | 18.4 | 58.2 | 43.2 uVrms, 5.83 | 1.30 mA |
+| 20 | as 19, booster followers 16u/0.5u | 19.0 | 59.4 | 44.3 uVrms, 6.11 | 1.30 mA |
 
 Attempt 10 moves the current split of attempts 8 and 9 into the new budget: the tail carries twice each output branch, so the sinks carry about the tail. Dropping the output load sped settling but raised int1's white noise from 42.5 uVrms to 51.3 uVrms. The device table of that run shows the boosters' noise peaking between 100 MHz and 300 MHz, where it was eight times the input pair's in the same band. A 0.1 pF capacitor on each booster output cut that peak by 2.5 times (attempt 11), and raising the fold nodes by 57 mV, to 82 mV above the sinks' Vdsat at tt, lowered the fold node's conductance and the boosters' low-frequency share (attempt 12).
 
@@ -125,31 +129,34 @@ The variants below are hand runs of the int1_step deck of attempt 12 at ss_cold,
 
 The reference gates set the last nanoseconds. With eight gates the bottom plates still stand 9.4 mV from their final value at 12 ns, which Cs1/Cf1 carries to the outputs as 2.3 mV. The probe of attempt 12 with mult 16 shows the rest: the cascode of the side that takes the whole tail cuts off, its booster pulls the gate down by 0.12 V (0.2 V in attempt 16), the fold node then drops to 0.15 V (0.10 V) with the sink in triode, and the error stalls between 10 ns and 18 ns while the gate recovers. Shorter output branches make the cut deeper, which is why 250 uA branches lost 4 ns. The booster capacitor trades the depth of that dip against the speed of its recovery, so settling has an optimum near 40 fF, and the residual error sits within 0.1 mV to 0.2 mV of the 0.2 mV band from 18 ns on, so one netlist change can move settle_ns by several nanoseconds.
 
-Attempt 16 is the first cut of this candidate. It meets the settling budget on the schematic and holds the gain and the loop margins, and it needs no load in either phase, so int1 has no output capacitor. It misses three of the amplifier's rules. The sinks carry 0.96 times the tail with no clamp on the cascode gates, the white-noise factor is 6.5 against at most 5, and the boosters' unity-gain frequency (100 MHz at ss_cold, 85 C to 198 MHz at ff_hot, -40 C, from an ac run of the booster loop opened at its follower) lies below int1's p1 crossover at every corner and below its p2 crossover at most. Its figures, all on the schematic:
+Attempts 17 to 20 go after the boosters' path to the outputs, the fold-node capacitance. Narrower sinks of the same length keep the fold nodes about 77 mV above their Vdsat at tt and cut the sinks' drain area, and both the boosters' and the sinks' shares fell. At 320 um the noise bench found no operating point for the whole modulator at ff_hot, 85 C (gmin and source stepping failed), so the sinks stay at 360 um. Smaller booster followers add to the fold-node capacitance less but make more noise of their own, and attempt 20 was noisier.
+
+Attempt 19 is the first cut of this candidate. It meets the settling budget on the schematic, holds the gain and the loop margins, and needs no load in either phase, so int1 has no output capacitor. It misses three of the amplifier's rules. The sinks carry 0.96 times the tail with no clamp on the cascode gates, the white-noise factor is 5.8 against at most 5, and the boosters' unity-gain frequency lies below both of int1's crossovers at every corner. Its figures, all on the schematic:
 
 | bench | corner, temperature | figure |
 |---|---|---|
-| int1_step | ss_cold 85 C, ss_cold -40 C | 18.7 ns, 21.4 ns |
-| int1_step | tt 85 C, tt -40 C | 15.5 ns, 14.5 ns |
-| int1_step | ff_hot 85 C, ff_hot -40 C | 12.6 ns, 11.2 ns |
-| int1_step out_cm_mv | ss_cold, tt, ff_hot at 85 C | 8.1 mV, 18.7 mV, 24.6 mV |
-| int1_step out_cm_mv | ss_cold, tt, ff_hot at -40 C | 55.9 mV, 59.8 mV, 56.6 mV |
-| ota_loop margin_sample1 | ff_hot -40 C, ss_cold -40 C | 83.1 deg, 86.2 deg |
-| ota_loop lowest margin, lowest CMFB margin | ff_hot -40 C | 70.5 deg, 59.5 deg |
-| ota_loop lowest margin, lowest CMFB margin | ss_cold -40 C | 73.4 deg, 53.3 deg |
-| ota_loop lowest margin, lowest CMFB margin | tt -40 C, tt 85 C | 73.4 deg, 56.9 deg; 74.1 deg, 64.7 deg |
-| ota_loop lowest margin, lowest CMFB margin | ss_cold 85 C, ff_hot 85 C | 75.7 deg, 60.1 deg; 72.5 deg, 65.4 deg |
-| ota_loop int1 crossover, p1 and p2 | ss_cold 85 C, ff_hot -40 C | 217 and 117 MHz, 403 and 242 MHz |
-| ota_dc gain_min_db | tt, ss_cold, ff_hot at -40 C | 63.8 dB, 63.6 dB, 64.1 dB |
-| ota_dc gain_min_db | tt, ss_cold, ff_hot at 85 C | 58.3 dB, 57.0 dB, 59.3 dB |
-| noise | ff_hot 85 C | 59.6 uVrms in band, int1 white 45.0 uVrms, int1 factor 6.53, int2 white 22.8 uVrms |
+| int1_step | ss_cold 85 C, ss_cold -40 C | 18.4 ns, 22.3 ns |
+| int1_step | tt 85 C, tt -40 C | 15.5 ns, 12.8 ns |
+| int1_step | ff_hot 85 C, ff_hot -40 C | 12.5 ns, 9.7 ns |
+| int1_step out_cm_mv | ss_cold, tt, ff_hot at 85 C | 1.8 mV, 10.6 mV, 18.3 mV |
+| int1_step out_cm_mv | ss_cold, tt, ff_hot at -40 C | 39.4 mV, 39.7 mV, 40.0 mV |
+| ota_loop margin_sample1 | ff_hot -40 C, ss_cold -40 C | 85.7 deg, 88.1 deg |
+| ota_loop lowest margin, lowest CMFB margin | ff_hot -40 C, ss_cold -40 C | 73.0, 59.8 deg; 76.8, 57.4 deg |
+| ota_loop lowest margin, lowest CMFB margin | tt -40 C, tt 85 C | 76.0, 57.7 deg; 76.0, 64.3 deg |
+| ota_loop lowest margin, lowest CMFB margin | ss_cold 85 C, ff_hot 85 C | 78.2, 59.8 deg; 74.4, 64.3 deg |
+| ota_loop int1 crossover, p1 and p2 | ss_cold 85 C, ff_hot -40 C | 231 and 119 MHz, 433 and 246 MHz |
+| booster loop unity gain | ss_cold 85 C, ff_hot -40 C | 100 MHz, 198 MHz |
+| ota_dc gain_min_db | tt, ss_cold, ff_hot at -40 C | 64.2 dB, 63.9 dB, 64.5 dB |
+| ota_dc gain_min_db | tt, ss_cold, ff_hot at 85 C | 58.7 dB, 57.4 dB, 59.7 dB |
+| noise | ff_hot 85 C | 58.2 uVrms in band, int1 white 43.2 uVrms, factor 5.83, int2 white 22.0 uVrms |
+| noise | tt 85 C, ss_cold 85 C | 57.5 uVrms, 57.6 uVrms, int1 factor 5.70, 5.58 |
 | ota_bias supply current | tt 27 C | int1 1.298 mA, int2 0.492 mA, int3 0.194 mA |
-| ota_bias int2, int3 gain | tt 27 C, ss_cold 85 C | 63.0, 63.8 dB; 58.4, 59.9 dB |
+| ota_bias int2, int3 gain | tt 27 C, ss_cold 85 C | 63.3, 63.9 dB; 58.6, 59.9 dB |
 
-The common mode at -40 C is the bench's start: the outputs leave the initial condition about 0.3 V above vcm and the switched-capacitor CMFB is still pulling them in when the step comes. The committed amplifier reads 66.8 mV there in the same deck (int1_step, tt, -40 C, with 22.1 ns).
+The booster loop figure comes from an ac run of the amplifier at int1's bias with the booster opened at its follower's gate. The common mode at -40 C is the bench's start: the outputs leave the initial condition about 0.3 V above vcm, and the switched-capacitor CMFB is still pulling them in when the step comes. The amplifier before these attempts reads 66.8 mV there in the same deck (int1_step, tt, -40 C, with 22.1 ns).
 
-ota_bias finds stack devices below their Vdsat at the lower biases, as it does for the committed amplifier. At tt, int3's sinks read -5 mV and its loads -14 mV. At ss_cold, 85 C int2's loads read -5 mV and int3's sinks and loads -17 mV and -25 mV, against -28 mV and -18 mV for int3 in the committed amplifier. The fold reference and the load cascode bias scale with the bias current, while the sinks' Vdsat in weak inversion does not, so int3 would need a fold reference of its own.
+ota_bias finds stack devices below their Vdsat at the lower biases, as they were before these attempts. At tt, int3's sinks read -6 mV and its loads -14 mV. At ss_cold, 85 C, int2's loads read -5 mV and its foldp cascode -4 mV at the swing end, and int3's sinks and loads -18 mV and -25 mV, against -28 mV and -18 mV for int3 before. The fold reference and the load cascode bias scale with the bias current, while the sinks' Vdsat in weak inversion does not, so int3 would need a fold reference of its own.
 
-The noise factor stays above 5 because, with no load at the outputs, every device's current noise reaches the outputs up to several GHz. Above 1 GHz the output branch (loads and pmos cascodes) makes a fifth of int1's white noise. Below 300 MHz the boosters still make about four times the input pair's share. A larger booster capacitor lowers that share but slows settling beyond the budget (25.5 ns with 300 fF). A passive clamp on the cascode gates was not tried. By estimate, a MOS clamp in weak inversion that holds a gate within 50 mV against the booster's 20 uA conducts a few microamperes at the operating point, which loads the booster output about as much as its own output conductance and would cost several dB of gain.
+The noise factor stays above 5 because, with no load at the outputs, every device's current noise reaches the outputs up to several GHz. Above 1 GHz the output branch (loads and pmos cascodes) makes about a fifth of int1's white noise. Below 300 MHz the boosters still make about three times the input pair's share. A larger booster capacitor lowers that share but slows settling beyond the budget (25.5 ns with 300 fF). A passive clamp on the cascode gates was not tried. By estimate, a MOS clamp in weak inversion that holds a gate within 50 mV against the booster's 20 uA conducts a few microamperes at the operating point, which loads the booster output about as much as its own output conductance and would cost several dB of the 2.4 dB of gain margin at ss_cold, 85 C.
 
-The reference gates at mult 32 give y1, y1b, p2d and p2db four times the gate load that the latch and the clock generator drive today, and the modulator bench has not been run with them. The modulator's power at tt, from the amplifier currents above, rises from 2.08 mW to about 2.56 mW.
+At ss_cold, -40 C int1 settles in 22.3 ns, within the row but over the 20 ns budget, and the extraction has added 2 ns to 5 ns so far. The reference gates at mult 32 give y1, y1b, p2d and p2db four times the gate load that the latch and the clock generator drive today, and the modulator bench has not been run with them. The modulator's power at tt, from the amplifier currents above, rises from 2.08 mW to about 2.56 mW.
