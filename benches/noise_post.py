@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lemcas.noise import (NoiseError, amplifier_spectra, extracted_amplifier, input_noise,  # noqa: E402
-                          noise_factor, read_raw)
+                          noise_factor, read_raw, white_shares)
 
 
 def main():
@@ -42,6 +42,18 @@ def main():
     # white-noise factor of each amplifier
     for label, (frequency, spectra) in (("int1", first), ("int2", second)):
         print(f"{label}_noise_factor = {noise_factor(frequency, spectra):.4f}")
+
+    # share of each device group where the amplifier is a schematic
+    try:
+        for label, (frequency, spectra) in (("int1", first), ("int2", second)):
+            if "groups" not in spectra:
+                print(f"noise_post: {label} is extracted, its device groups are read on the schematic",
+                      file=sys.stderr)
+                continue
+            for group, share in white_shares(frequency, spectra).items():
+                print(f"{label}_white_{group}_pct = {share:.2f}")
+    except NoiseError as error:
+        sys.exit(f"noise_post: {error}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """In-band input-referred noise of the first two integrators."""
 
 import math
+import re
 
 import numpy as np
 
@@ -34,8 +35,28 @@ LEAKAGE_SOURCES = ("igs", "igd", "ibs", "ibd", "end 1 parasitic shot noise",
                    "end 2 parasitic shot noise")
 
 
+# Device groups of lemcas_ota by instance name, for the share of each in the white noise.
+# Devices that match none are the bias legs and replicas.
+DEVICE_GROUPS = (
+    ("pair", r"xmp[12]"),
+    ("tail", r"xmpt"),
+    ("sinks", r"xmn[12]"),
+    ("nmos_cascodes", r"xmnc[12]"),
+    ("boosters", r"xmb[12][tabmo]|xmf(r|rs|n|ns|p|ps)|xmr[stb]"),
+    ("pmos_cascodes", r"xmpc[12]"),
+    ("loads", r"xmpl[12]"),
+)
+
+
 class NoiseError(ValueError):
     pass
+
+
+def device_group(device):
+    for group, pattern in DEVICE_GROUPS:
+        if re.fullmatch(pattern, device):
+            return group
+    return "bias"
 
 
 def read_raw(path):
@@ -93,6 +114,7 @@ def amplifier_spectra(names, values, amplifier, pair=("xmp1", "xmp2"), members=N
                  else "" for name in names]
     frequency = values[:, 0]
     spectra = {kind: np.zeros_like(frequency) for kind in ("white", "flicker", "leakage", "pair_white")}
+    groups = {}
     sources = sorted(WHITE_SOURCES + FLICKER_SOURCES + LEAKAGE_SOURCES, key=len, reverse=True)
     own = [name for name in names if name.startswith(prefix)]
     found = 0
@@ -111,6 +133,9 @@ def amplifier_spectra(names, values, amplifier, pair=("xmp1", "xmp2"), members=N
             spectra["white"] += power
             if device.split(".")[0] in pair:
                 spectra["pair_white"] += power
+            if members is None:
+                group = device_group(device.split(".")[0])
+                groups[group] = groups.get(group, 0) + power
         elif source in FLICKER_SOURCES:
             spectra["flicker"] += power
         else:
@@ -120,6 +145,8 @@ def amplifier_spectra(names, values, amplifier, pair=("xmp1", "xmp2"), members=N
         raise NoiseError(f"the spectrum holds no device contributions under {amplifier}")
     if not np.any(spectra["pair_white"] > 0):
         raise NoiseError(f"the input pair {', '.join(pair)} of {amplifier} makes no white noise")
+    if members is None:
+        spectra["groups"] = groups
     return frequency, spectra
 
 
@@ -192,6 +219,20 @@ def charge_referral(sampling, feedback, parasitic, others=0.0):
     """
     total = sampling + others + parasitic
     return feedback / (feedback + total) * total / sampling
+
+
+def white_shares(frequency, spectra):
+    """Each device group's share of the amplifier's integrated white noise, in percent.
+
+    Only a schematic amplifier has named devices, so a flat extraction has no groups.
+    """
+    if "groups" not in spectra:
+        raise NoiseError("the amplifier's devices carry no names, so it has no device groups")
+    total = np.trapezoid(spectra["white"], frequency)
+    if not total > 0:
+        raise NoiseError("the amplifier makes no white noise")
+    return {group: 100 * np.trapezoid(power, frequency) / total
+            for group, power in sorted(spectra["groups"].items())}
 
 
 def noise_factor(frequency, spectra):

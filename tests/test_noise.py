@@ -60,6 +60,27 @@ def test_sources_are_sorted_by_kind(tmp_path):
     assert parts["leakage"] == pytest.approx(1e-6 / frequency ** 2, rel=1e-9)
 
 
+def test_white_shares_by_device_group(tmp_path):
+    print("pair and sinks at 2e-16 and 6e-16 V^2/Hz, then the other way round")
+    frequency, parts = spectra(tmp_path, pair=2e-16, sink=6e-16)
+    assert noise.white_shares(frequency, parts) == pytest.approx({"pair": 25.0, "sinks": 75.0})
+    frequency, parts = spectra(tmp_path, pair=6e-16, sink=2e-16)
+    assert noise.white_shares(frequency, parts) == pytest.approx({"pair": 75.0, "sinks": 25.0})
+
+
+def test_device_groups_of_the_amplifier():
+    print("boosters, followers and the fold reference apart from the bias legs of the same prefix")
+    assert noise.device_group("xmb1a") == "boosters"
+    assert noise.device_group("xmfrs") == "boosters"
+    assert noise.device_group("xmrb") == "boosters"
+    assert noise.device_group("xmbn") == "bias"
+    assert noise.device_group("xmrht") == "bias"
+    assert noise.device_group("xmpc2") == "pmos_cascodes"
+    assert noise.device_group("xmpct") == "bias"
+    assert noise.device_group("xmnc1") == "nmos_cascodes"
+    assert noise.device_group("xmpl1") == "loads"
+
+
 def test_noise_factor_is_all_devices_over_the_pair(tmp_path):
     frequency, parts = spectra(tmp_path, pair=2e-16, sink=6e-16)
     assert noise.noise_factor(frequency, parts) == pytest.approx(4.0, rel=1e-6)
@@ -178,6 +199,9 @@ def test_post_script_prints_each_term_and_the_total(tmp_path):
     assert figures["int1_white_uvrms"] == pytest.approx(math.sqrt(expected["int1_white"]) * 1e6, rel=1e-3)
     assert figures["int1_noise_factor"] == pytest.approx(3.0, rel=1e-3)
     assert figures["int2_noise_factor"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["int1_white_pair_pct"] == pytest.approx(100 / 3, rel=1e-3)
+    assert figures["int1_white_sinks_pct"] == pytest.approx(200 / 3, rel=1e-3)
+    assert figures["int2_white_pair_pct"] == pytest.approx(100, rel=1e-3)
 
 
 def test_post_script_fails_without_its_spectra(tmp_path):
@@ -235,3 +259,5 @@ def test_extracted_spectra_keep_only_the_amplifier(tmp_path):
     assert kinds["white"] == pytest.approx(np.full_like(frequency, 8e-16))
     assert kinds["pair_white"] == pytest.approx(np.full_like(frequency, 2e-16))
     assert noise.noise_factor(frequency, kinds) == pytest.approx(4.0)
+    with pytest.raises(noise.NoiseError, match="no device groups"):
+        noise.white_shares(frequency, kinds)
