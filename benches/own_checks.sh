@@ -1,8 +1,7 @@
 #!/usr/bin/env bash
 # Own checks, printed by CI and gating no row: flash trip points, clock timing, the amplifier at
 # int2's and int3's bias and the switches at the three corners, the noise table by device group,
-# and the mismatch of the stage-1
-# latch, the amplifier and the capacitor ratios over 30 samples. They run under their own
+# and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples. They run under their own
 # configuration name (benches/own_checks.toml) so that CI can run them beside signoff run.
 # The switch bench probes the bootstrapped gates inside int1, which the flat extraction does not
 # name, so it and the capacitor ratios read the schematic. A check that cannot run stops the
