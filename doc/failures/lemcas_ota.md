@@ -160,3 +160,42 @@ ota_bias finds stack devices below their Vdsat at the lower biases, as they were
 The noise factor stays above 5 because, with no load at the outputs, every device's current noise reaches the outputs up to several GHz. Above 1 GHz the output branch (loads and pmos cascodes) makes about a fifth of int1's white noise. Below 300 MHz the boosters still make about three times the input pair's share. A larger booster capacitor lowers that share but slows settling beyond the budget (25.5 ns with 300 fF). A passive clamp on the cascode gates was not tried. By estimate, a MOS clamp in weak inversion that holds a gate within 50 mV against the booster's 20 uA conducts a few microamperes at the operating point, which loads the booster output about as much as its own output conductance and would cost several dB of the 2.4 dB of gain margin at ss_cold, 85 C.
 
 At ss_cold, -40 C int1 settles in 22.3 ns, within the row but over the 20 ns budget, and the extraction has added 2 ns to 5 ns so far. The reference gates at mult 32 give y1, y1b, p2d and p2db four times the gate load that the latch and the clock generator drive today, and the modulator bench has not been run with them. The modulator's power at tt, from the amplifier currents above, rises from 2.08 mW to about 2.56 mW.
+
+## Recycling folded cascode
+
+These attempts replace the folded cascode with the recycling variant at int1's bias (Assaad and Silva-Martinez, "The recycling folded cascode: a general enhancement of the folded cascode amplifier", IEEE JSSC, 2009). Each input device is split in halves. The a halves feed the fold nodes, and the b halves feed diodes whose three-times mirrors sink at the opposite fold node. A cascode in each diode branch, biased from vrefg, holds the diode's drain at vrefn, where the boosters hold the fold nodes. The boosters and level-shift followers are those of the folded cascode. The tail carries 470 uA at int1, the loads 240 uA a side, and the amplifier draws about 1.1 mA at tt. Unless stated, figures are on the schematic, int1_step at ss_cold, 85 C, ota_loop at ss_cold, -40 C, and noise at ff_hot, 85 C.
+
+| attempt | change | settle_ns | lowest ota_loop margin | int1 noise factor, inband_uvrms |
+|---|---|---|---|---|
+| R1 | K = 3 mirror at 0.2 um, 240 um halves, loads steered whole by cmc, no clamps, no output load | 17.9, outputs 0.22 V low | not run | not run |
+| R1b | as R1, loads split into a fixed 1 um part and a steered 0.5 um part | 19.6 | 52.3 deg (int1 p1), 59.7 deg (int1 p2) | not run |
+| R1c | as R1b with 96 um halves | 20.2 | 58.8 deg (int1 p1) | not run |
+| R2 | as R1c, mirror at 0.13 um, fold-node clamps, 1 pF switched onto each output in p1 | 19.3 | 63.6 deg (int2 p1) | 6.94, 74.3 |
+| R3 | 240 um halves, narrower mirror, loads and PMOS cascodes | 19.0 | 57.8 deg (int2 p1) | 4.57, 64.6 |
+| R4 | 160 um halves, top-plate switches four times wider, ib2 and ib3 lowered | 22.2 | 62.9 deg (int2 p1) | 5.30, 64.9 |
+| R5 | as R4 with a fixed 0.5 pF on each output | 22.4 | not run | 5.87, 61.1 |
+| R6 | as R4 with 240 um halves | 22.5 | not run | not run |
+| R7 | 200 um halves, top-plate switches as before | 18.9 | 60.6 deg (int2 p1) | 4.75, 66.4 |
+
+R1 settled in time, but its outputs sat 0.22 V below vcm. The loads on cmc came to about 16 pF of gate, so the switched-capacitor CMFB moved cmc by about 1 % a cycle and had not pulled it from the bench's first guess after eight cycles. Each load is now a 1 um part on its own bias (vbpl) and a 0.5 um part on cmc, which leaves about 1 pF on cmc. The vbcm replica copies an a half, a diode branch with its trickle and cascode, the mirror output with its cascode and both load parts at 1/22, and it holds the outputs' common mode within 5 mV of vcm at tt and 22 mV at ss_cold, -40 C with the ideal CMFB of ota_dc. int1_step now guesses cmc at vdd - 0.45 V.
+
+Without output load the crossover in both phases lay near 450 MHz at ss_cold, -40 C, with the mirror pole at 400 to 450 MHz, so neither phase reached 60 degrees. At 0.13 um the mirror pole reads 1.9 GHz at ss_cold and 2.7 GHz at ff_hot (ota_dc), and the capacitor switched on in p1 brings the p1 crossover from 500 MHz to about 300 MHz. With the p2 crossover at 490 MHz the pole stands 3.9 times above it at ss_cold, -40 C, just short of four.
+
+Each fold node has a clamp, an NMOS sink driven by a small comparator of the fold node's follower against the reference follower, whose reference device is four times wider so that it trips about 0.1 V above the operating point. The booster outputs are not held. In the probe of R2 the comparator needs about 2 ns to trip, the cut-off fold node still climbs to 0.58 V, and after the step the sink stays on for about 1 ns while the node falls back, so the fold node undershoots to 0.07 V and the booster output swings 0.3 V. The outputs' common mode dips by 0.12 V at 3 ns and stands 8 mV below vcm at 24 ns (13 mV in R7).
+
+The noise misses. With a factor of 4.75 against an ideal pair of the amplifier's Gm, R7 reads 50.6 uVrms of int1 white noise and 21.9 uVrms of int1 flicker noise, against 37.6 and 17.6 for the folded cascode with its 1.2 pF load. About 60 % of the white noise lies above 300 MHz, on a shelf at a quarter of the low-frequency density that ends near 2 GHz. Above the loop's crossover the outputs see the resistance of the switched network through Cf1 and Cs1, about 250 ohm, so the shelf scales with the amplifier's own noise current, which grows with its Gm, and it ends where that resistance meets the output capacitance. Widening the top-plate switches lowered the white noise little (R4, which also narrowed the halves, read 48.0 uVrms against 48.6 for R3) and cost 3.5 ns of settling (R6 against R3), because the summing nodes then jump 0.27 V instead of 0.23 V. A fixed 0.5 pF on each output (R5) lowered it to 42.8 uVrms but cost 3.5 ns as well. The b halves make 31 % of the white noise and the mirror diodes 14 %, and the diodes make half of the flicker noise, which the mirror multiplies by K squared.
+
+At ff_hot, -40 C the loop bench found no operating point with the four chains together: gmin and source stepping failed, and the transient fallback failed with too small a step. Each chain alone converges. With the two sampling-phase chains alone (a hand run of the bench's deck, source stepping) the lowest p1 margin is 60.5 degrees (int2), int1's 66.0 degrees at 501 MHz, and the CMFB margins 91 degrees or more; the two integrating-phase chains alone found no operating point either.
+
+R8 is R7 with ib3 trimmed to keep int3 within 0.2 mA, and it is the state committed. Its other figures are below, on the schematic. At tt, 27 C the amplifiers draw 1.106 mA at int1, 0.498 mA at int2 and 0.191 mA at int3 (ota_bias), and int1's Gm, gm_a + K gm_b of one input device, is 8.9 mS.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| int1_step settle_ns, -40 C and 85 C | 11.6, 17.6 | no operating point, 18.9 | 10.8, 12.3 |
+| ota_dc gain_min_db, -40 C and 85 C | 69.1, 61.6 | 68.6, 59.8 | 69.4, 61.0 |
+| ota_dc mirror_ratio at balance, -40 C and 85 C | 2.98, 3.01 | 2.94, 2.95 | 3.01, 3.05 |
+| ota_bias int2 and int3 gain_min_db | 67.0, 67.9 | 69.6, 70.8 at -40 C, 61.5, 64.9 at 85 C | 61.3, 58.9 |
+| ota_loop lowest margin, int1 p1, CMFB, -40 C | 62.9 (int2 p1), 66.7, 88.4 | 60.6 (int2 p1), 67.2, 80.4 (R7) | no operating point |
+| ota_loop lowest margin, int1 p1, CMFB, 85 C | not run | no operating point | 69.7 (int2 p1), 73.3, 90.5 |
+
+The operating point is the open problem of this cut. int1_step at ss_cold, -40 C, ota_loop at ss_cold, 85 C, and ota_loop at ff_hot, -40 C all failed gmin and source stepping, and the transient fallback either failed or left the loops without a crossing. Each of the loop bench's four chains converges alone at ff_hot, -40 C, and removing the clamp comparators did not help int1_step at ss_cold, -40 C. At ss_cold, 85 C the int2 and int3 stacks read Vdsat of 0.13 V to 0.16 V at balance (ota_bias), above the 0.09 V that the architecture asks at int2's bias, and at int3's bias the fixed loads stand 25 mV into triode, because vrefn and vbpc scale with the bias current while the saturation voltages do not.
