@@ -187,7 +187,7 @@ The noise misses. With a factor of 4.75 against an ideal pair of the amplifier's
 
 At ff_hot, -40 C the loop bench found no operating point with the four chains together: gmin and source stepping failed, and the transient fallback failed with too small a step. Each chain alone converges. With the two sampling-phase chains alone (a hand run of the bench's deck, source stepping) the lowest p1 margin is 60.5 degrees (int2), int1's 66.0 degrees at 501 MHz, and the CMFB margins 91 degrees or more; the two integrating-phase chains alone found no operating point either.
 
-R8 is R7 with ib3 trimmed to keep int3 within 0.2 mA, and it is the state committed. Its other figures are below, on the schematic. At tt, 27 C the amplifiers draw 1.106 mA at int1, 0.498 mA at int2 and 0.191 mA at int3 (ota_bias), and int1's Gm, gm_a + K gm_b of one input device, is 8.9 mS.
+R8 is R7 with ib3 trimmed to keep int3 within 0.2 mA, the last state of this candidate, which the design does not keep. Its other figures are below, on the schematic. At tt, 27 C the amplifiers draw 1.106 mA at int1, 0.498 mA at int2 and 0.191 mA at int3 (ota_bias), and int1's Gm, gm_a + K gm_b of one input device, is 8.9 mS.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
