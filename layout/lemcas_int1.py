@@ -180,19 +180,19 @@ x D C D C D C D C x
 x x x x x x x x x x
 """
 
-# Placement rows from top to bottom; the array's wires leave it downwards
+# Placement rows from top to bottom. The array's rows face each other in pairs, so that two rows share
+# one channel and its tracks.
 ROWS = [
     ("array", False, None),
-    ("bootstrapped switches", False, "@inputp @calshort @inputn"),
     ("switch pmos", False, "refap.p refbp.p dacp.p topp.p sump.p calinvp innandpa innandpb ininvp "
      "calinvclkp calnandpa calnandpb sumn.p topn.p dacn.p refbn.p refan.p"),
     ("switch nmos", True, "refap.n refbp.n dacp.n topp.n sump.n calinvn innandna innandnb ininvn "
      "calinvclkn calnandna calnandnb sumn.n topn.n dacn.n refbn.n refan.n"),
-] + OTA_ROWS + [
+    ("bootstrapped switches", False, "@inputp @calshort @inputn"),
     ("output loads", False, "cloadp cmfb.ccp cmfb.ccn cloadn cmfb.cbp cmfb.cbn"),
     ("cmfb nmos", False, " ".join(f"cmfb.s{k}.n" for k in range(1, 9))),
     ("cmfb pmos", True, " ".join(f"cmfb.s{k}.p" for k in range(1, 9))),
-]
+] + OTA_ROWS
 
 PORTS = ("vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db "
          "cal_en sump sumn gatep gaten cmcfb cmcota").split()
@@ -230,7 +230,7 @@ VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, NWELL = (49, 0), (50, 0), (66, 0
 
 # Rules with a little margin
 TRACK_PITCH = 0.8
-WIDE_PITCH = 1.6
+WIDE_PITCH = 3.0
 TRACK_WIDTH = 0.3
 LINE_WIDTH = 0.26
 TRUNK_PITCH = 0.8
@@ -489,7 +489,7 @@ def build_array(drawing):
     group_names = {"A": "csp", "B": "csn", "C": "cfp", "D": "cfn", "x": "dummy"}
     pattern = [line.split() for line in ARRAY.strip().splitlines()]
     for line in pattern:
-        row = Row(drawing, False)
+        row = Row(drawing, len(rows) % 2 == 0)
         for letter in line:
             counters[letter] = counters.get(letter, 0) + 1
             row.capacitor(UNIT, *UNIT_NETS[letter], gap=UNIT_GAP)
@@ -504,10 +504,13 @@ def route(drawing, cell, rows, outside, order, top_level):
 
     # Gather the nets of every channel; channel k lies above row k
     channels = [dict() for _ in range(len(rows) + 1)]
+    wide = set()
     for k, (_, row) in enumerate(rows):
         for net, x, y, side in row.pins:
             up = (side == "up") != row.flip
             channels[k if up else k + 1].setdefault(net, [])
+            if row.capacitors and top_level:
+                wide.add(k if up else k + 1)
 
     # Stack channels and rows
     y = 0.0
@@ -517,8 +520,8 @@ def route(drawing, cell, rows, outside, order, top_level):
         nets = sorted(channels[k], key=order)
         top = y - CHANNEL_MARGIN
 
-        # Space the long tracks under the capacitor array wider, for less coupling
-        pitch = WIDE_PITCH if top_level and k and rows[k - 1][1].capacitors else TRACK_PITCH
+        # Space the long tracks of capacitor rows wider, for less coupling
+        pitch = WIDE_PITCH if k in wide else TRACK_PITCH
         tracks = {net: top - i * pitch for i, net in enumerate(nets)}
         channel_tracks.append(tracks)
         y = top - max(len(nets) - 1, 0) * pitch - CHANNEL_MARGIN
@@ -586,7 +589,10 @@ def route(drawing, cell, rows, outside, order, top_level):
     else:
         outer = sorted((net for net in trunk_nets if net in outside), key=order)
     inner = sorted((net for net in trunk_nets if net not in outer + right), key=lambda net: (-span[net], halves(net), net))
-    trunk_x.update({net: -2.0 - i * TRUNK_PITCH for i, net in enumerate(reversed(inner + outer))})
+    x = -2.0
+    for net in reversed(inner + outer):
+        trunk_x[net] = x
+        x -= WIDE_PITCH if top_level and net in FIRST + LAST else TRUNK_PITCH
     trunk_nets = inner + outer + right
     for (channel, net), (low, high) in spans.items():
         y_track = channel_tracks[channel][net]
