@@ -139,16 +139,18 @@ controlhold               nmos   0.5u     0.13u  1   1      control gate bottom 
 controlrelease            pmos   0.5u     0.13u  1   1      control clk vdd vdd
 limitupper                nmos   0.15u    4u     1   1      gate gate limit vss
 limitlower                nmos   0.15u    4u     1   1      limit limit bottom vss
-gateclamp                 nmos   4u       0.13u  1   1      gate vdd clamp vss
+gatefollow                nmos   4u       0.13u  1   1      gate top follow vss
+gateclamp                 nmos   4u       0.13u  1   1      follow vdd clamp vss
 clamphold                 pmos   0.5u     0.13u  1   1      clamp clkb vdd vdd
-gatereset                 nmos   0.5u     0.13u  1   1      clamp clkb bottom vss
+gatereset                 nmos   0.5u     0.13u  1   1      clamp clkb vss vss
 """
 
 # The switch drawn as one group. Its inner nets stay on its own tracks and trunks, and only the
 # signal sides, clocks and rails leave it.
 BOOTSW_ROWS = [
     ("pmos", False, "topcharge gatepass controlrelease clamphold"),
-    ("nmos", True, "switch bottomtrack controlhold controlstart bottomreset gatereset gateclamp limitupper limitlower"),
+    ("nmos", True, "switch bottomtrack controlhold controlstart bottomreset gatereset gateclamp gatefollow "
+     "limitupper limitlower"),
     ("capacitors", True, "boost bottomload controlload"),
 ]
 BOOTSW_OUTSIDE = "a b clk clkb vdd vss".split()
@@ -205,7 +207,7 @@ FIRST = "outn vss gatep gaten sumn sump topn topp vdd botp botn outp".split()
 LAST = []
 
 # Inside a bootstrapped switch the pass control lies beside its bottom plate, away from the gate
-BOOTSW_ORDER = "clk clkb vdd a gate top b vss bottom control limit clamp".split()
+BOOTSW_ORDER = "clk clkb vdd a gate top follow b vss bottom control limit clamp".split()
 
 
 def halves(net):
