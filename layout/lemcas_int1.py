@@ -145,13 +145,13 @@ clamphold                 pmos   0.5u     0.13u  1   1      clamp clkb vdd vdd
 gatereset                 nmos   0.5u     0.13u  1   1      clamp clkb vss vss
 """
 
-# The switch drawn as one group. Its inner nets stay on its own tracks and trunks, and only the
-# signal sides, clocks and rails leave it.
+# The switch drawn as one group of two rows. Every gate, drain and plate faces the channel between
+# them, so the boosted gate and the pass control stay on one short track each. Only the signal
+# sides, clocks and rails leave the group.
 BOOTSW_ROWS = [
-    ("pmos", False, "topcharge gatepass controlrelease clamphold"),
-    ("nmos", True, "switch bottomtrack controlhold controlstart bottomreset gatereset gateclamp gatefollow "
-     "limitupper limitlower"),
-    ("capacitors", True, "boost bottomload controlload"),
+    ("capacitors", False, "boost bottomload controlload"),
+    ("devices", False, "limitlower gatereset gateclamp bottomreset limitupper gatefollow switch bottomtrack "
+     "controlhold controlstart gatepass topcharge controlrelease clamphold"),
 ]
 BOOTSW_OUTSIDE = "a b clk clkb vdd vss".split()
 
@@ -202,12 +202,13 @@ PORTS = ("vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db
 # Track and trunk order. The two halves of each node that floats during a phase run side by
 # side, so that any clock couples into both alike. vss and vdd keep them off the clocks and the
 # top plates off the bottom plates, and each summing node lies next to the top plate that joins
-# it in p2. The outputs are split, because their coupling loads the amplifier.
+# it in p2. The outputs are split, because their coupling loads the amplifier. Each clock keeps
+# off its complement, whose edge would kick it beyond the rails.
 FIRST = "outn vss gatep gaten sumn sump topn topp vdd botp botn outp".split()
 LAST = []
 
 # Inside a bootstrapped switch the pass control lies beside its bottom plate, away from the gate
-BOOTSW_ORDER = "clk clkb vdd a gate top follow b vss bottom control limit clamp".split()
+BOOTSW_ORDER = "clk clkb vdd a top gate follow b vss clamp limit bottom control".split()
 
 
 def halves(net):
@@ -219,7 +220,7 @@ def track_order(net):
         return (0, FIRST.index(net), net)
     if net in LAST:
         return (2, LAST.index(net), net)
-    return (1, halves(net), net)
+    return (1, halves(net), net.endswith("b"), net)
 
 
 def bootsw_order(net):
@@ -590,7 +591,7 @@ def route(drawing, cell, rows, outside, order, top_level):
         outer = sorted((net for net in trunk_nets if net in FIRST + LAST), key=lambda net: (FIRST + LAST).index(net))
     else:
         outer = sorted((net for net in trunk_nets if net in outside), key=order)
-    inner = sorted((net for net in trunk_nets if net not in outer + right), key=lambda net: (-span[net], halves(net), net))
+    inner = sorted((net for net in trunk_nets if net not in outer + right), key=lambda net: (-span[net], halves(net), net.endswith("b"), net))
     x = -2.0
     for net in reversed(inner + outer):
         trunk_x[net] = x

@@ -31,3 +31,21 @@ At ss_cold the extraction's operating point fails at both temperatures under the
 ## Operating point of the extraction
 
 The bench's operating point at ss_cold depended on the solver option. With KLU the extraction failed with a singular matrix at the node between the two gate-limit devices of the positive input switch. With a 1 Tohm shunt from every node to ground it converged, but the floating switched-capacitor nodes started at ground, both int1 outputs ran to the supply, and within the eight cycles before the step the common mode only came back to 0.87 V. The step then took 147 ns to settle at -40 C (int1_step, extraction, ss_cold). With neither option the operating point converges through ngspice's transient fallback at every corner, and the deck now sets none. The modulator deck converged at ss_cold on the extraction only with KLU and the 1 Tohm shunt, and CI now runs it on int1's schematic for its run time.
+
+## Amplifier below the switches
+
+The drawing before this section put the amplifier above the array and the switches below it, so the summing nodes and outputs crossed the whole array, and it ran every net of the bootstrapped switches through the shared channels and trunks. It read 42.0 ns at ss_cold, 85 C on the extraction (design review R24). The redrawing moved the amplifier below the switches and drew each bootstrapped switch as its own subcell. Figures are from int1_step at ss_cold, 85 C, against 39.01 ns and later 38.95 ns on the schematic (its LVS copy, as `signoff sim --schematic` runs it). The wiring capacitances are Magic's, in fF, the summing node and output of the positive side.
+
+| drawing | sump | outp | extraction | gap |
+|---|---|---|---|---|
+| amplifier above the array (before) | 266 | 413 | 42.0 ns | 3.0 ns |
+| amplifier below the switches, bootstrapped switches as subcells | 262 | 450 | | |
+| the same with outn moved to the first track and the outermost trunk | 264 | 426 | | |
+| the same with the array units 3 um apart instead of 1 um | 254 | 406 | 41.95 ns | 2.94 ns |
+| array rows facing in pairs, capacitor tracks and floating-node trunks at 3 um, switch rows next to the array, CMFB above the amplifier, gate follower in the bootstrapped switches | 187 | 344 | 40.90 ns | 1.95 ns |
+
+In the second row outp and outn had come to lie on adjacent tracks in every array channel and on adjacent trunks, 112 fF between them, which counts twice for a differential step. Keeping them apart took the coupling to 40 fF, and spacing the units took it to 20 fF, because the two sides' Cf1 bottom plates face each other across the checkerboard.
+
+Deleting groups of wiring capacitors from the extraction of the fourth row showed where the 2.94 ns went. All of them: 38.92 ns. Those of the outputs: 40.63 ns. Those of the summing nodes, top plates, bottom plates and the amplifier's gates: 40.25 ns, of which the summing nodes and gates 41.04 ns, the top plates 41.20 ns, the bottom plates 41.73 ns, and the coupling between sump and sumn alone 41.55 ns. Those of the amplifier's inner nodes: 41.86 ns. The summing nodes and top plates therefore cost as much as the outputs, although they are small against Cs1 and Cf1. Pairing the array rows put every array net on three channels instead of five, and the wider pitches cut the coupling between the halves of each node (sump to sumn from 75 to 46 fF, topp to topn from 45 to 18 fF).
+
+The summing node's wires are now about 55 fF of its 187 fF (780 um of track and 230 um of trunk). Most of the rest, and about 130 fF of each output, comes from the Cf1 plates themselves: the Metal5 bottom plates to the substrate and the plates' fringes, which the kit's cap_cmim model leaves out. Turning Cf1 over, with its bottom plate on the summing node, would move about 100 fF from each output to a node that carries 16 pF already, but it changes the schematic and was not tried.
