@@ -186,10 +186,10 @@ x x x x x x x x x x
 # one channel and its tracks.
 ROWS = [
     ("array", False, None),
-    ("switch pmos", False, "refap.p refbp.p dacp.p topp.p sump.p calinvp innandpa innandpb ininvp "
-     "calinvclkp calnandpa calnandpb sumn.p topn.p dacn.p refbn.p refan.p"),
-    ("switch nmos", True, "refap.n refbp.n dacp.n topp.n sump.n calinvn innandna innandnb ininvn "
-     "calinvclkn calnandna calnandnb sumn.n topn.n dacn.n refbn.n refan.n"),
+    ("switch pmos", False, "topp.p sump.p sumn.p topn.p dacp.p dacn.p refap.p refbp.p refbn.p refan.p "
+     "calinvp innandpa innandpb ininvp calinvclkp calnandpa calnandpb"),
+    ("switch nmos", True, "topp.n sump.n sumn.n topn.n dacp.n dacn.n refap.n refbp.n refbn.n refan.n "
+     "calinvn innandna innandnb ininvn calinvclkn calnandna calnandnb"),
     ("bootstrapped switches", False, "@inputp @calshort @inputn"),
     ("output loads", False, "cloadp cmfb.ccp cmfb.ccn cloadn cmfb.cbp cmfb.cbn"),
     ("cmfb nmos", False, " ".join(f"cmfb.s{k}.n" for k in range(1, 9))),
@@ -208,7 +208,7 @@ FIRST = "outn vss gatep gaten sumn sump topn topp vdd botp botn outp".split()
 LAST = []
 
 # Inside a bootstrapped switch the pass control lies beside its bottom plate, away from the gate
-BOOTSW_ORDER = "clk clkb vdd a top gate follow b vss clamp limit bottom control".split()
+BOOTSW_ORDER = "clk clkb vdd a b vss follow clamp limit top control bottom gate".split()
 
 
 def halves(net):

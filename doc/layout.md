@@ -24,9 +24,9 @@ The devices sit in horizontal rows, stacked from top to bottom, with a routing c
 | OTA cascodes | the PMOS cascodes, ABBA, the bias diodes, the current sources of the level shifters and the PMOS halves of the boosters |
 | OTA loads | the PMOS loads in four parts a side, ABBAABBA, and the load-density bias devices |
 
-The switch rows are mirrored about their middle, with the positive side at the left and the negative side at the right. The output loads row has room at its right end for a switched load capacitor and its switch on each side.
+The top-plate switches of both sides stand at the left end of the switch rows, nearest the trunks, because the top plates and summing nodes are the most sensitive nets. The DAC and reference switches follow in pairs, positive side first, and the clock gating stands at the right. The output loads row has room at its right end for a switched load capacitor and its switch on each side.
 
-Each bootstrapped switch is one subcell with its own three rows: its PMOS devices, its NMOS devices, and its boost, bottom-plate and control capacitors. Its gate, top and bottom plates, pass control, follower, clamp and limit nets are wired on the subcell's own tracks and trunks, and only its signal sides, clocks and rails leave it, at its top edge. The pass control therefore carries about 24 fF instead of the 75 fF that the shared channels gave it.
+Each bootstrapped switch is one subcell with two rows, its boost, bottom-plate and control capacitors above and its NMOS and PMOS devices below, with every gate, drain and plate facing the channel between them. Its gate, top and bottom plates, pass control, follower, clamp and limit nets are wired on the subcell's own tracks and trunks, and only its signal sides, clocks and rails leave it, at its top edge. Their wiring is short: the boosted gate carries about 15 fF and the pass control about 14 fF, where the shared channels gave the pass control 75 fF.
 
 The amplifier's devices come from OTA_DEVICES and its rows from OTA_ROWS in the script. A new amplifier replaces those two alone, and the rest of the drawing follows, since channels and trunks are laid out from the rows.
 
@@ -58,7 +58,7 @@ The array's rows face each other in pairs (the first and second active rows, the
 
 The summing nodes, top plates and bottom plates float for part of each cycle, so a clock that couples into one half of them more than the other leaves a differential offset. Their two halves therefore run on adjacent tracks and trunks, where any clock couples into both alike, and vss and vdd separate them from the clocks and the top plates from the bottom plates. Each summing node lies next to the top plate that joins it in p2. The trunks of these nets sit nearest the rows at a 3 um pitch, so their tracks are the shortest. The two outputs are kept apart instead, because their coupling adds to the amplifier's load: outn takes the first track of each channel and the outermost trunk, and outp the last track and the trunk nearest the rows.
 
-Inside a bootstrapped switch the pass control runs beside the bottom plate, away from the gate and the clocks, because its coupling to the gate slows the gate's rise.
+Inside a bootstrapped switch the gate takes the track nearest the devices, so that its seven pin wires are the shortest, with the bottom plate beside it and the pass control beyond, away from the clocks. The gate's coupling to the pass control slows its rise.
 
 Every port is a text label on Metal4 at the top of its trunk. sump and gatep, sumn and gaten, and cmcfb and cmcota are separate nets inside the cell, and the level above joins each pair. A port that no device uses (p1db, since the bootstrapped switches take p1d alone) still gets a labelled stub, so that LVS finds it on both sides.
 

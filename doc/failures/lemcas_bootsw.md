@@ -18,18 +18,32 @@ A bootstrapped switch draws its gate charge from its signal side every cycle and
 
 While the switch is closed, its gate and top plate have no DC path, so the operating point depends on leakage. After the changes above, the transient operating point of the switch and int1_step decks failed at ss_cold with "timestep too small", and single changes of one device's size moved it between converging and failing. Two diode-connected 0.15u/4u NMOS devices from the gate to the bottom plate now bound the gate in DC. They conduct only near vdd across them, and at ff, 85 C the gate's level fell by about 40 mV at 10 um length and by 0.12 V at 2 um (probe deck). Lengths of 3 to 5 um converged at ss_cold, 2 um too, 6 and 10 um did not. The margin is small, so an rshunt option for the whole configuration would be the sturdier cure.
 
+## Cascode above vdd as the switch opens
+
+The first cut discharged the boosted gate through a cascode with its gate on vdd (gateclamp) and a reset to vss (gatereset). The switch bench on the schematic (commit 9daa7a5) read the cascode at 1.58 V drain to source at tt, 1.73 V at ff_hot, -40 C and 1.87 V at ss, 1.32 V, -40 C, for about 50 ps an edge, in int2's switches, whose signal stands near 1.1 V. A probe at tt showed the reset pull the cascode source to 0.53 V within 0.1 ns while the gate still stood at 2.24 V. A cascode with its gate on vdd holds its source below vdd less a threshold whenever it conducts, so it drops about the signal plus a threshold, whatever the reset's strength. A weaker or slower reset alone cannot keep it within vdd plus 0.1 V once the signal exceeds about vdd less a threshold.
+
+The first attempt returned the reset to the bottom plate instead of vss, so that the cascode source could not fall below the bottom plate, which the gate follows through the top plate. The cascode then read 1.23 V at tt and 1.37 V at ff_hot, -40 C, but the gate-source voltage of bottomtrack and controlhold rose to 1.41 V there, and the switch opened late. With the signal above vdd less a threshold the cascode cannot conduct until the bottom plate has fallen, so only the weak pass device brought the gate down, and controlhold, still on, let controlrelease fight the bottom-plate reset. int2's switch held its gate above the signal plus a threshold for 1 ns after p1db rose at ff_hot, -40 C, against about 0.75 ns of non-overlap, and 4 to 6 ns at ss, 1.08 V, -40 C in a probe deck of one switch. This attempt was not kept.
+
+The kept design puts a follower (gatefollow, 4 um) between the gate and the cascode, with its gate on the top plate. Its source stays a threshold below the top plate, so the cascode sees at most the top plate less a threshold less its own source, and the gate comes down with the top plate while the bottom plate is cleared. The follower is wider than the reset, so its source does not fall far below the top plate while the reset conducts. The switch opens within about 0.1 ns of p1d in the probe deck, as before.
+
+The follower charges its source node from the gate at each rise, so the gate rises about 15 % slower: 2.12 ns against 1.85 ns at tt and 1.34 ns against 1.15 ns at ff_hot, -40 C. The sampling errors did not move.
+
+At ss_cold the worst device still reads 1.198 V gate to source against 1.18 V. It is controlrelease of the calibration short, whose gate is the local clock, and controlstart reads 1.188 V gate to drain for the same reason: calclk and inclk dip 0.12 V and 0.09 V below ground when their inverter's input falls, through the Miller capacitance of the inverter in int1's clock gating. The first cut read the same 1.20 V there. The cure belongs to int1's clock gating (a stronger inverter or a little load on inclk and calclk) and was not tried.
+
 ## Results
 
-Figures are from the switch bench on the schematic at commit 508d8c8, with the first-cut amplifier. The peaks cover every device of the five bootstrapped switches of int1 and int2 after the first two cycles, with the input at vdd/2, in calibration and at full scale.
+Figures are from the switch bench on int1's schematic (its LVS copy, as `signoff sim --schematic` runs it) with the gate follower, at commit d7961d4. The first two rows of crossings come from benches/crossings.toml. The peaks cover every transistor of the five bootstrapped switches of int1 and int2 after the first two cycles, with the input at vdd/2, in calibration and at full scale, and the worst device is given as its gate-source, gate-drain and drain-source peaks. The limit is the corner's vdd plus 0.1 V.
 
-| corner | temp | vdd | int1 error, mV | int2 error, mV | gate rise, ns | worst device, V | signal switch Vgs, Vgd, V |
+| corner | temp | vdd | int1 error, mV | int2 error, mV | gate rise, ns | worst device Vgs, Vgd, Vds, V | signal switch Vgs, Vgd, V |
 |---|---|---|---|---|---|---|---|
-| tt | 27 C | 1.20 | 0.00047 | 0.0020 | 1.84 | 1.26 | 1.16, 1.16 |
-| ss_cold | -40 C | 1.08 | 0.00063 | 0.076 | 2.48 | 1.28 | 1.07, 1.06 |
-| ff_hot | 85 C | 1.32 | 0.00030 | 0.00057 | 1.50 | 1.36 | 1.25, 1.24 |
-| ff_hot | -40 C | 1.32 | 0.00051 | 0.00069 | 1.15 | 1.37 | 1.27, 1.26 |
+| tt | 27 C | 1.20 | 0.00078 | 0.0023 | 2.12 | 1.266, 1.258, 1.243 | 1.156, 1.154 |
+| ss_cold | -40 C | 1.08 | 0.00099 | 0.0037 | 2.67 | 1.198, 1.188, 1.137 | 1.061, 1.067 |
+| ff_hot | 85 C | 1.32 | 0.00055 | 0.0014 | 1.76 | 1.372, 1.373, 1.356 | 1.236, 1.236 |
+| ff_hot | -40 C | 1.32 | 0.00091 | 0.0026 | 1.34 | 1.379, 1.379, 1.364 | 1.271, 1.284 |
+| ss, bcs passives | -40 C | 1.08 | 0.0019 | 0.0063 | 2.58 | 1.196, 1.186, 1.136 | 1.065, 1.085 |
+| ss | -40 C | 1.32 | 0.00078 | 0.0024 | 1.74 | 1.413, 1.403, 1.374 | 1.288, 1.300 |
 
-At ss_cold the worst device is the gate-reset cascode of the int1 input switch at full scale, 1.28 V drain-source for a few tens of ps as the switch opens, because the reset pulls the cascode source down faster than the cascode can discharge the gate. The gate rise is read from 10 % to 90 % of the gate's swing. A holder now lifts the gate to about vdd less a threshold quickly, so the 1.15 ns at ff, -40 C is shorter than three time constants of the 6 um switch with Cs1 and 50 ohm (about 1.4 ns), while the slow part above the threshold keeps the switch's own gate-drain voltage at 1.26 V.
+Every device stays within vdd plus 0.1 V except controlrelease and controlstart at 1.08 V, whose gates are the local clock that dips below ground (previous section). The gate rise is read from 10 % to 90 % of the gate's swing in cycle 6, counted from the p2 before it, because the follower leaves a small start-up glitch on the gate that crossed the 10 % level on its own at ff_hot, -40 C. The signal switch stays at vdd plus about 0.03 V or below.
 
 ## Slow gate on the extraction
 
