@@ -205,9 +205,9 @@ PORTS = ("vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db
 # it in p2. The outputs are split, because their coupling loads the amplifier. Each clock keeps
 # off its complement, whose edge would kick it beyond the rails.
 FIRST = "outn vss gatep gaten sumn sump topn topp vdd botp botn outp".split()
-LAST = []
 
-# Inside a bootstrapped switch the pass control lies beside its bottom plate, away from the gate
+# Inside a bootstrapped switch the gate takes the track nearest its devices, then its bottom plate
+# and the pass control, away from the clocks
 BOOTSW_ORDER = "clk clkb vdd a b vss follow clamp limit top control bottom gate".split()
 
 
@@ -218,8 +218,6 @@ def halves(net):
 def track_order(net):
     if net in FIRST:
         return (0, FIRST.index(net), net)
-    if net in LAST:
-        return (2, LAST.index(net), net)
     return (1, halves(net), net.endswith("b"), net)
 
 
@@ -573,7 +571,7 @@ def route(drawing, cell, rows, outside, order, top_level):
 
     def nearer_right(net):
         middle = sum(pin_x[net]) / len(pin_x[net])
-        return top_level and net not in FIRST + LAST and edge(net) - middle < middle
+        return top_level and net not in FIRST and edge(net) - middle < middle
 
     right = sorted((net for net in trunk_nets if nearer_right(net)), key=lambda net: (span[net], net))
     trunk_x = {}
@@ -588,14 +586,14 @@ def route(drawing, cell, rows, outside, order, top_level):
 
     # Keep the pairs nearest the rows and the longest trunks outermost
     if top_level:
-        outer = sorted((net for net in trunk_nets if net in FIRST + LAST), key=lambda net: (FIRST + LAST).index(net))
+        outer = sorted((net for net in trunk_nets if net in FIRST), key=FIRST.index)
     else:
         outer = sorted((net for net in trunk_nets if net in outside), key=order)
     inner = sorted((net for net in trunk_nets if net not in outer + right), key=lambda net: (-span[net], halves(net), net.endswith("b"), net))
     x = -2.0
     for net in reversed(inner + outer):
         trunk_x[net] = x
-        x -= WIDE_PITCH if top_level and net in FIRST + LAST else TRUNK_PITCH
+        x -= WIDE_PITCH if top_level and net in FIRST else TRUNK_PITCH
     trunk_nets = inner + outer + right
     for (channel, net), (low, high) in spans.items():
         y_track = channel_tracks[channel][net]

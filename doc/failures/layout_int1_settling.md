@@ -39,8 +39,8 @@ The drawing before this section put the amplifier above the array and the switch
 | drawing | sump | outp | extraction | gap |
 |---|---|---|---|---|
 | amplifier above the array (before) | 266 | 413 | 42.0 ns | 3.0 ns |
-| amplifier below the switches, bootstrapped switches as subcells | 262 | 450 | | |
-| the same with outn moved to the first track and the outermost trunk | 264 | 426 | | |
+| amplifier below the switches, bootstrapped switches as subcells | 262 | 450 | not run | not run |
+| the same with outn moved to the first track and the outermost trunk | 264 | 426 | not run | not run |
 | the same with the array units 3 um apart instead of 1 um | 254 | 406 | 41.95 ns | 2.94 ns |
 | array rows facing in pairs, capacitor tracks and floating-node trunks at 3 um, switch rows next to the array, CMFB above the amplifier, gate follower in the bootstrapped switches | 187 | 344 | 40.90 ns | 1.95 ns |
 
