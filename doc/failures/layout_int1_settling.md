@@ -34,7 +34,7 @@ The bench's operating point at ss_cold depended on the solver option. With KLU t
 
 ## Amplifier below the switches
 
-The drawing before this section put the amplifier above the array and the switches below it, so the summing nodes and outputs crossed the whole array, and it ran every net of the bootstrapped switches through the shared channels and trunks. It read 42.0 ns at ss_cold, 85 C on the extraction (design review R24). The redrawing moved the amplifier below the switches and drew each bootstrapped switch as its own subcell. Figures are from int1_step at ss_cold, 85 C, against 39.01 ns and later 38.95 ns on the schematic (its LVS copy, as `signoff sim --schematic` runs it). The wiring capacitances are Magic's, in fF, the summing node and output of the positive side.
+The drawing before this section put the amplifier above the array and the switches below it, so the summing nodes and outputs crossed the whole array, and it ran every net of the bootstrapped switches through the shared channels and trunks. It read 42.0 ns at ss_cold, 85 C on the extraction (design review R24). The redrawing moved the amplifier below the switches and drew each bootstrapped switch as its own subcell. Figures are from int1_step at ss_cold, 85 C, on the merged extraction, against 39.01 ns on the schematic (its LVS copy, as `signoff sim --schematic` runs it) and 38.95 ns once the bootstrapped switches had their gate follower. The wiring capacitances are Magic's, in fF, the summing node and output of the positive side.
 
 | drawing | sump | outp | extraction | gap |
 |---|---|---|---|---|
@@ -43,9 +43,13 @@ The drawing before this section put the amplifier above the array and the switch
 | the same with outn moved to the first track and the outermost trunk | 264 | 426 | not run | not run |
 | the same with the array units 3 um apart instead of 1 um | 254 | 406 | 41.95 ns | 2.94 ns |
 | array rows facing in pairs, capacitor tracks and floating-node trunks at 3 um, switch rows next to the array, CMFB above the amplifier, gate follower in the bootstrapped switches | 187 | 344 | 40.90 ns | 1.95 ns |
+| each bootstrapped switch in two rows facing one channel, clocks kept off their complements | 187 | 343 | 40.97 ns | 2.02 ns |
+| top-plate switches at the trunk end of the switch rows (kept) | 181 | 343 | 40.90 ns | 1.96 ns |
 
 In the second row outp and outn had come to lie on adjacent tracks in every array channel and on adjacent trunks, 112 fF between them, which counts twice for a differential step. Keeping them apart took the coupling to 40 fF, and spacing the units took it to 20 fF, because the two sides' Cf1 bottom plates face each other across the checkerboard.
 
 Deleting groups of wiring capacitors from the extraction of the fourth row showed where the 2.94 ns went. All of them: 38.92 ns. Those of the outputs: 40.63 ns. Those of the summing nodes, top plates, bottom plates and the amplifier's gates: 40.25 ns, of which the summing nodes and gates 41.04 ns, the top plates 41.20 ns, the bottom plates 41.73 ns, and the coupling between sump and sumn alone 41.55 ns. Those of the amplifier's inner nodes: 41.86 ns. The summing nodes and top plates therefore cost as much as the outputs, although they are small against Cs1 and Cf1. Pairing the array rows put every array net on three channels instead of five, and the wider pitches cut the coupling between the halves of each node (sump to sumn from 75 to 46 fF, topp to topn from 45 to 18 fF).
 
 The summing node's wires are now about 55 fF of its 187 fF (780 um of track and 230 um of trunk). Most of the rest, and about 130 fF of each output, comes from the Cf1 plates themselves: the Metal5 bottom plates to the substrate and the plates' fringes, which the kit's cap_cmim model leaves out. Turning Cf1 over, with its bottom plate on the summing node, would move about 100 fF from each output to a node that carries 16 pF already, but it changes the schematic and was not tried.
+
+A trunk order with the summing nodes and top plates nearest the rows took sump to 182 fF but lengthened the outputs' and bottom plates' tracks (outp 350 fF, botp 152 fF), which the sensitivities above weigh as a loss, so it was not kept. The kept drawing stays within 2 ns of the schematic at ss_cold, 85 C, by 0.04 ns.

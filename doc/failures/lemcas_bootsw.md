@@ -50,3 +50,13 @@ Every device stays within vdd plus 0.1 V except controlrelease and controlstart 
 On the extraction of the drawn int1 the switch bench reads int1's sampling error at the end of p1 as 0.305 mV at ss_cold, where the schematic reads 0.001 mV. A probe of that run (switch bench on the merged extraction, ss_cold, -40 C) shows the input switch's boosted gate at 0.94 V 8 ns into p1, 1.30 V at 13 ns and 1.42 V at 23 ns, so it rises over about 20 ns instead of the 2.5 ns of the schematic. The sampled error decays with a time constant near 2.2 ns in the last 5 ns of p1, and 15 ns before the end it still stands at 0.25 V.
 
 The pass device's control node carries about 75 fF of wiring against its own 10 fF load, 12 to 16 fF of it to the gate itself and 11 fF to inclk. The drawing routes every net of the switch through the shared channels and trunks, so the control node runs the length of the switch rows. When the gate rises, the coupling lifts the control and turns the weak pass device off, and the gate creeps up. Reordering the channel tracks so that the control lies beside its bottom plate, away from the gate, took the gate coupling from 15.9 to 12.1 fF and the error only to 0.249 mV, because most of the load is in the trunks and pin wires. That change was not kept. The mend is a local layout of each bootstrapped switch, with its gate, control and top plate wired within the switch, which the row-and-channel drawing does not do yet. The miss stands in signoff/pending as switch_int1_extracted.
+
+The redrawn int1 draws each bootstrapped switch as its own subcell, with its gate, plates and pass control on the subcell's own tracks (doc/layout.md). Its boosted gate carries 15 fF of wiring and its pass control 14 fF. The switch bench on the merged extraction of commit 5fa841e then reads:
+
+| corner | temp | int1 error, mV | gate rise, ns | schematic gate rise, ns | worst device Vgs, Vgd, Vds, V |
+|---|---|---|---|---|---|
+| tt | 27 C | 0.0015 | 4.02 | 2.12 | 1.280, 1.279, 1.262 |
+| ss_cold | -40 C | 0.0011 | 5.34 | 2.67 | 1.185, 1.183, 1.165 |
+| ff_hot | 85 C | 0.0026 | 3.31 | 1.76 | 1.413, 1.402, 1.368 |
+
+The sampling error is met everywhere, but the gate still rises about twice as slowly as on the schematic, where it should be within a fifth of it. The pass device is weak on purpose, so the rise scales with the gate's whole capacitance, and 15 fF of wiring about doubles it. Seven terminals reach the gate, each with its via stack and pin wire, and putting the gate's track nearest the devices took it from 21.5 to 15 fF. At ss_cold the worst device is again controlrelease, whose gate is the local clock.
