@@ -51,12 +51,14 @@ On the extraction of the drawn int1 the switch bench reads int1's sampling error
 
 The pass device's control node carries about 75 fF of wiring against its own 10 fF load, 12 to 16 fF of it to the gate itself and 11 fF to inclk. The drawing routes every net of the switch through the shared channels and trunks, so the control node runs the length of the switch rows. When the gate rises, the coupling lifts the control and turns the weak pass device off, and the gate creeps up. Reordering the channel tracks so that the control lies beside its bottom plate, away from the gate, took the gate coupling from 15.9 to 12.1 fF and the error only to 0.249 mV, because most of the load is in the trunks and pin wires. That change was not kept. The mend is a local layout of each bootstrapped switch, with its gate, control and top plate wired within the switch, which the row-and-channel drawing does not do yet. The miss stands in signoff/pending as switch_int1_extracted.
 
-The redrawn int1 draws each bootstrapped switch as its own subcell, with its gate, plates and pass control on the subcell's own tracks (doc/layout.md). Its boosted gate carries 15 fF of wiring and its pass control 14 fF. The switch bench on the merged extraction of commit 5fa841e then reads:
+The redrawn int1 draws each bootstrapped switch as its own subcell, with its gate, plates and pass control on the subcell's own tracks (doc/layout.md). Its boosted gate carries 15 fF of wiring and its pass control 14 fF. The switch bench on the merged extraction of commit 5fa841e then reads, at CI's corners and at two crossings:
 
 | corner | temp | int1 error, mV | gate rise, ns | schematic gate rise, ns | worst device Vgs, Vgd, Vds, V |
 |---|---|---|---|---|---|
 | tt | 27 C | 0.0015 | 4.02 | 2.12 | 1.280, 1.279, 1.262 |
 | ss_cold | -40 C | 0.0011 | 5.34 | 2.67 | 1.185, 1.183, 1.165 |
 | ff_hot | 85 C | 0.0026 | 3.31 | 1.76 | 1.413, 1.402, 1.368 |
+| ss, 1.08 V, bcs passives | -40 C | 0.0023 | 5.30 | 2.58 | 1.185, 1.183, 1.169 |
+| ss, 1.32 V | -40 C | 0.0013 | 3.32 | 1.74 | 1.410, 1.409, 1.397 |
 
 The sampling error is met everywhere, but the gate still rises about twice as slowly as on the schematic, where it should be within a fifth of it. The pass device is weak on purpose, so the rise scales with the gate's whole capacitance, and 15 fF of wiring about doubles it. Seven terminals reach the gate, each with its via stack and pin wire, and putting the gate's track nearest the devices took it from 21.5 to 15 fF. At ss_cold the worst device is again controlrelease, whose gate is the local clock.
