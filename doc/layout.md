@@ -86,7 +86,7 @@ The script holds three device tables, flattened from the schematics, each device
 
 ## Results
 
-The table matches lemcas_int1, lemcas_bootsw, lemcas_ota and lemcas_cmfb as committed, with int1's reference and DAC gates at mult 8. The figures come from `signoff run signoff/lemcas_int1.toml` on commit 5fa841e, every int1_step figure on Magic's extraction.
+The table matches lemcas_int1, lemcas_bootsw, lemcas_ota and lemcas_cmfb as committed, with int1's reference and DAC gates at mult 8. The figures come from `signoff run signoff/lemcas_int1.toml` on commit 17ef91f, every int1_step figure on Magic's extraction.
 
 | check | figure |
 |---|---|
@@ -94,12 +94,12 @@ The table matches lemcas_int1, lemcas_bootsw, lemcas_ota and lemcas_cmfb as comm
 | LVS, Magic and netgen | match |
 | area | 192663 um2 (lemcas_int1.area_um2) |
 | wiring capacitance | 4040 fF (lemcas_int1.wiring_fF) |
-| int1_settling, tt | 23.2 ns at -40 C, 28.2 ns at 85 C |
+| int1_settling, tt | 23.2 ns at -40 C, 28.3 ns at 85 C |
 | int1_settling, ss_cold | 38.2 ns at -40 C, 40.9 ns at 85 C |
 | int1_settling, ff_hot | 16.2 ns at -40 C, 20.0 ns at 85 C |
 | planted fault layout_cf_unit_as_cs | caught by LVS |
 
-The settling row misses its limit of 24 ns at tt, 85 C and at ss_cold, as the amplifier does on the schematic (38.95 ns at ss_cold, 85 C). The drawing adds 1.96 ns there, within the 2 ns that the floorplan allows, and doc/failures/layout_int1_settling.md records where it goes. On the same extraction the switch bench reads int1's sampling error at 0.0011 to 0.0026 mV at the three corners, but the bootstrapped gate rises about twice as slowly as on the schematic (doc/failures/lemcas_bootsw.md).
+The settling row misses its limit of 24 ns at tt, 85 C and at ss_cold, as the amplifier does on the schematic (38.95 ns at ss_cold, 85 C). The drawing adds 1.96 ns there, within the 2 ns that the floorplan allows, and doc/failures/layout_int1_settling.md records where it goes. On the same extraction the switch bench reads int1's sampling error at 0.0012 to 0.0026 mV at the three corners, but the bootstrapped gate rises about twice as slowly as on the schematic (doc/failures/lemcas_bootsw.md).
 
 ## Planted fault
 
