@@ -28,22 +28,22 @@ The kept design puts a follower (gatefollow, 4 um) between the gate and the casc
 
 The follower charges its source node from the gate at each rise, so the gate rises about 15 % slower: 2.12 ns against 1.85 ns at tt and 1.34 ns against 1.15 ns at ff_hot, -40 C. The sampling errors did not move.
 
-At ss_cold the worst device still reads 1.198 V gate to source against 1.18 V. It is controlrelease of the calibration short, whose gate is the local clock, and controlstart reads 1.188 V gate to drain for the same reason: calclk and inclk dip 0.12 V and 0.09 V below ground when their inverter's input falls, through the Miller capacitance of the inverter in int1's clock gating. The first cut read the same 1.20 V there. The cure belongs to int1's clock gating (a stronger inverter or a little load on inclk and calclk) and was not tried.
+At ss_cold the worst device then read 1.198 V gate to source against 1.18 V. It was controlrelease of the calibration short, whose gate is the local clock, and controlstart read 1.188 V gate to drain for the same reason: calclk and inclk dipped 0.12 V and 0.09 V below ground when their inverter's input fell, through the Miller capacitance of the inverter in int1's clock gating. The first cut read the same 1.20 V there. The NANDs that drive those inverters now pull down through 1 um devices instead of 2 um, so their outputs fall more slowly, and the worst device at ss_cold reads 1.157 V with the gate rise and the sampling errors unchanged.
 
 ## Results
 
-Figures are from the switch bench on int1's schematic (its LVS copy, as `signoff sim --schematic` runs it) with the gate follower, at commit d7961d4. The first two rows of crossings come from benches/crossings.toml. The peaks cover every transistor of the five bootstrapped switches of int1 and int2 after the first two cycles, with the input at vdd/2, in calibration and at full scale, and the worst device is given as its gate-source, gate-drain and drain-source peaks. The limit is the corner's vdd plus 0.1 V.
+Figures are from the switch bench on int1's schematic (its LVS copy, as `signoff sim --schematic` runs it) with the gate follower and the slower NANDs, at commit 17ef91f. The last two rows are crossings from benches/crossings.toml. The peaks cover every transistor of the five bootstrapped switches of int1 and int2 after the first two cycles, with the input at vdd/2, in calibration and at full scale, and the worst device is given as its gate-source, gate-drain and drain-source peaks. The limit is the corner's vdd plus 0.1 V.
 
 | corner | temp | vdd | int1 error, mV | int2 error, mV | gate rise, ns | worst device Vgs, Vgd, Vds, V | signal switch Vgs, Vgd, V |
 |---|---|---|---|---|---|---|---|
-| tt | 27 C | 1.20 | 0.00078 | 0.0023 | 2.12 | 1.266, 1.258, 1.243 | 1.156, 1.154 |
-| ss_cold | -40 C | 1.08 | 0.00099 | 0.0037 | 2.67 | 1.198, 1.188, 1.137 | 1.061, 1.067 |
-| ff_hot | 85 C | 1.32 | 0.00055 | 0.0014 | 1.76 | 1.372, 1.373, 1.356 | 1.236, 1.236 |
-| ff_hot | -40 C | 1.32 | 0.00091 | 0.0026 | 1.34 | 1.379, 1.379, 1.364 | 1.271, 1.284 |
-| ss, bcs passives | -40 C | 1.08 | 0.0019 | 0.0063 | 2.58 | 1.196, 1.186, 1.136 | 1.065, 1.085 |
-| ss | -40 C | 1.32 | 0.00078 | 0.0024 | 1.74 | 1.413, 1.403, 1.374 | 1.288, 1.300 |
+| tt | 27 C | 1.20 | 0.00078 | 0.0023 | 2.12 | 1.248, 1.246, 1.245 | 1.156, 1.154 |
+| ss_cold | -40 C | 1.08 | 0.00099 | 0.0036 | 2.67 | 1.157, 1.150, 1.139 | 1.061, 1.067 |
+| ff_hot | 85 C | 1.32 | 0.00055 | 0.0014 | 1.76 | 1.364, 1.362, 1.356 | 1.236, 1.236 |
+| ff_hot | -40 C | 1.32 | 0.00091 | 0.0026 | 1.34 | 1.370, 1.368, 1.366 | 1.272, 1.284 |
+| ss, bcs passives | -40 C | 1.08 | 0.0019 | 0.0063 | 2.58 | 1.163, 1.156, 1.138 | 1.065, 1.085 |
+| ss | -40 C | 1.32 | 0.00078 | 0.0024 | 1.74 | 1.378, 1.375, 1.377 | 1.288, 1.300 |
 
-Every device stays within vdd plus 0.1 V except controlrelease and controlstart at 1.08 V, whose gates are the local clock that dips below ground (previous section). The gate rise is read from 10 % to 90 % of the gate's swing in cycle 6, counted from the p2 before it, because the follower leaves a small start-up glitch on the gate that crossed the 10 % level on its own at ff_hot, -40 C. The signal switch stays at vdd plus about 0.03 V or below.
+Every device stays within vdd plus 0.1 V. The gate rise is read from 10 % to 90 % of the gate's swing in cycle 6, counted from the p2 before it, because the follower leaves a small start-up glitch on the gate that crossed the 10 % level on its own at ff_hot, -40 C. The signal switch stays at vdd plus about 0.03 V or below.
 
 ## Slow gate on the extraction
 
@@ -51,14 +51,15 @@ On the extraction of the drawn int1 the switch bench reads int1's sampling error
 
 The pass device's control node carries about 75 fF of wiring against its own 10 fF load, 12 to 16 fF of it to the gate itself and 11 fF to inclk. The drawing routes every net of the switch through the shared channels and trunks, so the control node runs the length of the switch rows. When the gate rises, the coupling lifts the control and turns the weak pass device off, and the gate creeps up. Reordering the channel tracks so that the control lies beside its bottom plate, away from the gate, took the gate coupling from 15.9 to 12.1 fF and the error only to 0.249 mV, because most of the load is in the trunks and pin wires. That change was not kept. The mend is a local layout of each bootstrapped switch, with its gate, control and top plate wired within the switch, which the row-and-channel drawing does not do yet. The miss stands in signoff/pending as switch_int1_extracted.
 
-The redrawn int1 draws each bootstrapped switch as its own subcell, with its gate, plates and pass control on the subcell's own tracks (doc/layout.md). Its boosted gate carries 15 fF of wiring and its pass control 14 fF. The switch bench on the merged extraction of commit 5fa841e then reads, at CI's corners and at two crossings:
+The redrawn int1 draws each bootstrapped switch as its own subcell, with its gate, plates and pass control on the subcell's own tracks (doc/layout.md). Its boosted gate carries 15 fF of wiring and its pass control 14 fF. The switch bench on the merged extraction of commit 17ef91f then reads, at CI's corners and at a crossing:
 
 | corner | temp | int1 error, mV | gate rise, ns | schematic gate rise, ns | worst device Vgs, Vgd, Vds, V |
 |---|---|---|---|---|---|
-| tt | 27 C | 0.0015 | 4.02 | 2.12 | 1.280, 1.279, 1.262 |
-| ss_cold | -40 C | 0.0011 | 5.34 | 2.67 | 1.185, 1.183, 1.165 |
-| ff_hot | 85 C | 0.0026 | 3.31 | 1.76 | 1.413, 1.402, 1.368 |
-| ss, 1.08 V, bcs passives | -40 C | 0.0023 | 5.30 | 2.58 | 1.185, 1.183, 1.169 |
-| ss, 1.32 V | -40 C | 0.0013 | 3.32 | 1.74 | 1.410, 1.409, 1.397 |
+| tt | 27 C | 0.0015 | 4.07 | 2.12 | 1.285, 1.282, 1.262 |
+| ss_cold | -40 C | 0.0012 | 5.40 | 2.67 | 1.192, 1.190, 1.159 |
+| ff_hot | 85 C | 0.0026 | 3.38 | 1.76 | 1.414, 1.403, 1.369 |
+| ss, 1.08 V, bcs passives | -40 C | 0.0024 | 5.36 | 2.58 | 1.192, 1.190, 1.159 |
 
-The sampling error is met everywhere, but the gate still rises about twice as slowly as on the schematic, where it should be within a fifth of it. The pass device is weak on purpose, so the rise scales with the gate's whole capacitance, and 15 fF of wiring about doubles it. Seven terminals reach the gate, each with its via stack and pin wire, and putting the gate's track nearest the devices took it from 21.5 to 15 fF. At ss_cold the worst device is again controlrelease, whose gate is the local clock.
+Before the NANDs were slowed (commit 5fa841e) the extraction read 1.185 V at ss_cold, and 1.410 V at the crossing ss, 1.32 V, -40 C, against 1.42 V.
+
+The sampling error is met everywhere, but the gate still rises about twice as slowly as on the schematic, where it should be within a fifth of it. The pass device is weak on purpose, so the rise scales with the gate's whole capacitance, and 15 fF of wiring about doubles it. Seven terminals reach the gate, each with its via stack and pin wire, and putting the gate's track nearest the devices took it from 21.5 to 15 fF. At ss_cold the extraction still reads 1.192 V against 1.18 V, where the schematic now reads 1.157 V.
