@@ -62,4 +62,4 @@ The redrawn int1 draws each bootstrapped switch as its own subcell, with its gat
 
 Before the NANDs were slowed (commit 5fa841e) the extraction read 1.185 V at ss_cold, and 1.410 V at the crossing ss, 1.32 V, -40 C, against 1.42 V.
 
-The sampling error is met everywhere, but the gate still rises about twice as slowly as on the schematic, where it should be within a fifth of it. The pass device is weak on purpose, so the rise scales with the gate's whole capacitance, and 15 fF of wiring about doubles it. Seven terminals reach the gate, each with its via stack and pin wire, and putting the gate's track nearest the devices took it from 21.5 to 15 fF. At ss_cold the extraction still reads 1.192 V against 1.18 V, where the schematic now reads 1.157 V.
+The sampling error is met everywhere, but the gate still rises about twice as slowly as on the schematic, where it should be within a fifth of it. The pass device is weak on purpose, so the rise scales with the gate's whole capacitance, and 15 fF of wiring about doubles it. Seven terminals reach the gate, each with its via stack and pin wire, and putting the gate's track nearest the devices took it from 21.5 to 15 fF. At ss_cold the extraction still reads 1.192 V against 1.18 V, where the schematic now reads 1.157 V. A probe of that run shows inclkb rising 0.11 V above vdd and inclk dipping 0.07 V below ground at their edges, so the worst devices are bottomreset and gatereset of the input switches, whose gates are inclkb. The extracted clock nets carry about 100 fF each and 22 fF between inclk and inclkb, mostly in the clock-gating devices' own pin wires, and the edges of the gating reach the switches' clock devices with that overshoot.
