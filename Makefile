@@ -45,7 +45,7 @@ layout:
 # Magic's flat extraction of the drawn int1 with the parallel fingers of each transistor merged
 # into one kit device with m, which the models configuration simulates (lemcas/merge_fingers.py)
 extract: layout
-	signoff extract signoff/lemcas_int1.toml lemcas_int1
+	signoff extract layout/extract.toml lemcas_int1
 	$(PYTHON) lemcas/merge_fingers.py build/extracted/lemcas_int1.spice build/extracted/lemcas_int1_merged.spice
 
 # Each block's shortest bench at the crossing corners, outside CI
