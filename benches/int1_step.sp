@@ -68,13 +68,22 @@ cstrobe strobe 0 40f
 + v(sum1p)=0.3 v(sum1n)=0.3 v(sum2p)=0.3 v(sum2n)=0.3
 
 * guess the held states
-* int2's DAC plates start at the references that y1 low selects, the clock generator with p1 on
-* as clk starts low, and each common-mode control near its target. On int1's extraction the
-* operating point was not found at tt and ss_cold, 85 C without them.
-.nodeset v(xint2.dacp)={vdd/2-0.2} v(xint2.dacn)={vdd/2+0.2} v(cmc1)=0.3 v(cmc2)=0.3
+* int2's DAC plates start at the references that y1 low selects, and the clock generator with p1
+* on as clk starts low. On int1's extraction the operating point was not found at tt and ss_cold,
+* 85 C without them.
+.nodeset v(xint2.dacp)={vdd/2-0.2} v(xint2.dacn)={vdd/2+0.2}
 + v(xclock.request1)={vdd} v(xclock.phase1)={vdd} v(xclock.late1)={vdd}
 + v(xclock.request2)=0 v(xclock.phase2)=0 v(xclock.late2)=0
 + v(p1)={vdd} v(p1b)=0 v(p1d)={vdd} v(p1db)=0 v(p2)=0 v(p2b)={vdd} v(p2d)=0 v(p2db)={vdd}
+
+* common-mode loops at their target for the operating point
+* The sense capacitors leave cmc without a DC path, and a fixed guess left the outputs 40 mV
+* from vcm at the step at -40 C, still settling in the CMFB's slow loop. A bench switch holds cmc
+* at vbcm for the operating point only and opens at 0.2 ns, as in the modulator deck.
+vstart start 0 pwl(0 1 0.1n 1 0.2n 0)
+.model start_switch sw vt=0.5 vh=0 ron=1k roff=1e15
+sstart1 cmc1 xint1.vbcm start 0 start_switch
+sstart2 cmc2 xint2.vbcm start 0 start_switch
 
 * step limit
 * Limit the step to 0.2 ns rather than the print step. It halves the Newton iterations and moves
