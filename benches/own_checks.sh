@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Own checks, printed by CI and gating no row: flash trip points, clock timing, the amplifier at
 # int2's and int3's bias and the switches at the three corners, the noise table by device group,
-# and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples. They run under their own
-# configuration name (benches/own_checks.toml) so that CI can run them beside signoff run.
+# and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples.
+# They run under their own configuration name (benches/own_checks.toml) so that CI can run them
+# beside signoff run.
 # The switch bench runs on int1's schematic and on its extraction. The capacitor ratios read each
 # capacitor's own value, which only the schematic names. A check that cannot run stops the
 # script with an error.
