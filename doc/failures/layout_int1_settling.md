@@ -53,3 +53,18 @@ Deleting groups of wiring capacitors from the extraction of the fourth row showe
 The summing node's wires are now about 55 fF of its 187 fF (780 um of track and 230 um of trunk). Most of the rest, and about 130 fF of each output, comes from the Cf1 plates themselves: the Metal5 bottom plates to the substrate and the plates' fringes, which the kit's cap_cmim model leaves out. Turning Cf1 over, with its bottom plate on the summing node, would move about 100 fF from each output to a node that carries 16 pF already, but it changes the schematic and was not tried.
 
 A trunk order with the summing nodes and top plates nearest the rows took sump to 182 fF but lengthened the outputs' and bottom plates' tracks (outp 350 fF, botp 152 fF), which the sensitivities above weigh as a loss, so it was not kept. The kept drawing stays within 2 ns of the schematic at ss_cold, 85 C, by 0.04 ns.
+
+## The 1.3 mA folded cascode on the drawing
+
+The drawing then took the kept amplifier of doc/ota.md: the tail at 610 uA, narrower sinks, a 40 fF capacitor on each booster output, reference and DAC gates at 32 units and no output loads. It passes DRC and LVS. On the schematic int1 settles in 18.4 ns at ss_cold, 85 C and 20.0 ns at -40 C, but the extraction adds 9.6 ns and 5.5 ns. Every figure below is int1_step at ss_cold on the merged extraction (`signoff sim`), in ns at 85 C and -40 C.
+
+| attempt | change | 85 C | -40 C |
+|---|---|---|---|
+| 1 | the drawing above with the new amplifier's device table | 27.96 | 28.13 |
+| 2 | as 1, the bench holding cmc at vbcm for the operating point | 28.00 | 25.48 |
+| 3 | as 2, booster outputs moved off the fold nodes and followers onto adjacent tracks | 28.93 | 27.55 |
+| 4 | as 2, booster outputs apart from each other and the amplifier's channels at the 3 um pitch | 28.36 | 25.84 |
+
+Attempt 2 is kept. Its start at -40 C had left the outputs' common mode 40 mV from vcm at the step, because the bench guessed cmc at 0.3 V, where the new sinks need more. Deleting groups of wiring capacitors from the extraction of attempt 1 at 85 C showed where the time goes. All of them: 18.54 ns, the schematic's figure. Those of the booster outputs gn and gp: 23.42 ns. Those of the fold nodes alone: 27.04 ns. Those of the outputs: 27.20 ns. Those of the summing nodes and top plates: 27.91 ns. Those of the load nodes: 27.95 ns. The booster outputs carry about 90 fF of wiring against the 40 fF capacitor that the schematic tuned, 32 fF of it to the fold node that the same booster senses, and the boosters' unity-gain frequency already lies below both of int1's crossovers. The booster loop then recovers slowly after the cascode of the side that takes the whole tail has cut off.
+
+Attempt 3 cut the coupling of gn to foldn from 32 to 9 fF but put gn beside gp (33 fF), and lost 0.9 ns. Attempt 4 kept gn and gp apart and spaced every channel of the amplifier at 3 um, which left gn with 39 fF to vss, 10 fF to outn and 6 fF to foldn, and lost 0.4 ns at 85 C against attempt 2. The capacitance of the booster output matters as a whole, not only its coupling: in hand runs of attempt 4's netlist, removing the 40 fF capacitors read 25.8 ns at 85 C but 27.9 ns at -40 C, and halving them read 26.8 and 28.2 ns. The settling of this amplifier sits in a narrow optimum of booster speed against the depth of the cascode's cut-off, which the schematic places at 40 fF and the wiring moves. Closing the row on the drawing needs boosters whose unity-gain frequency lies above int1's crossovers with their wiring included, so that the booster output's capacitance no longer sets the recovery.
