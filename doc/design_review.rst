@@ -280,7 +280,7 @@ are R11 to R21.
      - int1_step prints the outputs' common mode at 24 ns; the recycling candidate clamps its fold
        nodes.
      - int1_step. The recycling candidate read -12.7 mV at ss_cold, 85 C and was not kept; the
-       kept folded cascode reads 0.2 mV there and -12.3 mV at -40 C on the extraction.
+       kept folded cascode reads 0.2 mV there on the schematic and -18.5 mV on the extraction.
    * - R29
      - Without the output load the recycling amplifier's p1 margin fails unless a load is switched
        on in p1 only.
