@@ -6,7 +6,7 @@ import sys
 # Amplifier, flattened from lemcas_ota. A new amplifier replaces this table and OTA_ROWS alone.
 # Terminals are d g s b, or top bottom for cmim. A device split into parts keeps its total width
 # and fingers, and netgen merges the parts again. Parts are a count of equal parts or the fingers
-# of each (38+37).
+# of each (29+28).
 OTA_DEVICES = """
 # name                    model  w        l      ng  parts  terminals
 ota.mbn                   nmos   22u      2u     4   1      ib ib vss vss
