@@ -20,8 +20,8 @@ xmsu3 vpb su vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * current outputs
 xmo1 ib1 vpb vdd vdd sg13_lv_pmos w=10u l=2u ng=10 as=2.04p ad=1.7p ps=15.08u pd=13.4u ; 7.4 uA for int1
-xmo2 ib2 vpb vdd vdd sg13_lv_pmos w=3.3u l=2u ng=4 as=0.8003p ad=0.4785p ps=5.24u pd=1.16u ; 2.4 uA, int2 at 0.37 of int1 for its 0.5 mA
-xmo3 ib3 vpb vdd vdd sg13_lv_pmos w=1.15u l=2u ng=2 as=0.391p ad=0.1667p ps=3.66u pd=0.58u ; 0.85 uA, int3 at 0.145 of int1 for its 0.2 mA
+xmo2 ib2 vpb vdd vdd sg13_lv_pmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u ; 3.7 uA, int2 at half the current of int1
+xmo3 ib3 vpb vdd vdd sg13_lv_pmos w=1.85u l=2u ng=2 as=0.63p ad=0.31p ps=4.2u pd=2.2u ; 1.4 uA, int3 at 0.19 of int1 for its 0.2 mA
 
 * vcmi from a quarter of the supply
 xrc1 vdd c1 vss rppd w=1u l=38u b=0

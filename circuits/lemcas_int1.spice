@@ -40,15 +40,14 @@ xcalshort vdd vss botp botn calclk calclkb lemcas_bootsw w=6u
 
 * reference path
 * y1 steers each side to its reference, the p2d switch connects it
-* 32 4u/8u gates a switch, because the plates' settling through eight of them set the last
-* nanoseconds of int1's settling at ss_cold, 85 C. Note that y1, y1b, p2d and p2db drive four
-* times the gate load of eight.
-xrefap refp dacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=32
-xrefbp refn dacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=32
-xrefan refn dacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=32
-xrefbn refp dacn y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=32
-xdacp dacp botp p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=32
-xdacn dacn botn p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=32
+* Eight 4u/8u gates a switch leave the 3.2 pF plates 1.8 mV short at 24 ns at ss_cold, -40 C,
+* where four left 5.5 mV.
+xrefap refp dacp y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=8
+xrefbp refn dacp y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=8
+xrefan refn dacn y1 y1b vdd vss lemcas_tg wn=4u wp=8u mult=8
+xrefbn refp dacn y1b y1 vdd vss lemcas_tg wn=4u wp=8u mult=8
+xdacp dacp botp p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=8
+xdacn dacn botn p2d p2db vdd vss lemcas_tg wn=4u wp=8u mult=8
 
 * top-plate switches at 0.3 V, where the NMOS does the work
 xtopp topp vcmi p1 p1b vdd vss lemcas_tg wn=8u wp=1u
@@ -99,6 +98,14 @@ xcfn13 sump outn cap_cmim w=23.04u l=23.04u
 xcfn14 sump outn cap_cmim w=23.04u l=23.04u
 xcfn15 sump outn cap_cmim w=23.04u l=23.04u
 xcfn16 sump outn cap_cmim w=23.04u l=23.04u
+
+* output load
+* 1.2 pF a side was chosen to lower the sampling-phase loop bandwidth, where the feedback factor
+* is near 1, for 60 degrees at ss_cold, -40 C. The loop bench that holds int2's switches in their
+* phase state later read the same 74.8 degrees with 0.3 pF, and 0.3 pF settles 3 ns sooner but
+* still misses int1_settling (doc/failures/lemcas_ota.md, attempt 7); the drawn int1 keeps 1.2 pF.
+xcloadp outp vss cap_cmim w=28.2u l=28.2u
+xcloadn outn vss cap_cmim w=28.2u l=28.2u
 
 * wire estimates
 cwbotp botp vss 30f

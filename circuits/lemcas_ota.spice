@@ -13,25 +13,25 @@ xmpct xc vbpc vdd vdd sg13_lv_pmos w=3.5u l=1u ng=1 as=1.19p ad=1.19p ps=7.68u p
 xmpcc vbpc vbpc xc vdd sg13_lv_pmos w=16u l=0.3u ng=2 as=5.44p ad=2.32p ps=33.36u pd=0.58u ; cascode finger at the cascode density
 
 * input pair
-xmpt tail vbp vdd vdd sg13_lv_pmos w=456u l=0.5u ng=57 as=67.68p ad=67.68p ps=32.92u pd=32.92u ; 610 uA at int1, twice each output branch, the most gm and slew that 1.3 mA allows
-xmp1 foldn inp tail tail sg13_lv_pmos w=320u l=0.3u ng=40 as=49.52p ad=46.4p ps=44.38u pd=11.6u ; 0.95 uA/um, kept at 320 um because a wider pair loads the fold and summing nodes, bulk on source for tail headroom
+xmpt tail vbp vdd vdd sg13_lv_pmos w=224u l=0.5u ng=28 as=35.6p ad=32.48p ps=40.9u pd=8.12u ; 300 uA at int1, 0.3 V of headroom at ss_cold
+xmp1 foldn inp tail tail sg13_lv_pmos w=320u l=0.3u ng=40 as=49.52p ad=46.4p ps=44.38u pd=11.6u ; 0.47 uA/um, gm/Id near 26 at ss_cold for 3.5 mS at int1, bulk on source for tail headroom
 xmp2 foldp inn tail tail sg13_lv_pmos w=320u l=0.3u ng=40 as=49.52p ad=46.4p ps=44.38u pd=11.6u ; matches mp1
 
 * folding sinks steered by cmc
-xmn1 foldn cmc vss vss sg13_lv_nmos w=360u l=0.35u ng=45 as=53.76p ad=53.76p ps=29.44u pd=29.44u ; about the tail (583 uA), narrow and short for a small fold-node capacitance, through which the boosters reach the outputs
-xmn2 foldp cmc vss vss sg13_lv_nmos w=360u l=0.35u ng=45 as=53.76p ad=53.76p ps=29.44u pd=29.44u ; matches mn1
+xmn1 foldn cmc vss vss sg13_lv_nmos w=600u l=0.5u ng=75 as=88.56p ad=88.56p ps=38.14u pd=38.14u ; about 1.3 times the tail, 0.65 uA/um at int1 for a low Vdsat
+xmn2 foldp cmc vss vss sg13_lv_nmos w=600u l=0.5u ng=75 as=88.56p ad=88.56p ps=38.14u pd=38.14u ; matches mn1
 
 * nmos cascodes, gates driven by the boosters
-xmnc1 outn gn foldn vss sg13_lv_nmos w=96u l=0.2u ng=12 as=17.04p ad=13.92p ps=36.26u pd=3.48u ; short and dense, a small gate for the booster to drive
-xmnc2 outp gp foldp vss sg13_lv_nmos w=96u l=0.2u ng=12 as=17.04p ad=13.92p ps=36.26u pd=3.48u ; matches mnc1
+xmnc1 outn gn foldn vss sg13_lv_nmos w=80u l=0.2u ng=10 as=14.72p ad=11.6p ps=35.68u pd=2.9u ; short and dense, a small gate for the booster to drive
+xmnc2 outp gp foldp vss sg13_lv_nmos w=80u l=0.2u ng=10 as=14.72p ad=11.6p ps=35.68u pd=2.9u ; matches mnc1
 
 * fold-node reference
 xmrs vrefg vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one tail finger
 xmrt vrefg vrefg vrefn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; diode above the triode device, sets its gate
-xmrb vrefn vrefg vss vss sg13_lv_nmos w=1.3u l=2u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; triode below the diode, long so the fold nodes sit about 80 mV above the sink Vdsat at tt, clear of triode
+xmrb vrefn vrefg vss vss sg13_lv_nmos w=1.3u l=1u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; triode below the diode, holds the fold nodes about 30 mV above the sink Vdsat
 
 * level shift of the fold nodes and the reference
-* The fold nodes sit near 0.2 V, below the input range of an NMOS pair, and a PMOS pair there
+* The fold nodes sit near 0.15 V, below the input range of an NMOS pair, and a PMOS pair there
 * leaves its drains in triode at 1.08 V. Matched PMOS followers lift both booster inputs by the
 * same Vsg, so the reference comparison holds. The reference follower is shared, so its noise
 * is common to both sides.
@@ -48,7 +48,6 @@ xmb1a bm1 sfr bt1 vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=2.32p ps=33.36u p
 xmb1b gn sfn bt1 vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=2.32p ps=33.36u pd=0.58u ; matches mb1a
 xmb1m bm1 bm1 vdd vdd sg13_lv_pmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; Vsg small enough to keep the pair in saturation at ss_cold
 xmb1o gn bm1 vdd vdd sg13_lv_pmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches mb1m
-xcb1 gn vss cap_cmim w=5u l=5u ; about 40 fF, cuts the booster's noise peak near 200 MHz, more slows int1 settling
 
 * booster of the foldp cascode
 xmb2t bt2 ib vss vss sg13_lv_nmos w=60u l=2u ng=12 as=10.65p ad=8.7p ps=24.26u pd=3.48u ; matches mb1t
@@ -56,18 +55,17 @@ xmb2a bm2 sfr bt2 vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=2.32p ps=33.36u p
 xmb2b gp sfp bt2 vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=2.32p ps=33.36u pd=0.58u ; matches mb1a
 xmb2m bm2 bm2 vdd vdd sg13_lv_pmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches mb1m
 xmb2o gp bm2 vdd vdd sg13_lv_pmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches mb1m
-xcb2 gp vss cap_cmim w=5u l=5u ; matches cb1
 
 * pmos cascodes and long loads
-xmpc1 outn vbpc ldn vdd sg13_lv_pmos w=480u l=0.3u ng=60 as=72.72p ad=69.6p ps=50.18u pd=17.4u ; 0.58 uA/um for a low Vdsat at the top of the swing
-xmpc2 outp vbpc ldp vdd sg13_lv_pmos w=480u l=0.3u ng=60 as=72.72p ad=69.6p ps=50.18u pd=17.4u ; matches mpc1
-xmpl1 ldn vbpl vdd vdd sg13_lv_pmos w=640u l=1u ng=80 as=95.92p ad=92.8p ps=55.98u pd=23.2u ; 278 uA at int1, about half the tail, 1 um long for output resistance in place of a pmos booster
-xmpl2 ldp vbpl vdd vdd sg13_lv_pmos w=640u l=1u ng=80 as=95.92p ad=92.8p ps=55.98u pd=23.2u ; matches mpl1
+xmpc1 outn vbpc ldn vdd sg13_lv_pmos w=400u l=0.3u ng=50 as=61.12p ad=58p ps=47.28u pd=14.5u ; 0.6 uA/um for a low Vdsat at the top of the swing
+xmpc2 outp vbpc ldp vdd sg13_lv_pmos w=400u l=0.3u ng=50 as=61.12p ad=58p ps=47.28u pd=14.5u ; matches mpc1
+xmpl1 ldn vbpl vdd vdd sg13_lv_pmos w=544u l=1u ng=68 as=82p ad=78.88p ps=52.5u pd=19.72u ; 240 uA at int1, 1 um long for output resistance in place of a pmos booster
+xmpl2 ldp vbpl vdd vdd sg13_lv_pmos w=544u l=1u ng=68 as=82p ad=78.88p ps=52.5u pd=19.72u ; matches mpl1
 
 * vbcm replica of one half
-xmrht vbcm vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; half the tail, scaled by about 1/28
-xmrhl vbcm vbpl vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.04p ad=5.04p ps=17.26u pd=17.26u ; one load, scaled by about 1/27
-xmrn vbcm vbcm vss vss sg13_lv_nmos w=13.8u l=0.35u ng=4 as=3.346p ad=2.001p ps=15.74u pd=1.16u ; sink copy at the sink density
+xmrht vbcm vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half the tail, scaled by 1/28
+xmrhl vbcm vbpl vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.04p ad=5.04p ps=17.26u pd=17.26u ; one load, scaled by 1/23
+xmrn vbcm vbcm vss vss sg13_lv_nmos w=25.2u l=0.5u ng=4 as=6.111p ad=3.654p ps=27.14u pd=1.16u ; sink copy, width trimmed so the output common mode sits within 10 mV of vcm
 
 * wire estimates
 cw1 foldn vss 5f

@@ -233,29 +233,30 @@ are R11 to R21.
      - serious
      - Settling budget of 20 ns on the schematic at ss, 1.08 V, 85 C. Two amplifiers cut at
        int1's bias and compared; the folded cascode at 1.3 mA with the tail at twice each output
-       branch is kept (doc/ota.md).
-     - int1_step at every corner on the extraction. The schematic meets the budget (18.4 ns at
-       ss_cold, 85 C, 20.0 ns at -40 C). The merged extraction reads 28.0 and 25.5 ns at
-       ss_cold, met at tt and ff_hot by signoff sim, so the row stays listed with the attempts
-       in doc/failures/layout_int1_settling.md.
+       branch came closer and was built out (doc/ota.md).
+     - int1_step at every corner on the extraction. The 1.3 mA folded cascode meets the budget
+       on the schematic (18.4 ns at ss_cold, 85 C) but reads 28.0 ns on the merged extraction,
+       and it lowers cal_gain to 5.54 dB, so it is not in the design yet. The committed
+       amplifier still misses the row, listed with its attempts.
    * - R23
      - int1's 1.2 pF output load bought a p1 margin that the loop bench showed it did not need,
        and cost about 3 ns of settling.
      - moderate
-     - No output load in either phase; the p1 margin holds without a switched load.
-     - ota_loop at ff_hot and ss_cold, -40 C. Met: int1's p1 margin 85.7 and 88.1 deg on the
-       schematic, lowest of all loops 73.1 deg at ff_hot, -40 C on the extraction (signoff sim).
+     - No output load with the faster amplifier, whose p1 margin holds without a switched load.
+     - ota_loop at ff_hot and ss_cold, -40 C. With the 1.3 mA folded cascode and no load,
+       int1's p1 margin reads 85.7 and 88.1 deg on the schematic. The committed design keeps its
+       1.2 pF until that amplifier is adopted.
    * - R24
      - The drawing added 2 to 5 ns to the settling and slowed the bootstrapped input gate from
        2.5 to about 20 ns, with int1's sampling error at 0.305 mV at ss_cold.
      - serious
      - Amplifier on the switches' side of the array, array rows facing in pairs, each
        bootstrapped switch a local subcell wired within itself.
-     - int1_step and the switch bench on the extraction. With the former amplifier the extraction
-       stayed within 1.96 ns of the schematic at ss_cold, 85 C. With the kept amplifier it adds
-       9.6 ns, mostly through the booster outputs' wiring, listed under int1_settling. The
-       sampling error is met on the extraction (at most 0.0026 mV); the gate rises in about twice
-       the schematic's time against a fifth more, listed as bootsw_gate_rise.
+     - int1_step and the switch bench on the extraction. Met for the settling: the extraction
+       stays within 1.96 ns of the schematic at ss_cold, 85 C (the 1.3 mA amplifier's booster
+       wiring would add 9.6 ns). The sampling error is met on the extraction (at most
+       0.0026 mV). The gate rises in about twice the schematic's time against a fifth more,
+       listed as bootsw_gate_rise.
    * - R25
      - A helper device of the bootstrapped switch saw up to 1.87 V drain to source at the edges,
        because the reset pulled the gate-clamp cascode's source down faster than the gate.
@@ -269,10 +270,11 @@ are R11 to R21.
      - The OTA's white-noise factor read 8.4 at int1, mostly from the boosters reaching the
        output through the fold node's conductance.
      - moderate
-     - Fold nodes 80 mV clear of the sinks' Vdsat, 40 fF on each booster output, narrower sinks;
-       the noise table lists each device group.
-     - noise at 85 C with its table. Input noise met (53.7 uVrms on the extraction at ff_hot);
-       the factor reads 5.87 against the plan's 5, listed as ota_noise_factor.
+     - Fold nodes 80 mV clear of the sinks' Vdsat, 40 fF on each booster output, narrower sinks
+       in the 1.3 mA folded cascode; the noise table lists each device group.
+     - noise at 85 C with its table. The 1.3 mA folded cascode reads a factor of 5.87 on the
+       extraction; the committed amplifier keeps its 8.4, listed as ota_noise_factor. The own
+       checks print the device groups' shares.
    * - R28
      - The recycling amplifier slews lopsided and cuts a cascode off on every large step, with
        the outputs' common mode dipping.
@@ -280,21 +282,21 @@ are R11 to R21.
      - int1_step prints the outputs' common mode at 24 ns; the recycling candidate clamps its fold
        nodes.
      - int1_step. The recycling candidate read -12.7 mV at ss_cold, 85 C and was not kept; the
-       kept folded cascode reads 0.2 mV there on the schematic and -18.5 mV on the extraction.
+       1.3 mA folded cascode reads 0.2 mV there on the schematic and -18.5 mV on the extraction.
    * - R29
      - Without the output load the recycling amplifier's p1 margin fails unless a load is switched
        on in p1 only.
      - serious
-     - The recycling candidate switched 1 pF onto each output in p1; the kept folded cascode needs
+     - The recycling candidate switched 1 pF onto each output in p1; the 1.3 mA folded cascode needs
        none.
      - ota_loop in p1 at ss_cold and ff_hot, -40 C. The candidate read 67.2 deg (int1) at
-       ss_cold; the kept amplifier 88.1 and 85.7 deg.
+       ss_cold; the 1.3 mA folded cascode 88.1 and 85.7 deg.
    * - R30
      - A plain K = 3 mirror cannot meet its pole rule and keep its ratio.
      - serious
      - Short mirror with a cascode in its diode branch; ota_dc prints the ratio and the pole.
      - ota_dc on the recycling candidate: K 2.94 to 3.05, pole 3.85 times the p2 crossover at
-       ss_cold, -40 C against four. The candidate was not kept, so the kept design has no mirror.
+       ss_cold, -40 C against four. The candidate was not kept, so the design has no mirror.
    * - R31
      - The noise budget was derived from Gm, while sampled OTA noise goes as the noise factor
        over beta C_eff; the recycling input alone gives a factor of 2.5.
@@ -302,4 +304,4 @@ are R11 to R21.
      - Noise bought with quiet boosters and fold nodes clear of triode; the factor compared with
        an ideal pair of the same Gm; the table lists each device group.
      - noise at 85 C. The recycling candidate read 4.75 against an ideal pair but 66.4 uVrms in
-       all; the kept folded cascode 58.2 uVrms on the schematic and 53.7 on the extraction.
+       all; the 1.3 mA folded cascode 58.2 uVrms on the schematic and 53.7 on the extraction.

@@ -6,7 +6,7 @@ import sys
 # Amplifier, flattened from lemcas_ota. A new amplifier replaces this table and OTA_ROWS alone.
 # Terminals are d g s b, or top bottom for cmim. A device split into parts keeps its total width
 # and fingers, and netgen merges the parts again. Parts are a count of equal parts or the fingers
-# of each (29+28).
+# of each (38+37).
 OTA_DEVICES = """
 # name                    model  w        l      ng  parts  terminals
 ota.mbn                   nmos   22u      2u     4   1      ib ib vss vss
@@ -17,16 +17,16 @@ ota.mpdl                  pmos   24u      1u     3   1      ota.vbpl ota.vbpl vd
 ota.mbc                   nmos   25u      2u     5   1      ota.vbpc ib vss vss
 ota.mpct                  pmos   3.5u     1u     1   1      ota.xc ota.vbpc vdd vdd
 ota.mpcc                  pmos   16u      0.3u   2   1      ota.vbpc ota.vbpc ota.xc vdd
-ota.mpt                   pmos   456u     0.5u   57  29+28  ota.tail ota.vbp vdd vdd
+ota.mpt                   pmos   224u     0.5u   28  2      ota.tail ota.vbp vdd vdd
 ota.mp1                   pmos   320u     0.3u   40  2      ota.foldn gatep ota.tail ota.tail
 ota.mp2                   pmos   320u     0.3u   40  2      ota.foldp gaten ota.tail ota.tail
-ota.mn1                   nmos   360u     0.35u  45  23+22  ota.foldn cmcota vss vss
-ota.mn2                   nmos   360u     0.35u  45  23+22  ota.foldp cmcota vss vss
-ota.mnc1                  nmos   96u      0.2u   12  1      outn ota.gn ota.foldn vss
-ota.mnc2                  nmos   96u      0.2u   12  1      outp ota.gp ota.foldp vss
+ota.mn1                   nmos   600u     0.5u   75  38+37  ota.foldn cmcota vss vss
+ota.mn2                   nmos   600u     0.5u   75  38+37  ota.foldp cmcota vss vss
+ota.mnc1                  nmos   80u      0.2u   10  1      outn ota.gn ota.foldn vss
+ota.mnc2                  nmos   80u      0.2u   10  1      outp ota.gp ota.foldp vss
 ota.mrs                   pmos   8u       0.5u   1   1      ota.vrefg ota.vbp vdd vdd
 ota.mrt                   nmos   4u       0.5u   1   1      ota.vrefg ota.vrefg ota.vrefn vss
-ota.mrb                   nmos   1.3u     2u     1   1      ota.vrefn ota.vrefg vss vss
+ota.mrb                   nmos   1.3u     1u     1   1      ota.vrefn ota.vrefg vss vss
 ota.mfr                   pmos   32u      0.5u   4   1      ota.sfr ota.vrefn vss ota.sfr
 ota.mfrs                  pmos   20u      2u     4   1      ota.sfr ota.vbp vdd vdd
 ota.mfn                   pmos   32u      0.5u   4   1      ota.sfn ota.foldn vss ota.sfn
@@ -38,27 +38,25 @@ ota.mb1a                  nmos   16u      1u     2   1      ota.bm1 ota.sfr ota.
 ota.mb1b                  nmos   16u      1u     2   1      ota.gn ota.sfn ota.bt1 vss
 ota.mb1m                  pmos   4u       1.5u   1   1      ota.bm1 ota.bm1 vdd vdd
 ota.mb1o                  pmos   4u       1.5u   1   1      ota.gn ota.bm1 vdd vdd
-ota.cb1                   cmim   5u       5u     -   1      ota.gn vss
 ota.mb2t                  nmos   60u      2u     12  1      ota.bt2 ib vss vss
 ota.mb2a                  nmos   16u      1u     2   1      ota.bm2 ota.sfr ota.bt2 vss
 ota.mb2b                  nmos   16u      1u     2   1      ota.gp ota.sfp ota.bt2 vss
 ota.mb2m                  pmos   4u       1.5u   1   1      ota.bm2 ota.bm2 vdd vdd
 ota.mb2o                  pmos   4u       1.5u   1   1      ota.gp ota.bm2 vdd vdd
-ota.cb2                   cmim   5u       5u     -   1      ota.gp vss
-ota.mpc1                  pmos   480u     0.3u   60  2      outn ota.vbpc ota.ldn vdd
-ota.mpc2                  pmos   480u     0.3u   60  2      outp ota.vbpc ota.ldp vdd
-ota.mpl1                  pmos   640u     1u     80  4      ota.ldn ota.vbpl vdd vdd
-ota.mpl2                  pmos   640u     1u     80  4      ota.ldp ota.vbpl vdd vdd
-ota.mrht                  pmos   8u       0.5u   1   1      vbcm ota.vbp vdd vdd
+ota.mpc1                  pmos   400u     0.3u   50  2      outn ota.vbpc ota.ldn vdd
+ota.mpc2                  pmos   400u     0.3u   50  2      outp ota.vbpc ota.ldp vdd
+ota.mpl1                  pmos   544u     1u     68  4      ota.ldn ota.vbpl vdd vdd
+ota.mpl2                  pmos   544u     1u     68  4      ota.ldp ota.vbpl vdd vdd
+ota.mrht                  pmos   4u       0.5u   1   1      vbcm ota.vbp vdd vdd
 ota.mrhl                  pmos   24u      1u     3   1      vbcm ota.vbpl vdd vdd
-ota.mrn                   nmos   13.8u    0.35u  4   1      vbcm vbcm vss vss
+ota.mrn                   nmos   25.2u    0.5u   4   1      vbcm vbcm vss vss
 """
 
 # Amplifier rows from top to bottom, the sinks nearest the switches; name/k is part k of a device
 OTA_ROWS = [
     ("ota sinks", True, "ota.mn1/0 ota.mn2/0 ota.mn2/1 ota.mn1/1 ota.mbn ota.mbp ota.mbl ota.mbc ota.mrn"),
     ("ota nmos cascodes", False, "ota.mnc1 ota.mnc2 ota.mb1t ota.mb1a ota.mb1b ota.mb2b ota.mb2a ota.mb2t "
-     "ota.mrt ota.mrb ota.cb1 ota.cb2"),
+     "ota.mrt ota.mrb"),
     ("ota tail and pair", True, "ota.mpt/0 ota.mp1/0 ota.mp2/0 ota.mp2/1 ota.mp1/1 ota.mpt/1 ota.mfn ota.mfr ota.mfp"),
     ("ota cascodes", False, "ota.mpc1/0 ota.mpc2/0 ota.mpc2/1 ota.mpc1/1 ota.mpcc ota.mpct ota.mpd ota.mrs ota.mrht "
      "ota.mfns ota.mfrs ota.mfps ota.mb1m ota.mb1o ota.mb2o ota.mb2m"),
@@ -66,7 +64,7 @@ OTA_ROWS = [
      "ota.mpdl ota.mrhl"),
 ]
 
-# Switches, clock gating and common-mode feedback
+# Switches, clock gating, output loads and common-mode feedback
 DEVICES = """
 calinvp                   pmos   1u       0.13u  1   1      calb cal_en vdd vdd
 calinvn                   nmos   0.5u     0.13u  1   1      calb cal_en vss vss
@@ -82,18 +80,18 @@ calnandna                 nmos   1u       0.13u  1   1      calclkb p1d calnand 
 calnandnb                 nmos   1u       0.13u  1   1      calnand cal_en vss vss
 calinvclkp                pmos   2u       0.13u  1   1      calclk calclkb vdd vdd
 calinvclkn                nmos   1u       0.13u  1   1      calclk calclkb vss vss
-refap.n                   nmos   128u     0.13u  32  1      refp y1 dacp vss
-refap.p                   pmos   256u     0.13u  32  1      refp y1b dacp vdd
-refbp.n                   nmos   128u     0.13u  32  1      refn y1b dacp vss
-refbp.p                   pmos   256u     0.13u  32  1      refn y1 dacp vdd
-refan.n                   nmos   128u     0.13u  32  1      refn y1 dacn vss
-refan.p                   pmos   256u     0.13u  32  1      refn y1b dacn vdd
-refbn.n                   nmos   128u     0.13u  32  1      refp y1b dacn vss
-refbn.p                   pmos   256u     0.13u  32  1      refp y1 dacn vdd
-dacp.n                    nmos   128u     0.13u  32  1      dacp p2d botp vss
-dacp.p                    pmos   256u     0.13u  32  1      dacp p2db botp vdd
-dacn.n                    nmos   128u     0.13u  32  1      dacn p2d botn vss
-dacn.p                    pmos   256u     0.13u  32  1      dacn p2db botn vdd
+refap.n                   nmos   32u      0.13u  8   1      refp y1 dacp vss
+refap.p                   pmos   64u      0.13u  8   1      refp y1b dacp vdd
+refbp.n                   nmos   32u      0.13u  8   1      refn y1b dacp vss
+refbp.p                   pmos   64u      0.13u  8   1      refn y1 dacp vdd
+refan.n                   nmos   32u      0.13u  8   1      refn y1 dacn vss
+refan.p                   pmos   64u      0.13u  8   1      refn y1b dacn vdd
+refbn.n                   nmos   32u      0.13u  8   1      refp y1b dacn vss
+refbn.p                   pmos   64u      0.13u  8   1      refp y1 dacn vdd
+dacp.n                    nmos   32u      0.13u  8   1      dacp p2d botp vss
+dacp.p                    pmos   64u      0.13u  8   1      dacp p2db botp vdd
+dacn.n                    nmos   32u      0.13u  8   1      dacn p2d botn vss
+dacn.p                    pmos   64u      0.13u  8   1      dacn p2db botn vdd
 topp.n                    nmos   8u       0.13u  1   1      topp p1 vcmi vss
 topp.p                    pmos   1u       0.13u  1   1      topp p1b vcmi vdd
 topn.n                    nmos   8u       0.13u  1   1      topn p1 vcmi vss
@@ -102,6 +100,8 @@ sump.n                    nmos   8u       0.13u  1   1      topp p2 sumn vss
 sump.p                    pmos   1u       0.13u  1   1      topp p2b sumn vdd
 sumn.n                    nmos   8u       0.13u  1   1      topn p2 sump vss
 sumn.p                    pmos   1u       0.13u  1   1      topn p2b sump vdd
+cloadp                    cmim   28.2u    28.2u  -   1      outp vss
+cloadn                    cmim   28.2u    28.2u  -   1      outn vss
 cmfb.ccp                  cmim   8.2u     8.2u   -   1      cmcfb outp
 cmfb.ccn                  cmim   8.2u     8.2u   -   1      cmcfb outn
 cmfb.cbp                  cmim   8.2u     8.2u   -   1      cmfb.tp cmfb.bp
@@ -191,7 +191,7 @@ ROWS = [
     ("switch nmos", True, "topp.n sump.n sumn.n topn.n dacp.n dacn.n refap.n refbp.n refbn.n refan.n "
      "calinvn innandna innandnb ininvn calinvclkn calnandna calnandnb"),
     ("bootstrapped switches", False, "@inputp @calshort @inputn"),
-    ("cmfb capacitors", False, "cmfb.ccp cmfb.ccn cmfb.cbp cmfb.cbn"),
+    ("output loads", False, "cloadp cmfb.ccp cmfb.ccn cloadn cmfb.cbp cmfb.cbn"),
     ("cmfb nmos", False, " ".join(f"cmfb.s{k}.n" for k in range(1, 9))),
     ("cmfb pmos", True, " ".join(f"cmfb.s{k}.p" for k in range(1, 9))),
 ] + OTA_ROWS

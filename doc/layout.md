@@ -16,15 +16,15 @@ The devices sit in horizontal rows, stacked from top to bottom, with a routing c
 | switch pmos | the PMOS halves of the reference, DAC and top-plate switches, and the clock gating |
 | switch nmos | the NMOS halves of the same switches, and the clock gating |
 | bootstrapped switches | the input switches of both sides with the calibration short between them, one lemcas_int1_bootsw each |
-| CMFB capacitors | the CMFB sense and bias capacitors |
+| output loads | the output loads of both sides and the CMFB sense and bias capacitors |
 | CMFB switches | one NMOS row and one PMOS row |
 | OTA sinks | the folding sinks, ABBA, and the bias mirrors |
-| OTA NMOS cascodes | the cascodes and the NMOS halves of the boosters, mirrored about the booster tails, the fold-node reference and the boosters' output capacitors |
+| OTA NMOS cascodes | the cascodes and the NMOS halves of the boosters, mirrored about the booster tails, and the fold-node reference |
 | OTA tail and pair | the input pair, ABBA, between the two halves of the tail, then the three level shifters |
 | OTA cascodes | the PMOS cascodes, ABBA, the bias diodes, the current sources of the level shifters and the PMOS halves of the boosters |
 | OTA loads | the PMOS loads in four parts a side, ABBAABBA, and the load-density bias devices |
 
-The top-plate switches of both sides stand at the left end of the switch rows, nearest the trunks, because the top plates and summing nodes are the most sensitive nets. The DAC and reference switches follow in pairs, positive side first, and the clock gating stands at the right.
+The top-plate switches of both sides stand at the left end of the switch rows, nearest the trunks, because the top plates and summing nodes are the most sensitive nets. The DAC and reference switches follow in pairs, positive side first, and the clock gating stands at the right. The output loads row has room at its right end for a switched load capacitor and its switch on each side.
 
 Each bootstrapped switch is one subcell with two rows, its boost, bottom-plate and control capacitors above and its NMOS and PMOS devices below, with every gate, drain and plate facing the channel between them. Its gate, top and bottom plates, pass control, follower, clamp and limit nets are wired on the subcell's own tracks and trunks, and only its signal sides, clocks and rails leave it, at its top edge. Their wiring is short: the boosted gate carries about 15 fF and the pass control about 14 fF, where the shared channels gave the pass control 75 fF.
 
@@ -82,7 +82,7 @@ The second command runs only the extraction and the match, in a few seconds, whi
 
 ## Changing sizes
 
-The script holds three device tables, flattened from the schematics, each device with its model, width, length, fingers and terminals. OTA_DEVICES holds the amplifier, DEVICES the switches, clock gating and CMFB, and BOOTSW one bootstrapped switch with its signal sides a and b. The names follow the schematic's instances (ota.mp1 is xota's xmp1, refap.n is xrefap's NMOS). A device may be split into parts, given as a count of equal parts or as the fingers of each (29+28), and netgen merges the parts again. OTA_ROWS, ROWS and BOOTSW_ROWS list the devices of each row from left to right, a part as name/k and a bootstrapped switch as @name. GROUPS gives each bootstrapped switch its own signal sides and clocks. When a schematic changes, edit the table and the rows to match. The script stops if any device or part is missing from the rows or placed twice.
+The script holds three device tables, flattened from the schematics, each device with its model, width, length, fingers and terminals. OTA_DEVICES holds the amplifier, DEVICES the switches, clock gating, output loads and CMFB, and BOOTSW one bootstrapped switch with its signal sides a and b. The names follow the schematic's instances (ota.mp1 is xota's xmp1, refap.n is xrefap's NMOS). A device may be split into parts, given as a count of equal parts or as the fingers of each (38+37), and netgen merges the parts again. OTA_ROWS, ROWS and BOOTSW_ROWS list the devices of each row from left to right, a part as name/k and a bootstrapped switch as @name. GROUPS gives each bootstrapped switch its own signal sides and clocks. When a schematic changes, edit the table and the rows to match. The script stops if any device or part is missing from the rows or placed twice.
 
 ## Results
 

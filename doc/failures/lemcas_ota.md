@@ -161,6 +161,8 @@ The noise factor stays above 5 because, with no load at the outputs, every devic
 
 At ss_cold, -40 C int1 settles in 22.3 ns, within the row but over the 20 ns budget, and the extraction has added 2 ns to 5 ns so far. The reference gates at mult 32 give y1, y1b, p2d and p2db four times the gate load that the latch and the clock generator drive today, and the modulator bench has not been run with them. The modulator's power at tt, from the amplifier currents above, rises from 2.08 mW to about 2.56 mW.
 
+Attempt 19 was then built out with int1 drawn and run through the whole CI in a clean clone (commit 9a02a46). The merged extraction read 25.5 ns and 28.0 ns at ss_cold, -40 C and 85 C, 18.0 and 22.4 ns at tt and 13.8 and 18.0 ns at ff_hot, and the modulator read 67.6 dB at tt (2.57 mW) and 71.4 dB at ff_hot. Three checks failed. cal_gain fell to 5.54 dB, because the model's calibration case takes the amplifiers' gm, slew current and load from the same block runs and the search ended at code 16 against a best code of 19. The modulator's operating point at ss_cold failed gmin and source stepping, and so did the loop bench's at ss_cold, -40 C. The modulator also took 2028 s of CPU at tt, 6.9 s a cycle. The first two were found again with 1 Tohm and 10 Gohm from every node to ground, but the calibration row is a row that was met, so the amplifier is not committed. It waits for a calibration with margin and for boosters that stay fast with their wiring.
+
 ## Recycling folded cascode
 
 These attempts replace the folded cascode with the recycling variant at int1's bias (Assaad and Silva-Martinez, "The recycling folded cascode: a general enhancement of the folded cascode amplifier", IEEE JSSC, 2009). Each input device is split in halves. The a halves feed the fold nodes, and the b halves feed diodes whose three-times mirrors sink at the opposite fold node. A cascode in each diode branch, biased from vrefg, holds the diode's drain at vrefn, where the boosters hold the fold nodes. The boosters and level-shift followers are those of the folded cascode. The tail carries 470 uA at int1, the loads 240 uA a side, and the amplifier draws about 1.1 mA at tt. Unless stated, figures are on the schematic, int1_step at ss_cold, 85 C, ota_loop at ss_cold, -40 C, and noise at ff_hot, 85 C.
