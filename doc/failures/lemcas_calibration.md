@@ -7,3 +7,7 @@ The first lowpass sections took each step as (drive - state) >>> 3, which rounds
 ## Two sections let the stage-2 error decide
 
 With two sections of pole 7/8 the least-squares code of a 4096-sample window sat near 30 on a 40 dB loop whose leak is about 18 codes, because the third-order shaped stage-2 error above the band still carried most of the filtered power and correlated with the code term. Three sections brought every window of three dither seeds to 18 to 19, and a fourth section changed them by less than half a code, so the filter has three.
+
+## Margin lost with a faster int1 amplifier
+
+The model's calibration case fixes the first-stage gain at 40 dB and the ratio error at 1 %, but it takes every other parameter, the amplifiers' gm, slew current and load among them, from the block runs at tt. With the 1.3 mA folded cascode (doc/ota.md) int1's gm read 5.18 mS and its load 3.34 pF. The sine-driven best code moved from 18 to 19 while the search still ended at 16, and cal_gain fell from 6.34 dB to 5.54 dB (6.56 dB with the noise halved, 4.72 dB doubled; model_cal in the clean-clone CI run of commit 9a02a46). The search's bias of two to five codes, listed as calibration_code_bias, leaves no room for a change of the analog blocks, so the faster amplifier waits for a search that ends within a code of the best.
