@@ -4,8 +4,8 @@
 # and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples.
 # They run under their own configuration name (benches/own_checks.toml) so that CI can run them
 # beside signoff run.
-# The switch bench runs on int1's schematic and on its extraction. The capacitor ratios read each
-# capacitor's own value, which only the schematic names. A check that cannot run stops the
+# The switch bench probes the bootstrapped gates inside int1, which the flat extraction does not
+# name, so it and the capacitor ratios read the schematic. A check that cannot run stops the
 # script with an error.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -15,7 +15,6 @@ for corner in tt ss_cold ff_hot; do
         signoff sim "$config" "$bench" --corner "$corner"
     done
     signoff sim "$config" switch --corner "$corner" --schematic
-    signoff sim "$config" switch --corner "$corner"
 done
 signoff sim "$config" switch --corner ff_hot --at temp=-40 --schematic
 

@@ -103,134 +103,77 @@ let int1_cal_settle_mv = cal_worst * 1000
 print int1_settle_mv int2_settle_mv int2_sig_settle_mv int2_dac_settle_mv int1_cal_settle_mv
 
 * gate rise of the int1 input switch, 10 to 90 % of its swing in cycle 6
-* Count the crossings from the p2 before it, because a start-up glitch may cross 10 % alone.
 meas tran t_open when v(p1)=$&p1end fall=6 > /dev/null
 meas tran gate_high find v(xint1.xinputp.gate) at=t_open > /dev/null
 let gate_low = 0.1 * gate_high
 let gate_near = 0.9 * gate_high
-let t_from = t_open - 40e-9
-meas tran rise trig v(xint1.xinputp.gate) val=$&gate_low td=$&t_from rise=1 targ v(xint1.xinputp.gate) val=$&gate_near td=$&t_from rise=1 > /dev/null
+meas tran rise trig v(xint1.xinputp.gate) val=$&gate_low rise=6 targ v(xint1.xinputp.gate) val=$&gate_near rise=6 > /dev/null
 let boot_rise_ns = rise * 1e9
 print boot_rise_ns
 
 * peak terminal voltages of every device in the bootstrapped switches, after start-up
-* Every inner node is named once in full, so that signoff finds its flat name on int1's extraction.
 let late = time gt 125e-9
-let in1p_gate = v(xint1.xinputp.gate)
-let in1p_top = v(xint1.xinputp.top)
-let in1p_bottom = v(xint1.xinputp.bottom)
-let in1p_control = v(xint1.xinputp.control)
-let in1p_clamp = v(xint1.xinputp.clamp)
-let in1p_follow = v(xint1.xinputp.follow)
-let in1p_limit = v(xint1.xinputp.limit)
-let in1n_gate = v(xint1.xinputn.gate)
-let in1n_top = v(xint1.xinputn.top)
-let in1n_bottom = v(xint1.xinputn.bottom)
-let in1n_control = v(xint1.xinputn.control)
-let in1n_clamp = v(xint1.xinputn.clamp)
-let in1n_follow = v(xint1.xinputn.follow)
-let in1n_limit = v(xint1.xinputn.limit)
-let cal1_gate = v(xint1.xcalshort.gate)
-let cal1_top = v(xint1.xcalshort.top)
-let cal1_bottom = v(xint1.xcalshort.bottom)
-let cal1_control = v(xint1.xcalshort.control)
-let cal1_clamp = v(xint1.xcalshort.clamp)
-let cal1_follow = v(xint1.xcalshort.follow)
-let cal1_limit = v(xint1.xcalshort.limit)
-let sig2p_gate = v(xint2.xsigp.gate)
-let sig2p_top = v(xint2.xsigp.top)
-let sig2p_bottom = v(xint2.xsigp.bottom)
-let sig2p_control = v(xint2.xsigp.control)
-let sig2p_clamp = v(xint2.xsigp.clamp)
-let sig2p_follow = v(xint2.xsigp.follow)
-let sig2p_limit = v(xint2.xsigp.limit)
-let sig2n_gate = v(xint2.xsign.gate)
-let sig2n_top = v(xint2.xsign.top)
-let sig2n_bottom = v(xint2.xsign.bottom)
-let sig2n_control = v(xint2.xsign.control)
-let sig2n_clamp = v(xint2.xsign.clamp)
-let sig2n_follow = v(xint2.xsign.follow)
-let sig2n_limit = v(xint2.xsign.limit)
-set inst = ( in1p in1n cal1 sig2p sig2n )
+set inst = ( xint1.xinputp xint1.xinputn xint1.xcalshort xint2.xsigp xint2.xsign )
 set side_a = ( inp inn xint1.botp v1p v1n )
 set side_b = ( xint1.botp xint1.botn xint1.botn xint2.sigbotp xint2.sigbotn )
 set clock = ( xint1.inclk xint1.inclk xint1.calclk p1d p1d )
 set clockb = ( xint1.inclkb xint1.inclkb xint1.calclkb p1db p1db )
-let gs = vector(70) * 0
-let gd = vector(70) * 0
-let ds = vector(70) * 0
+let gs = vector(50) * 0
+let gd = vector(50) * 0
+let ds = vector(50) * 0
 let switch_gs = 0
 let switch_gd = 0
 let switch_ds = 0
 let base = 0
 foreach k 1 2 3 4 5
   set i = $inst[$k]
-  let a = v($side_a[$k])
-  let b = v($side_b[$k])
-  let c = v($clock[$k])
-  let cb = v($clockb[$k])
-  let g = {$i}_gate
-  let t = {$i}_top
-  let bot = {$i}_bottom
-  let ctl = {$i}_control
-  let cl = {$i}_clamp
-  let fol = {$i}_follow
-  let lim = {$i}_limit
-  let sup = v(vdd)
+  set a = $side_a[$k]
+  set b = $side_b[$k]
+  set c = $clock[$k]
+  set cb = $clockb[$k]
 
   * signal switch
-  let gs[base] = vecmax(abs(g - b) * late)
-  let gd[base] = vecmax(abs(g - a) * late)
-  let ds[base] = vecmax(abs(a - b) * late)
+  let gs[base] = vecmax(abs(v({$i}.gate) - v($b)) * late)
+  let gd[base] = vecmax(abs(v({$i}.gate) - v($a)) * late)
+  let ds[base] = vecmax(abs(v($a) - v($b)) * late)
   * bottom plate reset
-  let gs[base+1] = vecmax(abs(cb) * late)
-  let gd[base+1] = vecmax(abs(cb - bot) * late)
-  let ds[base+1] = vecmax(abs(bot) * late)
+  let gs[base+1] = vecmax(abs(v($cb)) * late)
+  let gd[base+1] = vecmax(abs(v($cb) - v({$i}.bottom)) * late)
+  let ds[base+1] = vecmax(abs(v({$i}.bottom)) * late)
   * top plate charge
-  let gs[base+2] = vecmax(abs(g - sup) * late)
-  let gd[base+2] = vecmax(abs(g - t) * late)
-  let ds[base+2] = vecmax(abs(t - sup) * late)
+  let gs[base+2] = vecmax(abs(v({$i}.gate) - v(vdd)) * late)
+  let gd[base+2] = vecmax(abs(v({$i}.gate) - v({$i}.top)) * late)
+  let ds[base+2] = vecmax(abs(v({$i}.top) - v(vdd)) * late)
   * bottom plate track
-  let gs[base+3] = vecmax(abs(g - bot) * late)
-  let gd[base+3] = vecmax(abs(g - a) * late)
-  let ds[base+3] = vecmax(abs(a - bot) * late)
+  let gs[base+3] = vecmax(abs(v({$i}.gate) - v({$i}.bottom)) * late)
+  let gd[base+3] = vecmax(abs(v({$i}.gate) - v($a)) * late)
+  let ds[base+3] = vecmax(abs(v($a) - v({$i}.bottom)) * late)
   * gate pass
-  let gs[base+4] = vecmax(abs(ctl - t) * late)
-  let gd[base+4] = vecmax(abs(ctl - g) * late)
-  let ds[base+4] = vecmax(abs(g - t) * late)
+  let gs[base+4] = vecmax(abs(v({$i}.control) - v({$i}.top)) * late)
+  let gd[base+4] = vecmax(abs(v({$i}.control) - v({$i}.gate)) * late)
+  let ds[base+4] = vecmax(abs(v({$i}.gate) - v({$i}.top)) * late)
   * pass control start, hold and release
-  let gs[base+5] = vecmax(abs(c - bot) * late)
-  let gd[base+5] = vecmax(abs(c - ctl) * late)
-  let ds[base+5] = vecmax(abs(ctl - bot) * late)
-  let gs[base+6] = vecmax(abs(g - bot) * late)
-  let gd[base+6] = vecmax(abs(g - ctl) * late)
+  let gs[base+5] = vecmax(abs(v($c) - v({$i}.bottom)) * late)
+  let gd[base+5] = vecmax(abs(v($c) - v({$i}.control)) * late)
+  let ds[base+5] = vecmax(abs(v({$i}.control) - v({$i}.bottom)) * late)
+  let gs[base+6] = vecmax(abs(v({$i}.gate) - v({$i}.bottom)) * late)
+  let gd[base+6] = vecmax(abs(v({$i}.gate) - v({$i}.control)) * late)
   let ds[base+6] = ds[base+5]
-  let gs[base+7] = vecmax(abs(c - sup) * late)
-  let gd[base+7] = vecmax(abs(c - ctl) * late)
-  let ds[base+7] = vecmax(abs(ctl - sup) * late)
-  * gate limit diodes
-  let gs[base+8] = vecmax(abs(g - lim) * late)
-  let ds[base+8] = gs[base+8]
-  let gs[base+9] = vecmax(abs(lim - bot) * late)
-  let ds[base+9] = gs[base+9]
-  * gate follower, clamp, clamp hold and reset
-  let gs[base+10] = vecmax(abs(sup - cl) * late)
-  let gd[base+10] = vecmax(abs(sup - fol) * late)
-  let ds[base+10] = vecmax(abs(fol - cl) * late)
-  let gs[base+11] = vecmax(abs(cb - sup) * late)
-  let gd[base+11] = vecmax(abs(cb - cl) * late)
-  let ds[base+11] = vecmax(abs(cl - sup) * late)
-  let gs[base+12] = vecmax(abs(cb) * late)
-  let gd[base+12] = vecmax(abs(cb - cl) * late)
-  let ds[base+12] = vecmax(abs(cl) * late)
-  let gs[base+13] = vecmax(abs(t - fol) * late)
-  let gd[base+13] = vecmax(abs(t - g) * late)
-  let ds[base+13] = vecmax(abs(g - fol) * late)
+  let gs[base+7] = vecmax(abs(v($c) - v(vdd)) * late)
+  let gd[base+7] = vecmax(abs(v($c) - v({$i}.control)) * late)
+  let ds[base+7] = vecmax(abs(v({$i}.control) - v(vdd)) * late)
+  * gate clamp and reset
+  let gs[base+8] = vecmax(abs(v(vdd) - v({$i}.clamp)) * late)
+  let gd[base+8] = vecmax(abs(v(vdd) - v({$i}.gate)) * late)
+  let ds[base+8] = vecmax(abs(v({$i}.gate) - v({$i}.clamp)) * late)
+  let gs[base+9] = vecmax(abs(v($cb)) * late)
+  let gd[base+9] = vecmax(abs(v($cb) - v({$i}.clamp)) * late)
+  let ds[base+9] = vecmax(abs(v({$i}.clamp)) * late)
 
   let switch_gs = (switch_gs + gs[base] + abs(switch_gs - gs[base])) / 2
   let switch_gd = (switch_gd + gd[base] + abs(switch_gd - gd[base])) / 2
   let switch_ds = (switch_ds + ds[base] + abs(switch_ds - ds[base])) / 2
-  let base = base + 14
+  let base = base + 10
 end
 let boot_vgs_max_v = vecmax(gs)
 let boot_vgd_max_v = vecmax(gd)

@@ -34,12 +34,7 @@ xlimitupper gate gate limit vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.05
 xlimitlower limit limit bottom vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * discharge the gate
-* A cascode with its gate on vdd holds its source below vdd less a threshold, so with the boosted
-* gate still at the signal plus vdd it saw up to 1.9 V as the reset opened. A follower on the top
-* plate now leads it: its source stays a threshold below the top plate, and the gate comes down
-* with the top plate as the bottom plate is cleared.
-xgatefollow gate top follow vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; stronger than the reset, so its source stays near the top plate
-xgateclamp follow vdd clamp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode, keeps the reset device within vdd
+xgateclamp gate vdd clamp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode, keeps the reset device within vdd
 xclamphold clamp clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the cascode source at vdd while closed
 xgatereset clamp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens the switch in a few hundred ps
 .ends lemcas_bootsw

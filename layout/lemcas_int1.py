@@ -3,12 +3,71 @@
 import os
 import sys
 
-# Amplifier, flattened from lemcas_ota. A new amplifier replaces this table and OTA_ROWS alone.
-# Terminals are d g s b, or top bottom for cmim. A device split into parts keeps its total width
-# and fingers, and netgen merges the parts again. Parts are a count of equal parts or the fingers
-# of each (38+37).
-OTA_DEVICES = """
+# The three bootstrapped switches, as lemcas_bootsw draws them, with a and b its signal sides
+BOOTSW = """
+{name}.switch             nmos   6u     0.13u  1      1       {a} {name}.gate {b} vss
+{name}.boost              cmim   18.2u  18.2u  -      1       {name}.top {name}.bottom
+{name}.bottomreset        nmos   1u     0.13u  1      1       {name}.bottom {clkb} vss vss
+{name}.topcharge          pmos   1u     0.13u  1      1       {name}.top {name}.gate vdd {name}.top
+{name}.bottomload         cmim   7u     7u     -      1       {name}.bottom vss
+{name}.bottomtrack        nmos   1u     0.13u  1      1       {a} {name}.gate {name}.bottom vss
+{name}.gatepass           pmos   0.15u  0.45u  1      1       {name}.gate {name}.control {name}.top {name}.top
+{name}.controlload        cmim   2.6u   2.6u   -      1       {name}.control {name}.bottom
+{name}.controlstart       nmos   0.5u   0.13u  1      1       {name}.control {clk} {name}.bottom vss
+{name}.controlhold        nmos   0.5u   0.13u  1      1       {name}.control {name}.gate {name}.bottom vss
+{name}.controlrelease     pmos   0.5u   0.13u  1      1       {name}.control {clk} vdd vdd
+{name}.limitupper         nmos   0.15u  4u     1      1       {name}.gate {name}.gate {name}.limit vss
+{name}.limitlower         nmos   0.15u  4u     1      1       {name}.limit {name}.limit {name}.bottom vss
+{name}.gateclamp          nmos   4u     0.13u  1      1       {name}.gate vdd {name}.clamp vss
+{name}.clamphold          pmos   0.5u   0.13u  1      1       {name}.clamp {clkb} vdd vdd
+{name}.gatereset          nmos   0.5u   0.13u  1      1       {name}.clamp {clkb} vss vss
+"""
+
+# Device table, flattened from the schematic. A device split into parts keeps its total width
+# and fingers, and netgen merges the parts again. Parts are a count of equal parts or the
+# fingers of each (38+37). Terminals are d g s b, or top bottom for cmim.
+DEVICES = """
 # name                    model  w        l      ng  parts  terminals
+calinvp                   pmos   1u       0.13u  1   1      calb cal_en vdd vdd
+calinvn                   nmos   0.5u     0.13u  1   1      calb cal_en vss vss
+innandpa                  pmos   1u       0.13u  1   1      inclkb p1d vdd vdd
+innandpb                  pmos   1u       0.13u  1   1      inclkb calb vdd vdd
+innandna                  nmos   2u       0.13u  1   1      inclkb p1d innand vss
+innandnb                  nmos   2u       0.13u  1   1      innand calb vss vss
+ininvp                    pmos   2u       0.13u  1   1      inclk inclkb vdd vdd
+ininvn                    nmos   1u       0.13u  1   1      inclk inclkb vss vss
+calnandpa                 pmos   1u       0.13u  1   1      calclkb p1d vdd vdd
+calnandpb                 pmos   1u       0.13u  1   1      calclkb cal_en vdd vdd
+calnandna                 nmos   2u       0.13u  1   1      calclkb p1d calnand vss
+calnandnb                 nmos   2u       0.13u  1   1      calnand cal_en vss vss
+calinvclkp                pmos   2u       0.13u  1   1      calclk calclkb vdd vdd
+calinvclkn                nmos   1u       0.13u  1   1      calclk calclkb vss vss
+"""
+DEVICES += BOOTSW.format(name="inputp", a="inp", b="botp", clk="inclk", clkb="inclkb")
+DEVICES += BOOTSW.format(name="inputn", a="inn", b="botn", clk="inclk", clkb="inclkb")
+DEVICES += BOOTSW.format(name="calshort", a="botp", b="botn", clk="calclk", clkb="calclkb")
+DEVICES += """refap.n                   nmos   32u      0.13u  8   1      refp y1 dacp vss
+refap.p                   pmos   64u      0.13u  8   1      refp y1b dacp vdd
+refbp.n                   nmos   32u      0.13u  8   1      refn y1b dacp vss
+refbp.p                   pmos   64u      0.13u  8   1      refn y1 dacp vdd
+refan.n                   nmos   32u      0.13u  8   1      refn y1 dacn vss
+refan.p                   pmos   64u      0.13u  8   1      refn y1b dacn vdd
+refbn.n                   nmos   32u      0.13u  8   1      refp y1b dacn vss
+refbn.p                   pmos   64u      0.13u  8   1      refp y1 dacn vdd
+dacp.n                    nmos   32u      0.13u  8   1      dacp p2d botp vss
+dacp.p                    pmos   64u      0.13u  8   1      dacp p2db botp vdd
+dacn.n                    nmos   32u      0.13u  8   1      dacn p2d botn vss
+dacn.p                    pmos   64u      0.13u  8   1      dacn p2db botn vdd
+topp.n                    nmos   8u       0.13u  1   1      topp p1 vcmi vss
+topp.p                    pmos   1u       0.13u  1   1      topp p1b vcmi vdd
+topn.n                    nmos   8u       0.13u  1   1      topn p1 vcmi vss
+topn.p                    pmos   1u       0.13u  1   1      topn p1b vcmi vdd
+sump.n                    nmos   8u       0.13u  1   1      topp p2 sumn vss
+sump.p                    pmos   1u       0.13u  1   1      topp p2b sumn vdd
+sumn.n                    nmos   8u       0.13u  1   1      topn p2 sump vss
+sumn.p                    pmos   1u       0.13u  1   1      topn p2b sump vdd
+cloadp                    cmim   28.2u    28.2u  -   1      outp vss
+cloadn                    cmim   28.2u    28.2u  -   1      outn vss
 ota.mbn                   nmos   22u      2u     4   1      ib ib vss vss
 ota.mbp                   nmos   25u      2u     5   1      ota.vbp ib vss vss
 ota.mpd                   pmos   8u       0.5u   1   1      ota.vbp ota.vbp vdd vdd
@@ -50,58 +109,6 @@ ota.mpl2                  pmos   544u     1u     68  4      ota.ldp ota.vbpl vdd
 ota.mrht                  pmos   4u       0.5u   1   1      vbcm ota.vbp vdd vdd
 ota.mrhl                  pmos   24u      1u     3   1      vbcm ota.vbpl vdd vdd
 ota.mrn                   nmos   25.2u    0.5u   4   1      vbcm vbcm vss vss
-"""
-
-# Amplifier rows from top to bottom, the sinks nearest the switches; name/k is part k of a device
-OTA_ROWS = [
-    ("ota sinks", True, "ota.mn1/0 ota.mn2/0 ota.mn2/1 ota.mn1/1 ota.mbn ota.mbp ota.mbl ota.mbc ota.mrn"),
-    ("ota nmos cascodes", False, "ota.mnc1 ota.mnc2 ota.mb1t ota.mb1a ota.mb1b ota.mb2b ota.mb2a ota.mb2t "
-     "ota.mrt ota.mrb"),
-    ("ota tail and pair", True, "ota.mpt/0 ota.mp1/0 ota.mp2/0 ota.mp2/1 ota.mp1/1 ota.mpt/1 ota.mfn ota.mfr ota.mfp"),
-    ("ota cascodes", False, "ota.mpc1/0 ota.mpc2/0 ota.mpc2/1 ota.mpc1/1 ota.mpcc ota.mpct ota.mpd ota.mrs ota.mrht "
-     "ota.mfns ota.mfrs ota.mfps ota.mb1m ota.mb1o ota.mb2o ota.mb2m"),
-    ("ota loads", True, "ota.mpl1/0 ota.mpl2/0 ota.mpl2/1 ota.mpl1/1 ota.mpl1/2 ota.mpl2/2 ota.mpl2/3 ota.mpl1/3 "
-     "ota.mpdl ota.mrhl"),
-]
-
-# Switches, clock gating, output loads and common-mode feedback
-DEVICES = """
-calinvp                   pmos   1u       0.13u  1   1      calb cal_en vdd vdd
-calinvn                   nmos   0.5u     0.13u  1   1      calb cal_en vss vss
-innandpa                  pmos   1u       0.13u  1   1      inclkb p1d vdd vdd
-innandpb                  pmos   1u       0.13u  1   1      inclkb calb vdd vdd
-innandna                  nmos   1u       0.13u  1   1      inclkb p1d innand vss
-innandnb                  nmos   1u       0.13u  1   1      innand calb vss vss
-ininvp                    pmos   2u       0.13u  1   1      inclk inclkb vdd vdd
-ininvn                    nmos   1u       0.13u  1   1      inclk inclkb vss vss
-calnandpa                 pmos   1u       0.13u  1   1      calclkb p1d vdd vdd
-calnandpb                 pmos   1u       0.13u  1   1      calclkb cal_en vdd vdd
-calnandna                 nmos   1u       0.13u  1   1      calclkb p1d calnand vss
-calnandnb                 nmos   1u       0.13u  1   1      calnand cal_en vss vss
-calinvclkp                pmos   2u       0.13u  1   1      calclk calclkb vdd vdd
-calinvclkn                nmos   1u       0.13u  1   1      calclk calclkb vss vss
-refap.n                   nmos   32u      0.13u  8   1      refp y1 dacp vss
-refap.p                   pmos   64u      0.13u  8   1      refp y1b dacp vdd
-refbp.n                   nmos   32u      0.13u  8   1      refn y1b dacp vss
-refbp.p                   pmos   64u      0.13u  8   1      refn y1 dacp vdd
-refan.n                   nmos   32u      0.13u  8   1      refn y1 dacn vss
-refan.p                   pmos   64u      0.13u  8   1      refn y1b dacn vdd
-refbn.n                   nmos   32u      0.13u  8   1      refp y1b dacn vss
-refbn.p                   pmos   64u      0.13u  8   1      refp y1 dacn vdd
-dacp.n                    nmos   32u      0.13u  8   1      dacp p2d botp vss
-dacp.p                    pmos   64u      0.13u  8   1      dacp p2db botp vdd
-dacn.n                    nmos   32u      0.13u  8   1      dacn p2d botn vss
-dacn.p                    pmos   64u      0.13u  8   1      dacn p2db botn vdd
-topp.n                    nmos   8u       0.13u  1   1      topp p1 vcmi vss
-topp.p                    pmos   1u       0.13u  1   1      topp p1b vcmi vdd
-topn.n                    nmos   8u       0.13u  1   1      topn p1 vcmi vss
-topn.p                    pmos   1u       0.13u  1   1      topn p1b vcmi vdd
-sump.n                    nmos   8u       0.13u  1   1      topp p2 sumn vss
-sump.p                    pmos   1u       0.13u  1   1      topp p2b sumn vdd
-sumn.n                    nmos   8u       0.13u  1   1      topn p2 sump vss
-sumn.p                    pmos   1u       0.13u  1   1      topn p2b sump vdd
-cloadp                    cmim   28.2u    28.2u  -   1      outp vss
-cloadn                    cmim   28.2u    28.2u  -   1      outn vss
 cmfb.ccp                  cmim   8.2u     8.2u   -   1      cmcfb outp
 cmfb.ccn                  cmim   8.2u     8.2u   -   1      cmcfb outn
 cmfb.cbp                  cmim   8.2u     8.2u   -   1      cmfb.tp cmfb.bp
@@ -124,49 +131,8 @@ cmfb.s8.n                 nmos   1u       0.13u  1   1      cmfb.bn p2 outn vss
 cmfb.s8.p                 pmos   2u       0.13u  1   1      cmfb.bn p2b outn vdd
 """
 
-# Bootstrapped switch, as lemcas_bootsw draws it, with a and b its signal sides
-BOOTSW = """
-switch                    nmos   6u       0.13u  1   1      a gate b vss
-boost                     cmim   18.2u    18.2u  -   1      top bottom
-bottomreset               nmos   1u       0.13u  1   1      bottom clkb vss vss
-topcharge                 pmos   1u       0.13u  1   1      top gate vdd top
-bottomload                cmim   7u       7u     -   1      bottom vss
-bottomtrack               nmos   1u       0.13u  1   1      a gate bottom vss
-gatepass                  pmos   0.15u    0.45u  1   1      gate control top top
-controlload               cmim   2.6u     2.6u   -   1      control bottom
-controlstart              nmos   0.5u     0.13u  1   1      control clk bottom vss
-controlhold               nmos   0.5u     0.13u  1   1      control gate bottom vss
-controlrelease            pmos   0.5u     0.13u  1   1      control clk vdd vdd
-limitupper                nmos   0.15u    4u     1   1      gate gate limit vss
-limitlower                nmos   0.15u    4u     1   1      limit limit bottom vss
-gatefollow                nmos   4u       0.13u  1   1      gate top follow vss
-gateclamp                 nmos   4u       0.13u  1   1      follow vdd clamp vss
-clamphold                 pmos   0.5u     0.13u  1   1      clamp clkb vdd vdd
-gatereset                 nmos   0.5u     0.13u  1   1      clamp clkb vss vss
-"""
-
-# The switch drawn as one group of two rows. Every gate, drain and plate faces the channel between
-# them, so the boosted gate and the pass control stay on one short track each. Only the signal
-# sides, clocks and rails leave the group.
-BOOTSW_ROWS = [
-    ("capacitors", False, "boost bottomload controlload"),
-    ("devices", False, "limitlower gatereset gateclamp bottomreset limitupper gatefollow switch bottomtrack "
-     "controlhold controlstart gatepass topcharge controlrelease clamphold"),
-]
-BOOTSW_OUTSIDE = "a b clk clkb vdd vss".split()
-
-# Each group's own signal sides and clocks
-GROUPS = {
-    "inputp": dict(a="inp", b="botp", clk="inclk", clkb="inclkb"),
-    "calshort": dict(a="botp", b="botn", clk="calclk", clkb="calclkb"),
-    "inputn": dict(a="inn", b="botn", clk="inclk", clkb="inclkb"),
-}
-
 # Capacitor array units, 23.04 um a side
 UNIT = "23.04u"
-
-# Apart by more than the rule, because the bottom plates of Cf1 face the other side's in a checkerboard
-UNIT_GAP = 3.0
 UNIT_NETS = {"A": ("topp", "botp"), "B": ("topn", "botn"),
              "C": ("sumn", "outp"), "D": ("sump", "outn"), "x": ("vss", "vss")}
 
@@ -182,19 +148,36 @@ x D C D C D C D C x
 x x x x x x x x x x
 """
 
-# Placement rows from top to bottom. The array's rows face each other in pairs, so that two rows share
-# one channel and its tracks.
+# Placement rows from top to bottom; name/k is part k of a split device
 ROWS = [
-    ("array", False, None),
-    ("switch pmos", False, "topp.p sump.p sumn.p topn.p dacp.p dacn.p refap.p refbp.p refbn.p refan.p "
-     "calinvp innandpa innandpb ininvp calinvclkp calnandpa calnandpb"),
-    ("switch nmos", True, "topp.n sump.n sumn.n topn.n dacp.n dacn.n refap.n refbp.n refbn.n refan.n "
-     "calinvn innandna innandnb ininvn calinvclkn calnandna calnandnb"),
-    ("bootstrapped switches", False, "@inputp @calshort @inputn"),
-    ("output loads", False, "cloadp cmfb.ccp cmfb.ccn cloadn cmfb.cbp cmfb.cbn"),
+    ("ota loads", False, "ota.mpl1/0 ota.mpl2/0 ota.mpl2/1 ota.mpl1/1 ota.mpl1/2 ota.mpl2/2 ota.mpl2/3 ota.mpl1/3 "
+     "ota.mpdl ota.mrhl"),
+    ("ota cascodes", True, "ota.mpc1/0 ota.mpc2/0 ota.mpc2/1 ota.mpc1/1 ota.mpcc ota.mpct ota.mpd ota.mrs ota.mrht "
+     "ota.mfns ota.mfrs ota.mfps ota.mb1m ota.mb1o ota.mb2o ota.mb2m"),
+    ("ota tail and pair", False, "ota.mpt/0 ota.mp1/0 ota.mp2/0 ota.mp2/1 ota.mp1/1 ota.mpt/1 ota.mfn ota.mfr ota.mfp"),
+    ("ota nmos cascodes", True, "ota.mnc1 ota.mnc2 ota.mb1t ota.mb1a ota.mb1b ota.mb2b ota.mb2a ota.mb2t "
+     "ota.mrt ota.mrb"),
+    ("ota sinks", False, "ota.mn1/0 ota.mn2/0 ota.mn2/1 ota.mn1/1 ota.mbn ota.mbp ota.mbl ota.mbc ota.mrn"),
+    ("small capacitors", False, "cmfb.ccp cmfb.ccn cmfb.cbp cmfb.cbn cloadp cloadn"),
     ("cmfb nmos", False, " ".join(f"cmfb.s{k}.n" for k in range(1, 9))),
     ("cmfb pmos", True, " ".join(f"cmfb.s{k}.p" for k in range(1, 9))),
-] + OTA_ROWS
+    ("array", False, None),
+    ("switch pmos", False, "inputp.topcharge inputp.gatepass inputp.controlrelease inputp.clamphold "
+     "refap.p refbp.p dacp.p topp.p sump.p calinvp innandpa innandpb ininvp "
+     "calshort.topcharge calshort.gatepass calshort.controlrelease calshort.clamphold "
+     "calinvclkp calnandpa calnandpb sumn.p topn.p dacn.p refbn.p refan.p "
+     "inputn.clamphold inputn.controlrelease inputn.gatepass inputn.topcharge"),
+    ("switch nmos", True, "inputp.switch inputp.bottomtrack inputp.bottomreset inputp.controlstart "
+     "inputp.controlhold inputp.limitupper inputp.limitlower inputp.gateclamp inputp.gatereset "
+     "refap.n refbp.n dacp.n topp.n sump.n calinvn innandna innandnb ininvn "
+     "calshort.switch calshort.bottomtrack calshort.bottomreset calshort.controlstart calshort.controlhold "
+     "calshort.limitupper calshort.limitlower calshort.gateclamp calshort.gatereset "
+     "calinvclkn calnandna calnandnb sumn.n topn.n dacn.n refbn.n refan.n "
+     "inputn.gatereset inputn.gateclamp inputn.limitlower inputn.limitupper inputn.controlhold "
+     "inputn.controlstart inputn.bottomreset inputn.bottomtrack inputn.switch"),
+    ("boost capacitors", False, "inputp.boost inputp.bottomload inputp.controlload calshort.boost "
+     "calshort.bottomload calshort.controlload inputn.controlload inputn.bottomload inputn.boost"),
+]
 
 PORTS = ("vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db p2 p2b p2d p2db "
          "cal_en sump sumn gatep gaten cmcfb cmcota").split()
@@ -202,13 +185,9 @@ PORTS = ("vdd vss inp inn outp outn refp refn vcmi vcm ib y1 y1b p1 p1b p1d p1db
 # Track and trunk order. The two halves of each node that floats during a phase run side by
 # side, so that any clock couples into both alike. vss and vdd keep them off the clocks and the
 # top plates off the bottom plates, and each summing node lies next to the top plate that joins
-# it in p2. The outputs are split, because their coupling loads the amplifier. Each clock keeps
-# off its complement, whose edge would kick it beyond the rails.
-FIRST = "outn vss gatep gaten sumn sump topn topp vdd botp botn outp".split()
-
-# Inside a bootstrapped switch the gate takes the track nearest its devices, then its bottom plate
-# and the pass control, away from the clocks
-BOOTSW_ORDER = "clk clkb vdd a b vss follow clamp limit top control bottom gate".split()
+# it in p2. The outputs are split, because their coupling loads the amplifier.
+FIRST = "vss gatep gaten sumn sump topn topp vdd botp botn outp".split()
+LAST = "outn".split()
 
 
 def halves(net):
@@ -218,11 +197,9 @@ def halves(net):
 def track_order(net):
     if net in FIRST:
         return (0, FIRST.index(net), net)
-    return (1, halves(net), net.endswith("b"), net)
-
-
-def bootsw_order(net):
-    return (BOOTSW_ORDER.index(net), net)
+    if net in LAST:
+        return (2, LAST.index(net), net)
+    return (1, halves(net), net)
 
 
 # Layers
@@ -231,7 +208,7 @@ VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, NWELL = (49, 0), (50, 0), (66, 0
 
 # Rules with a little margin
 TRACK_PITCH = 0.8
-WIDE_PITCH = 3.0
+WIDE_PITCH = 1.6
 TRACK_WIDTH = 0.3
 LINE_WIDTH = 0.26
 TRUNK_PITCH = 0.8
@@ -251,9 +228,9 @@ def microns(text):
     return float(text.rstrip("u"))
 
 
-def read_devices(table):
+def read_devices():
     devices = {}
-    for line in table.strip().splitlines():
+    for line in DEVICES.strip().splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         name, model, w, l, ng, parts, *nets = line.split()
@@ -267,31 +244,21 @@ def read_devices(table):
     return devices
 
 
-def check_placement(devices, rows):
-    placed = [ref for _, _, names in rows if names for ref in names.split() if not ref.startswith("@")]
-    wanted = [name if len(d["fingers"]) == 1 else f"{name}/{k}"
-              for name, d in devices.items() for k in range(len(d["fingers"]))]
-    if sorted(placed) != sorted(wanted):
-        raise SystemExit(f"placement differs from the table: missing {sorted(set(wanted) - set(placed))}, "
-                         f"extra {sorted(set(placed) - set(wanted))}, twice {sorted({r for r in placed if placed.count(r) > 1})}")
-
-
-def grid(value):
-    return int(round(value * 200)) * 5
-
-
 class Drawing:
     def __init__(self):
         self.layout = pya.Layout()
         self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("lemcas_int1")
         self.pcells = {}
 
-    def box(self, cell, layer, x0, y0, x1, y1):
+    def box(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*layer)
-        cell.shapes(index).insert(pya.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
+        grid = lambda v: int(round(v * 200)) * 5  # noqa: E731
+        self.top.shapes(index).insert(pya.Box(grid(min(x0, x1)), grid(min(y0, y1)),
+                                              grid(max(x0, x1)), grid(max(y0, y1))))
 
-    def square(self, cell, layer, x, y, size):
-        self.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
@@ -299,18 +266,19 @@ class Drawing:
             self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
         return self.pcells[key]
 
-    def place(self, cell, child, x, y, flip):
-        transform = pya.Trans(pya.Trans.M0 if flip else pya.Trans.R0, grid(x), grid(y))
-        cell.insert(pya.CellInstArray(child.cell_index(), transform))
+    def place(self, cell, x, y, flip):
+        transform = pya.Trans(pya.Trans.M0 if flip else pya.Trans.R0,
+                              int(round(x * 200)) * 5, int(round(y * 200)) * 5)
+        self.top.insert(pya.CellInstArray(cell.cell_index(), transform))
 
     def shapes_of(self, cell, layer):
         region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*layer)))
         return [box.to_dtype(self.layout.dbu) for box in (p.bbox() for p in region.merged().each())]
 
-    def label(self, cell, net, layer, x, y):
+    def label(self, net, layer, x, y):
         text_layer = self.layout.layer(layer[0], 25)
-        cell.shapes(text_layer).insert(pya.DText(net, pya.DTrans(x, y)))
-        self.square(cell, (layer[0], 2), x, y, 0.2)
+        self.top.shapes(text_layer).insert(pya.DText(net, pya.DTrans(x, y)))
+        self.square((layer[0], 2), x, y, 0.2)
 
 
 class Row:
@@ -350,7 +318,7 @@ class Row:
         height = strips[0].top
         width = self.drawing.shapes_of(cell, ACTIV)[0].right
         x0 = self.x
-        self.items.append((cell, x0, 0.0))
+        self.items.append((cell, x0))
 
         # Raise the gate bar and drain pads above a finger under 1 um, so the pads keep apart
         top = max(height, 1.0)
@@ -386,18 +354,18 @@ class Row:
     def tap(self, kind, net, height):
         cell = self.drawing.pcell(kind, {"w": "1u", "l": f"{height:g}u"})
         x0 = self.x + (0.3 if kind == "ntap1" else 0.0)
-        self.items.append((cell, x0, 0.0))
+        self.items.append((cell, x0))
         x = x0 + 0.5
         self.add_box(METAL1, x - 0.3, 0.16, x + 0.3, 0.5)
         self.stack(x, 0.3, -0.3)
         self.pin(net, x, 0.3, "down")
         self.x = x0 + 1.0 + DEVICE_GAP + (0.3 if kind == "ntap1" else 0.0)
 
-    def capacitor(self, w, top, bottom, gap=DEVICE_GAP):
+    def capacitor(self, w, top, bottom):
         size = microns(w)
         cell = self.drawing.pcell("cmim", {"w": w, "l": w})
         x0 = self.x + 0.6
-        self.items.append((cell, x0, 0.0))
+        self.items.append((cell, x0))
         self.capacitors = True
 
         # top plate through the top metal
@@ -415,7 +383,7 @@ class Row:
         self.pin(bottom, bx, -2.8, "down")
         self.low = min(self.low, -4.8)
         self.high = max(self.high, size + 0.8)
-        self.x = x0 + size + 0.6 + gap
+        self.x = x0 + size + 0.6 + DEVICE_GAP
 
     def cap_stack(self, x, y):
         for via in (VIA4, VIA3, VIA2):
@@ -424,24 +392,10 @@ class Row:
             self.add_box(metal, x - 0.13, y - 0.3, x + 0.13, y + 0.3)
 
 
-    def block(self, cell, pins):
-        """A drawn group, its outside nets leaving at its top edge."""
-        box = cell.dbbox()
-        x0, y0 = self.x - box.left, -box.bottom
-        self.items.append((cell, x0, y0))
-        for net, x in pins.items():
-            self.pin(net, x0 + x, y0, "up")
-        self.high = max(self.high, y0 + box.top + 0.5)
-        self.x = x0 + box.right + DEVICE_GAP
-
-
 def bulk_segments(devices, names):
     """Group consecutive devices of one model and bulk net."""
     segments = []
     for ref in names:
-        if ref.startswith("@"):
-            segments.append((("block", ref), [ref]))
-            continue
         name = ref.split("/")[0]
         device = devices[name]
         key = (device["model"], device["nets"][3] if device["model"] != "cmim" else None)
@@ -451,14 +405,11 @@ def bulk_segments(devices, names):
     return segments
 
 
-def build_row(drawing, devices, names, flip, blocks=None):
+def build_row(drawing, devices, names, flip):
     row = Row(drawing, flip)
     for index, ((model, bulk), refs) in enumerate(bulk_segments(devices, names.split())):
         if index:
             row.x += SEGMENT_GAP
-        if model == "block":
-            row.block(*blocks[bulk[1:]])
-            continue
         if model == "cmim":
             for ref in refs:
                 device = devices[ref]
@@ -490,47 +441,65 @@ def build_array(drawing):
     group_names = {"A": "csp", "B": "csn", "C": "cfp", "D": "cfn", "x": "dummy"}
     pattern = [line.split() for line in ARRAY.strip().splitlines()]
     for line in pattern:
-        row = Row(drawing, len(rows) % 2 == 0)
+        row = Row(drawing, False)
         for letter in line:
             counters[letter] = counters.get(letter, 0) + 1
-            row.capacitor(UNIT, *UNIT_NETS[letter], gap=UNIT_GAP)
+            row.capacitor(UNIT, *UNIT_NETS[letter])
         rows.append((f"array {len(rows)}", row))
     counts = {group_names[k]: v for k, v in counters.items()}
     print("array units:", counts)
     return rows
 
 
-def route(drawing, cell, rows, outside, order, top_level):
-    """Stack rows and channels downwards from y = 0 and wire every pin on fixed tracks."""
+def main(path):
+    devices = read_devices()
+    drawing = Drawing()
+
+    # Check that every device and part is placed once
+    placed = [ref for _, _, names in ROWS if names for ref in names.split()]
+    wanted = [name if len(d["fingers"]) == 1 else f"{name}/{k}"
+              for name, d in devices.items() for k in range(len(d["fingers"]))]
+    if sorted(placed) != sorted(wanted):
+        raise SystemExit(f"placement differs from the table: missing {sorted(set(wanted) - set(placed))}, "
+                         f"extra {sorted(set(placed) - set(wanted))}, twice {sorted({r for r in placed if placed.count(r) > 1})}")
+
+    # Build rows in local coordinates
+    print("placing rows")
+    rows = []
+    for title, flip, names in ROWS:
+        if names is None:
+            rows.extend(build_array(drawing))
+        else:
+            rows.append((title, build_row(drawing, devices, names, flip)))
 
     # Gather the nets of every channel; channel k lies above row k
     channels = [dict() for _ in range(len(rows) + 1)]
-    wide = set()
     for k, (_, row) in enumerate(rows):
         for net, x, y, side in row.pins:
             up = (side == "up") != row.flip
-            channels[k if up else k + 1].setdefault(net, [])
-            if row.capacitors and top_level:
-                wide.add(k if up else k + 1)
+            channel = channels[k if up else k + 1]
+            channel.setdefault(net, [])
 
-    # Stack channels and rows
+    # Stack channels and rows downwards
+    print("stacking", len(rows), "rows")
     y = 0.0
     channel_tracks = []
     row_origin = []
     for k in range(len(rows) + 1):
-        nets = sorted(channels[k], key=order)
+        nets = sorted(channels[k], key=track_order)
         top = y - CHANNEL_MARGIN
 
-        # Space the long tracks of capacitor rows wider, for less coupling
-        pitch = WIDE_PITCH if k in wide else TRACK_PITCH
+        # Space the long tracks under the capacitors wider, for less coupling
+        pitch = WIDE_PITCH if k and rows[k - 1][1].capacitors else TRACK_PITCH
         tracks = {net: top - i * pitch for i, net in enumerate(nets)}
         channel_tracks.append(tracks)
         y = top - max(len(nets) - 1, 0) * pitch - CHANNEL_MARGIN
         if k < len(rows):
             row = rows[k][1]
+            height = row.high - row.low
             origin = y - row.high if not row.flip else y + row.low
             row_origin.append(origin)
-            y -= row.high - row.low
+            y -= height
 
     # Draw rows and their pin wires
     spans = {}
@@ -538,21 +507,21 @@ def route(drawing, cell, rows, outside, order, top_level):
     for k, (title, row) in enumerate(rows):
         origin = row_origin[k]
         sign = -1 if row.flip else 1
-        for child, x0, y0 in row.items:
-            drawing.place(cell, child, x0, origin + sign * y0, row.flip)
+        for cell, x0 in row.items:
+            drawing.place(cell, x0, origin, row.flip)
         for layer, x0, y0, x1, y1 in row.boxes:
-            drawing.box(cell, layer, x0, origin + sign * y0, x1, origin + sign * y1)
+            drawing.box(layer, x0, origin + sign * y0, x1, origin + sign * y1)
         for net, x, y_pin, side in row.pins:
             up = (side == "up") != row.flip
             channel = k if up else k + 1
             y_track = channel_tracks[channel][net]
             y_global = origin + sign * y_pin
             if up:
-                drawing.box(cell, METAL4, x - LINE_WIDTH / 2, y_global, x + LINE_WIDTH / 2, y_track + 0.15)
-                drawing.square(cell, VIA3, x, y_track, 0.19)
+                drawing.box(METAL4, x - LINE_WIDTH / 2, y_global, x + LINE_WIDTH / 2, y_track + 0.15)
+                drawing.square(VIA3, x, y_track, 0.19)
             else:
-                drawing.box(cell, METAL2, x - LINE_WIDTH / 2, y_global, x + LINE_WIDTH / 2, y_track - 0.15)
-                drawing.square(cell, VIA2, x, y_track, 0.19)
+                drawing.box(METAL2, x - LINE_WIDTH / 2, y_global, x + LINE_WIDTH / 2, y_track - 0.15)
+                drawing.square(VIA2, x, y_track, 0.19)
             low, high = spans.setdefault((channel, net), [x, x])
             spans[(channel, net)] = [min(low, x), max(high, x)]
             pin_x.setdefault(net, []).append(x)
@@ -561,7 +530,7 @@ def route(drawing, cell, rows, outside, order, top_level):
     channels_of = {}
     for channel, net in spans:
         channels_of.setdefault(net, []).append(channel)
-    trunk_nets = [net for net in channels_of if len(channels_of[net]) > 1 or net in outside]
+    trunk_nets = [net for net in channels_of if len(channels_of[net]) > 1 or net in PORTS]
     span = {net: max(channels_of[net]) - min(channels_of[net]) for net in trunk_nets}
 
     # A net whose pins lie nearer the right edge of the rows around its channels takes a trunk there
@@ -569,11 +538,9 @@ def route(drawing, cell, rows, outside, order, top_level):
         low, high = max(min(channels_of[net]) - 1, 0), min(max(channels_of[net]), len(rows) - 1)
         return max(rows[k][1].x for k in range(low, high + 1))
 
-    def nearer_right(net):
-        middle = sum(pin_x[net]) / len(pin_x[net])
-        return top_level and net not in FIRST and edge(net) - middle < middle
-
-    right = sorted((net for net in trunk_nets if nearer_right(net)), key=lambda net: (span[net], net))
+    right = sorted((net for net in trunk_nets if net not in FIRST + LAST
+                    and edge(net) - sum(pin_x[net]) / len(pin_x[net]) < sum(pin_x[net]) / len(pin_x[net])),
+                   key=lambda net: (span[net], net))
     trunk_x = {}
     taken = []
     for net in right:
@@ -585,16 +552,11 @@ def route(drawing, cell, rows, outside, order, top_level):
         taken.append((x, low, high))
 
     # Keep the pairs nearest the rows and the longest trunks outermost
-    if top_level:
-        outer = sorted((net for net in trunk_nets if net in FIRST), key=FIRST.index)
-    else:
-        outer = sorted((net for net in trunk_nets if net in outside), key=order)
-    inner = sorted((net for net in trunk_nets if net not in outer + right), key=lambda net: (-span[net], halves(net), net.endswith("b"), net))
-    x = -2.0
-    for net in reversed(inner + outer):
-        trunk_x[net] = x
-        x -= WIDE_PITCH if top_level and net in FIRST else TRUNK_PITCH
+    outer = sorted((net for net in trunk_nets if net in FIRST + LAST), key=lambda net: (FIRST + LAST).index(net))
+    inner = sorted((net for net in trunk_nets if net not in outer + right), key=lambda net: (-span[net], halves(net), net))
+    trunk_x.update({net: -2.0 - i * TRUNK_PITCH for i, net in enumerate(reversed(inner + outer))})
     trunk_nets = inner + outer + right
+    print("trunks:", len(trunk_nets), "of them right:", len(right))
     for (channel, net), (low, high) in spans.items():
         y_track = channel_tracks[channel][net]
         if net in trunk_x:
@@ -602,64 +564,23 @@ def route(drawing, cell, rows, outside, order, top_level):
                 high = trunk_x[net]
             else:
                 low = trunk_x[net]
-            drawing.square(cell, VIA3, trunk_x[net], y_track, 0.19)
-        drawing.box(cell, METAL3, low - 0.25, y_track - TRACK_WIDTH / 2, max(high, low + 0.6) + 0.25,
+            drawing.square(VIA3, trunk_x[net], y_track, 0.19)
+        drawing.box(METAL3, low - 0.25, y_track - TRACK_WIDTH / 2, max(high, low + 0.6) + 0.25,
                     y_track + TRACK_WIDTH / 2)
-
     # A port that no device uses still gets a labelled stub
-    if top_level:
-        for net in outside:
-            if net not in channels_of:
-                trunk_x[net] = min(trunk_x.values()) - TRUNK_PITCH
-                trunk_nets.append(net)
-
-    # Ports are labelled at the top of their trunks; a group's outside nets end at its top edge
+    for net in PORTS:
+        if net not in channels_of:
+            trunk_x[net] = min(trunk_x.values()) - TRUNK_PITCH
+            trunk_nets.append(net)
     for net in trunk_nets:
         ys = [channel_tracks[c][net] for c in channels_of[net]] if net in channels_of else [-0.3]
         x = trunk_x[net]
-        high = max(ys) + 0.3 if top_level or net not in outside else 0.0
-        drawing.box(cell, METAL4, x - LINE_WIDTH / 2, min(ys) - 0.3, x + LINE_WIDTH / 2, high)
-        if top_level and net in outside:
-            drawing.label(cell, net, METAL4, x, max(ys))
-    return trunk_x, len(right)
-
-
-def draw_bootsw(drawing):
-    """One bootstrapped switch as its own cell, with the top-edge x of each outside net."""
-    devices = read_devices(BOOTSW)
-    check_placement(devices, BOOTSW_ROWS)
-    cell = drawing.layout.create_cell("lemcas_int1_bootsw")
-    rows = [(title, build_row(drawing, devices, names, flip)) for title, flip, names in BOOTSW_ROWS]
-    trunk_x, _ = route(drawing, cell, rows, BOOTSW_OUTSIDE, bootsw_order, False)
-    return cell, {net: trunk_x[net] for net in BOOTSW_OUTSIDE}
-
-
-def main(path):
-    devices = read_devices(DEVICES + OTA_DEVICES)
-    check_placement(devices, ROWS)
-    drawing = Drawing()
-    top = drawing.layout.create_cell("lemcas_int1")
-
-    # Draw one bootstrapped switch and connect each copy to its own nets
-    print("drawing the bootstrapped switch")
-    bootsw, pins = draw_bootsw(drawing)
-    blocks = {name: (bootsw, {nets.get(net, net): x for net, x in pins.items()}) for name, nets in GROUPS.items()}
-
-    # Build rows in local coordinates
-    print("placing rows")
-    rows = []
-    for title, flip, names in ROWS:
-        if names is None:
-            rows.extend(build_array(drawing))
-        else:
-            rows.append((title, build_row(drawing, devices, names, flip, blocks)))
-
-    print("wiring", len(rows), "rows")
-    trunk_x, right = route(drawing, top, rows, PORTS, track_order, True)
-    print("trunks:", len(trunk_x), "of them right:", right)
+        drawing.box(METAL4, x - LINE_WIDTH / 2, min(ys) - 0.3, x + LINE_WIDTH / 2, max(ys) + 0.3)
+        if net in PORTS:
+            drawing.label(net, METAL4, x, max(ys))
 
     drawing.layout.write(path)
-    box = top.dbbox()
+    box = drawing.top.dbbox()
     print(f"wrote {path}: {box.width():.1f} um by {box.height():.1f} um")
 
 
