@@ -226,7 +226,7 @@ are R11 to R21.
      - moderate
      - The gate rises through a weak pass device over about 2 ns, and the switch bench prints
        each device's peak voltages.
-     - switch bench at ff, -40 C and 85 C. The signal device stays within vdd. Every device stays within vdd plus 0.1 V on the schematic at the three corners (see R25), and the gate rises in 1.34 ns at ff_hot, -40 C against 1.4 ns, listed as bootsw_gate_rise.
+     - switch bench at ff, -40 C and 85 C. The signal device stays within vdd. Helper devices see at most 1.38 V gate to source or drain at ff_hot, -40 C, and up to 1.73 V drain to source there, 1.59 V at ss_cold from the gate-clamp cascode for about 50 ps as the switch opens (CI run of c1c2f4d), and the gate rises in 1.15 ns against 1.4 ns, both listed.
    * - R22
      - int1_settling missed on the extraction (28.7 ns at tt, 42.0 ns at ss_cold, 85 C). The
        linear loop set the time, and the effective Gm needed about 2.3 times.
@@ -237,7 +237,7 @@ are R11 to R21.
      - int1_step at every corner on the extraction. The 1.3 mA folded cascode meets the budget
        on the schematic (18.4 ns at ss_cold, 85 C) but reads 28.0 ns on the merged extraction,
        and it lowers cal_gain to 5.54 dB, so it is not in the design yet. The committed
-       amplifier still misses the row, listed with its attempts.
+       amplifier still misses the row on the former drawing, listed with its attempts.
    * - R23
      - int1's 1.2 pF output load bought a p1 margin that the loop bench showed it did not need,
        and cost about 3 ns of settling.
@@ -252,20 +252,21 @@ are R11 to R21.
      - serious
      - Amplifier on the switches' side of the array, array rows facing in pairs, each
        bootstrapped switch a local subcell wired within itself.
-     - int1_step and the switch bench on the extraction. Met for the settling: the extraction
-       stays within 1.96 ns of the schematic at ss_cold, 85 C (the 1.3 mA amplifier's booster
-       wiring would add 9.6 ns). The sampling error is met on the extraction (at most
-       0.0026 mV). The gate rises in about twice the schematic's time against a fifth more,
-       listed as bootsw_gate_rise.
+     - int1_step and the switch bench on the extraction. The redrawn int1 passed DRC and LVS,
+       stayed within 1.96 ns of the schematic at ss_cold, 85 C and met the sampling error on the
+       extraction (at most 0.0026 mV), but it lowered cal_gain to 5.75 dB in a clean-clone CI
+       run (commit 1e73ba3), so the committed drawing is the former one, and
+       switch_int1_extracted stays listed (doc/failures/layout_int1_settling.md).
    * - R25
      - A helper device of the bootstrapped switch saw up to 1.87 V drain to source at the edges,
        because the reset pulled the gate-clamp cascode's source down faster than the gate.
      - moderate
      - A follower on the top plate ahead of the cascode, so the cascode's source cannot fall more
        than a threshold below the boosted plate; slower clock-gating NANDs in int1.
-     - switch bench at the three corners and the crossings. Met on the schematic (at most 1.248,
-       1.157, 1.370 and 1.378 V against 1.30, 1.18, 1.42 and 1.42 V); on the extraction 1.192 V
-       against 1.18 V at ss_cold from the clock's overshoot, listed as bootsw_device_voltage.
+     - switch bench at the three corners and the crossings. The fix read at most 1.248, 1.157,
+       1.370 and 1.378 V on the schematic against 1.30, 1.18, 1.42 and 1.42 V. It was drawn
+       with the redrawn int1 and left out with it, so bootsw_device_voltage stays listed
+       (doc/failures/lemcas_bootsw.md).
    * - R26
      - The OTA's white-noise factor read 8.4 at int1, mostly from the boosters reaching the
        output through the fold node's conductance.

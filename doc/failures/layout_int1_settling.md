@@ -68,3 +68,7 @@ The drawing then took the 1.3 mA folded cascode of doc/ota.md: the tail at 610 u
 Attempt 2 gave the best figures. Before it, the bench's start at -40 C had left the outputs' common mode 40 mV from vcm at the step, because the bench guessed cmc at 0.3 V, where the new sinks need more. Deleting groups of wiring capacitors from the extraction of attempt 1 at 85 C showed where the time goes. All of them: 18.54 ns, the schematic's figure. Those of the booster outputs gn and gp: 23.42 ns. Those of the fold nodes alone: 27.04 ns. Those of the outputs: 27.20 ns. Those of the summing nodes and top plates: 27.91 ns. Those of the load nodes: 27.95 ns. The booster outputs carry about 90 fF of wiring against the 40 fF capacitor that the schematic tuned, 32 fF of it to the fold node that the same booster senses, and the boosters' unity-gain frequency already lies below both of int1's crossovers. The booster loop then recovers slowly after the cascode of the side that takes the whole tail has cut off.
 
 Attempt 3 cut the coupling of gn to foldn from 32 to 9 fF but put gn beside gp (33 fF), and lost 0.9 ns. Attempt 4 kept gn and gp apart and spaced every channel of the amplifier at 3 um, which left gn with 39 fF to vss, 10 fF to outn and 6 fF to foldn, and lost 0.4 ns at 85 C against attempt 2. The capacitance of the booster output matters as a whole, not only its coupling: in hand runs of attempt 4's netlist, removing the 40 fF capacitors read 25.8 ns at 85 C but 27.9 ns at -40 C, and halving them read 26.8 and 28.2 ns. The settling of this amplifier sits in a narrow optimum of booster speed against the depth of the cascode's cut-off, which the schematic places at 40 fF and the wiring moves. Closing the row on the drawing needs boosters whose unity-gain frequency lies above int1's crossovers with their wiring included, so that the booster output's capacitance no longer sets the recovery. At the crossings the same extraction read 16.0 ns at ss, 1.08 V, 85 C and 19.0 ns at ff, 1.08 V, 85 C, both with bcs passives, against 28.0 ns at ss_cold, 85 C with wcs passives, so the error's tail lies near the 0.1 % band and a few percent more capacitance moves it by many nanoseconds. The amplifier was not adopted (doc/ota.md), and the drawing carries the committed amplifier again, which reads 39.3 ns and 41.0 ns at ss_cold, -40 C and 85 C on the merged extraction with the bench's new start.
+
+## The redrawing left out
+
+The redrawn int1 with the committed amplifier read cal_gain 5.75 dB in a clean-clone CI run (commit 1e73ba3, stopped once its model results were in), against 6.34 dB with the former drawing. The model takes int1's capacitor ratios and its noise from the extraction, and the calibration search ended at code 16 against a best code of 19 (doc/failures/lemcas_calibration.md). The former drawing is therefore committed again, and the layout picture shows it. The redrawn script stays in the history of commit 1e73ba3, with the figures above.

@@ -63,3 +63,7 @@ The redrawn int1 draws each bootstrapped switch as its own subcell, with its gat
 Before the NANDs were slowed (commit 5fa841e) the extraction read 1.185 V at ss_cold, and 1.410 V at the crossing ss, 1.32 V, -40 C, against 1.42 V.
 
 The sampling error is met everywhere, but the gate still rises about twice as slowly as on the schematic, where it should be within a fifth of it. The pass device is weak on purpose, so the rise scales with the gate's whole capacitance, and 15 fF of wiring about doubles it. Seven terminals reach the gate, each with its via stack and pin wire, and putting the gate's track nearest the devices took it from 21.5 to 15 fF. At ss_cold the extraction still reads 1.192 V against 1.18 V, where the schematic now reads 1.157 V. A probe of that run shows inclkb rising 0.11 V above vdd and inclk dipping 0.07 V below ground at their edges, so the worst devices are bottomreset and gatereset of the input switches, whose gates are inclkb. The extracted clock nets carry about 100 fF each and 22 fF between inclk and inclkb, mostly in the clock-gating devices' own pin wires, and the edges of the gating reach the switches' clock devices with that overshoot.
+
+## Follower and redrawing left out
+
+The gate follower and the local drawing above were checked by a clean-clone CI run of the redrawn int1 with the committed amplifier (commit 1e73ba3, stopped once its first results were in). The model's calibration case, whose int1 ratios and noise come from the extraction, read cal_gain 5.75 dB against its limit of 6 dB, with the search at code 16 against a best code of 19. The row had been met at 6.34 dB with the former drawing. The switch and the drawing therefore stay out of the design until the calibration has margin, and bootsw_device_voltage, bootsw_gate_rise and switch_int1_extracted stay listed with the former figures. The follower's figures above are from the schematic and the merged extraction of that drawing.

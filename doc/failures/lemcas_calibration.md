@@ -11,3 +11,5 @@ With two sections of pole 7/8 the least-squares code of a 4096-sample window sat
 ## Margin lost with a faster int1 amplifier
 
 The model's calibration case fixes the first-stage gain at 40 dB and the ratio error at 1 %, but it takes every other parameter, the amplifiers' gm, slew current and load among them, from the block runs at tt. With the 1.3 mA folded cascode (doc/ota.md) int1's gm read 5.18 mS and its load 3.34 pF. The sine-driven best code moved from 18 to 19 while the search still ended at 16, and cal_gain fell from 6.34 dB to 5.54 dB (6.56 dB with the noise halved, 4.72 dB doubled; model_cal in the clean-clone CI run of commit 9a02a46). The search's bias of two to five codes, listed as calibration_code_bias, leaves no room for a change of the analog blocks, so the faster amplifier waits for a search that ends within a code of the best.
+
+The redrawn int1 of doc/failures/layout_int1_settling.md, with the committed amplifier, also read 5.75 dB (search at 16, best code 19, CI run of commit 1e73ba3). The model's calibration case therefore moves below its limit with any change of int1's extraction, and both changes wait for the calibration.
