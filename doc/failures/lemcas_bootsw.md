@@ -24,13 +24,26 @@ The first cut discharged the boosted gate through a cascode with its gate on vdd
 
 The first attempt returned the reset to the bottom plate instead of vss, so that the cascode source could not fall below the bottom plate, which the gate follows through the top plate. The cascode then read 1.23 V at tt and 1.37 V at ff_hot, -40 C, but the gate-source voltage of bottomtrack and controlhold rose to 1.41 V there, and the switch opened late. With the signal above vdd less a threshold the cascode cannot conduct until the bottom plate has fallen, so only the weak pass device brought the gate down, and controlhold, still on, let controlrelease fight the bottom-plate reset. int2's switch held its gate above the signal plus a threshold for 1 ns after p1db rose at ff_hot, -40 C, against about 0.75 ns of non-overlap, and 4 to 6 ns at ss, 1.08 V, -40 C in a probe deck of one switch. This attempt was not kept.
 
-The kept design puts a follower (gatefollow, 4 um) between the gate and the cascode, with its gate on the top plate. Its source stays a threshold below the top plate, so the cascode sees at most the top plate less a threshold less its own source, and the gate comes down with the top plate while the bottom plate is cleared. The follower is wider than the reset, so its source does not fall far below the top plate while the reset conducts. The switch opens within about 0.1 ns of p1d in the probe deck, as before.
+The second attempt puts a follower (gatefollow, 4 um) between the gate and the cascode, with its gate on the top plate. Its source stays a threshold below the top plate, so the cascode sees at most the top plate less a threshold less its own source, and the gate comes down with the top plate while the bottom plate is cleared. The follower is wider than the reset, so its source does not fall far below the top plate while the reset conducts. The switch opens within about 0.1 ns of p1d in the probe deck, as before.
 
 The follower charges its source node from the gate at each rise, so the gate rises about 15 % slower: 2.12 ns against 1.85 ns at tt and 1.34 ns against 1.15 ns at ff_hot, -40 C. The sampling errors did not move.
 
 At ss_cold the worst device then read 1.198 V gate to source against 1.18 V. It was controlrelease of the calibration short, whose gate is the local clock, and controlstart read 1.188 V gate to drain for the same reason: calclk and inclk dipped 0.12 V and 0.09 V below ground when their inverter's input fell, through the Miller capacitance of the inverter in int1's clock gating. The first cut read the same 1.20 V there. The NANDs that drive those inverters now pull down through 1 um devices instead of 2 um, so their outputs fall more slowly, and the worst device at ss_cold reads 1.157 V with the gate rise and the sampling errors unchanged.
 
 ## Results
+
+Figures are from the switch bench on the schematic at commit 508d8c8, with the first-cut amplifier. The peaks cover every device of the five bootstrapped switches of int1 and int2 after the first two cycles, with the input at vdd/2, in calibration and at full scale.
+
+| corner | temp | vdd | int1 error, mV | int2 error, mV | gate rise, ns | worst device, V | signal switch Vgs, Vgd, V |
+|---|---|---|---|---|---|---|---|
+| tt | 27 C | 1.20 | 0.00047 | 0.0020 | 1.84 | 1.26 | 1.16, 1.16 |
+| ss_cold | -40 C | 1.08 | 0.00063 | 0.076 | 2.48 | 1.28 | 1.07, 1.06 |
+| ff_hot | 85 C | 1.32 | 0.00030 | 0.00057 | 1.50 | 1.36 | 1.25, 1.24 |
+| ff_hot | -40 C | 1.32 | 0.00051 | 0.00069 | 1.15 | 1.37 | 1.27, 1.26 |
+
+At ss_cold the worst device is the gate-reset cascode of the int1 input switch at full scale, 1.28 V drain-source for a few tens of ps as the switch opens, because the reset pulls the cascode source down faster than the cascode can discharge the gate. The gate rise is read from 10 % to 90 % of the gate's swing. A holder now lifts the gate to about vdd less a threshold quickly, so the 1.15 ns at ff, -40 C is shorter than three time constants of the 6 um switch with Cs1 and 50 ohm (about 1.4 ns), while the slow part above the threshold keeps the switch's own gate-drain voltage at 1.26 V.
+
+## Figures with the follower
 
 Figures are from the switch bench on int1's schematic (its LVS copy, as `signoff sim --schematic` runs it) with the gate follower and the slower NANDs, at commit 17ef91f. The last two rows are crossings from benches/crossings.toml. The peaks cover every transistor of the five bootstrapped switches of int1 and int2 after the first two cycles, with the input at vdd/2, in calibration and at full scale, and the worst device is given as its gate-source, gate-drain and drain-source peaks. The limit is the corner's vdd plus 0.1 V.
 
