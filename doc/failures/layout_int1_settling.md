@@ -44,7 +44,7 @@ The drawing before this section put the amplifier above the array and the switch
 | the same with the array units 3 um apart instead of 1 um | 254 | 406 | 41.95 ns | 2.94 ns |
 | array rows facing in pairs, capacitor tracks and floating-node trunks at 3 um, switch rows next to the array, CMFB above the amplifier, gate follower in the bootstrapped switches | 187 | 344 | 40.90 ns | 1.95 ns |
 | each bootstrapped switch in two rows facing one channel, clocks kept off their complements | 187 | 343 | 40.97 ns | 2.02 ns |
-| top-plate switches at the trunk end of the switch rows (kept) | 181 | 343 | 40.90 ns | 1.96 ns |
+| top-plate switches at the trunk end of the switch rows (last) | 181 | 343 | 40.90 ns | 1.96 ns |
 
 In the second row outp and outn had come to lie on adjacent tracks in every array channel and on adjacent trunks, 112 fF between them, which counts twice for a differential step. Keeping them apart took the coupling to 40 fF, and spacing the units took it to 20 fF, because the two sides' Cf1 bottom plates face each other across the checkerboard.
 
