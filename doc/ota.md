@@ -44,18 +44,18 @@ int1_settling needs the first integrator to settle a full-scale step in 24 ns on
 
 Neither meets all four figures. The recycling amplifier draws less current and its noise factor is lower, but its input noise misses the specification's limit by 6 uVrms. With about 2.6 times the pair's Gm into an unloaded output, about 60 % of its white noise lies above 300 MHz, where the outputs see the switched network's resistance. A load on the outputs or wider top-plate switches lowered the noise but cost 3.5 ns of settling each. It also lost the operating point in three of the corner benches. The folded cascode misses only the factor of 5, by 0.8, and keeps every locked row on the schematic, so it is the candidate that was built out. Both cuts and their attempts are in doc/failures/lemcas_ota.md.
 
-The 1.3 mA folded cascode is not in the design yet. Built out with int1 drawn, it was run through the whole CI in a clean clone (commit 9a02a46) and failed three ways. The right column is from the clean-clone CI run of commit 2041bf4, except the settling, which is `signoff sim` of int1_step on the present drawing.
+The 1.3 mA folded cascode is not in the design yet. Built out with int1 redrawn around it, it was run through the whole CI in a clean clone (commit 9a02a46) and failed three ways. The right column is from the clean-clone CI run of commit 2041bf4, except the settling, which comes from the clean-clone CI run of commit f4c7132 on the committed drawing.
 
 | check | 1.3 mA folded cascode | committed amplifier |
 |---|---|---|
-| int1_settling on the merged extraction, ss_cold, -40 C and 85 C | 25.5 and 28.0 ns | 39.3 and 41.0 ns |
+| int1_settling on the merged extraction, ss_cold, -40 C and 85 C | 25.5 and 28.0 ns | 39.7 and 42.1 ns |
 | cal_gain (model_cal, tt) | 5.54 dB, the search at code 16 against a best code of 19 | 6.34 dB |
 | modulator at ss_cold on the merged extraction | no operating point | 63.1 dB |
 | modulator CPU time at tt, merged extraction | 2028 s (6.9 s a cycle) | 1385 s (4.7 s a cycle) |
 | sndr_corners at tt and ff_hot, power at tt | 67.6 and 71.4 dB, 2.57 mW | 67.8 and 71.7 dB, 2.08 mW |
 | input_noise at ff_hot, 85 C, merged extraction | 53.7 uVrms | 55.5 uVrms |
 
-int1 settles faster but still misses the row, because the drawing adds 9.6 ns at ss_cold, 85 C, mostly through the wiring of the booster outputs (doc/failures/layout_int1_settling.md). The calibration row falls below its limit. The model's calibration case takes the amplifiers' gm, slew current and load from the same block runs, and the search, which already ended two to five codes below the best code, now leaves the gain 0.46 dB short. A row once met must not be lost, so the amplifier waits for a calibration with margin and for boosters that stay fast with their wiring. The modulator's operating point at ss_cold was found again with 1 Tohm from every node to ground, which moved v1 by 1.1 uV and v3 by 0.11 mV and changed no code in a 16-cycle run at tt, and the loop bench's at ss_cold, -40 C with 10 Gohm. Neither setting is in the committed benches, which the present amplifier does not need.
+int1 settles faster but still misses the row, because the drawing adds 9.6 ns at ss_cold, 85 C, mostly through the wiring of the booster outputs (doc/failures/layout_int1_settling.md). It also missed the model agreement goal, 3.12 dB against 3. The calibration row falls below its limit. The model's calibration case takes the amplifiers' gm, slew current and load from the same block runs, and the search, which already ended two to five codes below the best code, now leaves the gain 0.46 dB short. A row once met must not be lost, so the amplifier waits for a calibration with margin and for boosters that stay fast with their wiring. The modulator's operating point at ss_cold was found again with 1 Tohm from every node to ground, which moved v1 by 1.1 uV and v3 by 0.11 mV and changed no code in a 16-cycle run at tt, and the loop bench's at ss_cold, -40 C with 10 Gohm. Neither setting is in the committed benches, which the present amplifier does not need.
 
 ## Checks
 
