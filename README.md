@@ -14,7 +14,7 @@ LEMCAS is a fully differential switched-capacitor delta-sigma modulator for the 
 
 ## Results
 
-Every figure below comes from a clean-clone `bash .ci/run` of commit 2041bf4, which ran `signoff run` on both configurations. CI's models configuration, signoff/lemcas.toml, simulates the drawn int1 from its extraction in every bench that holds it (int1_step, ota_loop, noise, the modulator and the model's block runs): Magic's flat netlist with the parallel fingers of each transistor merged into one kit device (`make extract`, doc/run_time.md). Its analog configuration, signoff/lemcas_int1.toml, judges int1_settling on Magic's extraction as it comes. The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Rows marked at -40 C and 85 C were run at both temperatures at each corner, and each figure is the worst of the two. Model figures come from the behavioural model with parameters from block runs at the same corner.
+Every figure below comes from a clean-clone `bash .ci/run` of commit f4c7132, which ran `signoff run` on both configurations. Both configurations simulate the drawn int1 from its extraction in every bench that holds it (int1_step, ota_loop, noise, the modulator and the model's block runs): Magic's flat netlist with the parallel fingers of each transistor merged into one kit device (`make extract`, doc/run_time.md), which the analog configuration, signoff/lemcas_int1.toml, names as its extraction. The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Rows marked at -40 C and 85 C were run at both temperatures at each corner, and each figure is the worst of the two. Model figures come from the behavioural model with parameters from block runs at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | source | bench | status |
 |---|---|---|---|---|---|---|---|
@@ -22,8 +22,8 @@ Every figure below comes from a clean-clone `bash .ci/run` of commit 2041bf4, wh
 | sndr_corners | at least 55 dB | 67.8 dB | 63.1 dB | 71.7 dB | transistors, int1 extracted | modulator | met |
 | power | at most 3 mW | 2.08 mW | | | transistors, int1 extracted | modulator | met |
 | int1_swing | at most 0.4 V | 0.302 V | 0.293 V | 0.278 V | transistors, int1 extracted | modulator | met |
-| int1_settling, -40 C and 85 C | at most 24 ns | 28.7 ns | 42.0 ns | 20.7 ns | transistors, int1 extracted, merged | int1_step | missed at tt and ss_cold |
-| int1_settling (analog configuration) | at most 24 ns | 28.7 ns | 43.0 ns | 20.7 ns | transistors, Magic's extraction | int1_step | missed at tt and ss_cold |
+| int1_settling, -40 C and 85 C | at most 24 ns | 28.9 ns | 42.1 ns | 20.8 ns | transistors, int1 extracted, merged | int1_step | missed at tt and ss_cold |
+| int1_settling (analog configuration) | at most 24 ns | AT_TT | AT_SS | AT_FF | transistors, int1 extracted, merged | int1_step | missed at tt and ss_cold |
 | ota_gain, -40 C and 85 C | at least 55 dB | 58.2 dB | 56.4 dB | 59.5 dB | transistors, schematic | ota_dc | met |
 | ota_stability, -40 C and 85 C | at least 60 deg | 73.1 deg | 74.8 deg | 71.0 deg | transistors, int1 extracted | ota_loop | met |
 | cmfb_stability, -40 C and 85 C | at least 45 deg | 76.0 deg | 71.2 deg | 78.5 deg | transistors, int1 extracted | ota_loop | met |
