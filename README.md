@@ -23,7 +23,7 @@ Every figure below comes from a clean-clone `bash .ci/run` of commit f4c7132, wh
 | power | at most 3 mW | 2.08 mW | | | transistors, int1 extracted | modulator | met |
 | int1_swing | at most 0.4 V | 0.302 V | 0.293 V | 0.278 V | transistors, int1 extracted | modulator | met |
 | int1_settling, -40 C and 85 C | at most 24 ns | 28.9 ns | 42.1 ns | 20.8 ns | transistors, int1 extracted, merged | int1_step | missed at tt and ss_cold |
-| int1_settling (analog configuration) | at most 24 ns | AT_TT | AT_SS | AT_FF | transistors, int1 extracted, merged | int1_step | missed at tt and ss_cold |
+| int1_settling (analog configuration) | at most 24 ns | 28.9 ns | 42.1 ns | 20.8 ns | transistors, int1 extracted, merged | int1_step | missed at tt and ss_cold |
 | ota_gain, -40 C and 85 C | at least 55 dB | 58.2 dB | 56.4 dB | 59.5 dB | transistors, schematic | ota_dc | met |
 | ota_stability, -40 C and 85 C | at least 60 deg | 73.1 deg | 74.8 deg | 71.0 deg | transistors, int1 extracted | ota_loop | met |
 | cmfb_stability, -40 C and 85 C | at least 45 deg | 76.0 deg | 71.2 deg | 78.5 deg | transistors, int1 extracted | ota_loop | met |
@@ -38,7 +38,7 @@ Every figure below comes from a clean-clone `bash .ci/run` of commit f4c7132, wh
 | flow_routing | 0 violations | 0 | | | OpenROAD flow | flow | met |
 | flow setup and hold slack, slow and fast | at least 0 ns | 20.67, 0.55, 20.89, 0.20 ns | | | OpenROAD flow | flow | met |
 
-The whole modulator converts at every corner with every analog block on transistors, the drawn int1 extracted, and the cancellation logic co-simulated in Icarus through d_cosim; the post script checks the co-simulated output bit for bit against a reference of the formula. One 256-cycle record with eight bins in band scatters by about 3 dB, so the spread from 63.1 to 71.7 dB over the corners says little about the corners themselves, and a faithful model would miss the 3 dB agreement with one record at tt in 48 % of trials, against the plan's 2 %. The bench can pool records run side by side, but even one record a corner leaves CI over its 30 minutes (doc/estimator.md). The behavioural model runs the same loop in real-number SystemVerilog with the logic in Verilator, calibrates, and reads 67.4 dB at tt with noise. Its calibration search ends 2 to 5 codes below the best code, so cal_gain is met with 0.34 dB to spare (doc/model.md). The logic passes its self-checking bench and its reset test, and the kit's stock OpenROAD flow routes it with no violation and positive slack at both Liberty corners. The drawn first integrator has no DRC error, matches its schematic in LVS and catches its planted layout fault, but it still settles too slowly at tt, 85 C and at ss_cold (doc/failures/lemcas_ota.md). The four planted faults (amplifier cascode bias, int3 branch size, int1 layout, calibration comparison) are each caught. CI took 36.5 minutes on eight cores, and 40.7 minutes in the clean-clone run of commit 2228744 with the same figures, against the budget of 30. Every open row and every missed budget of the plan stands in signoff/pending with its figure.
+The whole modulator converts at every corner with every analog block on transistors, the drawn int1 extracted, and the cancellation logic co-simulated in Icarus through d_cosim; the post script checks the co-simulated output bit for bit against a reference of the formula. One 256-cycle record with eight bins in band scatters by about 3 dB, so the spread from 63.1 to 71.7 dB over the corners says little about the corners themselves, and a faithful model would miss the 3 dB agreement with one record at tt in 48 % of trials, against the plan's 2 %. The bench can pool records run side by side, but even one record a corner leaves CI over its 30 minutes (doc/estimator.md). The behavioural model runs the same loop in real-number SystemVerilog with the logic in Verilator, calibrates, and reads 67.4 dB at tt with noise. Its calibration search ends 2 to 5 codes below the best code, so cal_gain is met with 0.34 dB to spare (doc/model.md). The logic passes its self-checking bench and its reset test, and the kit's stock OpenROAD flow routes it with no violation and positive slack at both Liberty corners. The drawn first integrator has no DRC error, matches its schematic in LVS and catches its planted layout fault, but it still settles too slowly at tt, 85 C and at ss_cold (doc/failures/lemcas_ota.md). The four planted faults (amplifier cascode bias, int3 branch size, int1 layout, calibration comparison) are each caught. CI took 30.7 minutes on eight cores in the clean-clone run of commit f4c7132, against the budget of 30; its total CPU time was not read there, because the script read it in a subshell, and the mended script prints it as ci_cpu_s. A faster first-integrator amplifier and a compact redrawing of int1 were built and run through CI, but each lowered cal_gain below 6 dB, so neither is in the design yet (doc/ota.md, doc/failures/lemcas_calibration.md). Every open row and every missed budget of the plan stands in signoff/pending with its figure.
 
 ## Running it
 
@@ -52,7 +52,7 @@ Run the tests of the logic, the model, the model equations and the measurement s
 
     make test
 
-`bash .ci/run` installs what it needs, builds the logic, the behavioural model, the layout and the merged extraction of int1 (`make all extract`), runs the tests, runs `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml, prints the own checks (flash trip points, clock timing, switches and the amplifier at int2's and int3's bias at the three corners, and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples), and prints signoff/pending. The models configuration runs beside the analog configuration and then the own checks, and its modulator runs, about 28 minutes each in CI, set the length of CI. Other targets:
+`bash .ci/run` installs what it needs, builds the logic, the behavioural model, the layout and the merged extraction of int1 (`make all extract`), runs the tests, runs `signoff run` on signoff/lemcas.toml and signoff/lemcas_int1.toml, prints the own checks (flash trip points, clock timing, switches and the amplifier at int2's and int3's bias at the three corners, the amplifier noise by device group, and the mismatch of the stage-1 latch, the amplifier and the capacitor ratios over 30 samples), prints signoff/pending and its own CPU time. The models configuration runs beside the analog configuration and then the own checks, and its modulator runs, about 28 minutes each in CI, set the length of CI. Other targets:
 
 | target | what it does |
 |---|---|

@@ -63,6 +63,8 @@ ota_dc sweeps the int1 amplifier over +-0.4 V differential. ota_bias repeats the
 
 The noise bench writes every device's own noise contributions, and benches/noise_post.py prints the kT/C, white and flicker terms of int1 and int2 beside the total (inband_uvrms), and the white-noise factor of each amplifier, its whole white noise over that of its input pair.
 
+The noise bench on the schematic also prints each device group's share of each amplifier's white noise (int1_white_boosters_pct and so on), which the own checks run at ff_hot, 85 C. In the clean-clone CI run of commit f4c7132 int1's white noise came 46.8 % from the boosters, their followers and the fold reference, 17.8 % from the loads, 16.8 % from the sinks, 11.7 % from the input pair, 4.9 % from the PMOS cascodes and 2.0 % from the NMOS cascodes. The flat extraction has no device names, so the groups are read on the schematic.
+
 ## Results
 
 Figures are from the schematic with estimated wire loads, at -40 C and 85 C for each corner.
