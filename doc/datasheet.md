@@ -76,7 +76,7 @@ The input is a -6 dBFS sine at 187.5 kHz through 50 ohm a line, the reference 0.
 
 ## Results
 
-Every figure comes from the clean-clone `bash .ci/run` of commit 2041bf4, with the drawn int1 extracted in every bench that holds it (its fingers merged into kit devices with m in the models configuration, Magic's netlist as it comes in the analog configuration). A row marked -40 C and 85 C gives the worse of the two temperatures. The source column says whether a figure comes from transistors (with int1 extracted or on schematics alone), from the behavioural model, whose parameters come from block runs at the same corner, or from the logic. Noise is an estimate from .noise plus kT/C, because ngspice's devices are silent in transient and it has no periodic noise analysis, so the transistor SNDR holds quantization and circuit errors only.
+Every figure comes from the clean-clone `bash .ci/run` of commit 2041bf4, except the int1_settling rows, which come from that of commit f4c7132, where the bench starts each common-mode loop at its target and the analog configuration simulates the merged extraction as well, with the drawn int1 extracted in every bench that holds it (its fingers merged into kit devices with m in the models configuration, Magic's netlist as it comes in the analog configuration). A row marked -40 C and 85 C gives the worse of the two temperatures. The source column says whether a figure comes from transistors (with int1 extracted or on schematics alone), from the behavioural model, whose parameters come from block runs at the same corner, or from the logic. Noise is an estimate from .noise plus kT/C, because ngspice's devices are silent in transient and it has no periodic noise analysis, so the transistor SNDR holds quantization and circuit errors only.
 
 | row | limit | tt | ss_cold | ff_hot | source | bench | status |
 |---|---|---|---|---|---|---|---|
@@ -84,8 +84,8 @@ Every figure comes from the clean-clone `bash .ci/run` of commit 2041bf4, with t
 | sndr_corners | at least 55 dB | 67.8 dB | 63.1 dB | 71.7 dB | transistors, int1 extracted | modulator | met |
 | power | at most 3 mW | 2.08 mW | | | transistors, int1 extracted | modulator | met |
 | int1_swing | at most 0.4 V | 0.302 V | 0.293 V | 0.278 V | transistors, int1 extracted | modulator | met |
-| int1_settling, -40 C and 85 C | at most 24 ns | 28.7 ns | 42.0 ns | 20.7 ns | transistors, int1 extracted and merged | int1_step | missed at tt and ss_cold |
-| int1_settling (analog configuration) | at most 24 ns | 28.7 ns | 43.0 ns | 20.7 ns | transistors, Magic's extraction | int1_step | missed at tt and ss_cold |
+| int1_settling, -40 C and 85 C | at most 24 ns | 28.9 ns | 42.1 ns | 20.8 ns | transistors, int1 extracted and merged | int1_step | missed at tt and ss_cold |
+| int1_settling (analog configuration) | at most 24 ns | 28.9 ns | 42.1 ns | 20.8 ns | transistors, int1 extracted and merged | int1_step | missed at tt and ss_cold |
 | ota_gain, -40 C and 85 C | at least 55 dB | 58.2 dB | 56.4 dB | 59.5 dB | transistors, schematic | ota_dc | met |
 | ota_stability, -40 C and 85 C | at least 60 deg | 73.1 deg | 74.8 deg | 71.0 deg | transistors, int1 extracted | ota_loop | met |
 | cmfb_stability, -40 C and 85 C | at least 45 deg | 76.0 deg | 71.2 deg | 78.5 deg | transistors, int1 extracted | ota_loop | met |
