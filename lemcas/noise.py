@@ -131,10 +131,11 @@ def amplifier_spectra(names, values, amplifier, pair=("xmp1", "xmp2"), members=N
         power = values[:, column] ** 2
         if source in WHITE_SOURCES:
             spectra["white"] += power
-            if device.split(".")[0] in pair:
+            instance = device.split(".")[0]
+            if instance in pair:
                 spectra["pair_white"] += power
             if members is None:
-                group = device_group(device.split(".")[0])
+                group = device_group(instance)
                 groups[group] = groups.get(group, 0) + power
         elif source in FLICKER_SOURCES:
             spectra["flicker"] += power
